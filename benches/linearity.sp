@@ -1,0 +1,82 @@
+Raikol linearity: CDS output against the floating-diffusion signal
+.include spice/raikol_channel.sp
+.include benches/common/drivers.sp
+.include benches/common/reference.sp
+.include benches/common/photodiode.sp
+
+* Twelve frames of 2 us: two that settle the photodiode and the bias, then floating-diffusion
+* signals of 0, 25, 50 and 100 to 400 mV in 50 mV steps. frames.txt goes to raikol.linearity.
+.param light_full = 0.97
+
+* supplies
+vsupply vdd 0 {vdd}
+vdigital vddd 0 {vddd}
+
+* bench reference
+vreference_on reference_on 0 {vdd}
+xreference vdd 0 reference_on iref raikol_bench_reference
+
+* frame controls, 2 ns edges through 1 kohm into the drivers
+vbias_in bias_src 0 {vddd}
+ven_in en_src 0 {vddd}
+vpre_in pre_src 0 0
+vsel_in sel_src 0 {vddd}
+vrst_in rst_src 0 PULSE(0 {vddd} 0.1u 2n 2n 0.2u 2u)
+vshr_in shr_src 0 PULSE(0 {vddd} 0.1u 2n 2n 0.7u 2u)
+vtx_in tx_src 0 PULSE(0 {vddd} 0.8u 2n 2n 0.2u 2u)
+vshs_in shs_src 0 PULSE(0 {vddd} 0.8u 2n 2n 1.0u 2u)
+rbias_in bias_src bias_in 1k
+ren_in en_src en_in 1k
+rpre_in pre_src pre_in 1k
+rsel_in sel_src sel_in 1k
+rrst_in rst_src rst_in 1k
+rtx_in tx_src tx_in 1k
+rshr_in shr_src shr_in 1k
+rshs_in shs_src shs_in 1k
+xdrivers vdd vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
++ bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
+
+* light, handed over inside each transfer
+vlight light 0 PWL(0 0
++ 4.84u 0 4.842u {0.0000*light_full} 4.94u {0.0000*light_full} 4.942u 0
++ 6.84u 0 6.842u {0.0595*light_full} 6.94u {0.0595*light_full} 6.942u 0
++ 8.84u 0 8.842u {0.1190*light_full} 8.94u {0.1190*light_full} 8.942u 0
++ 10.84u 0 10.842u {0.2381*light_full} 10.94u {0.2381*light_full} 10.942u 0
++ 12.84u 0 12.842u {0.3571*light_full} 12.94u {0.3571*light_full} 12.942u 0
++ 14.84u 0 14.842u {0.4762*light_full} 14.94u {0.4762*light_full} 14.942u 0
++ 16.84u 0 16.842u {0.5952*light_full} 16.94u {0.5952*light_full} 16.942u 0
++ 18.84u 0 18.842u {0.7143*light_full} 18.94u {0.7143*light_full} 18.942u 0
++ 20.84u 0 20.842u {0.8333*light_full} 20.94u {0.8333*light_full} 20.942u 0
++ 22.84u 0 22.842u {0.9524*light_full} 22.94u {0.9524*light_full} 22.942u 0)
+xphotodiode pdn 0 light raikol_bench_pd
+
+* ADC sampling loads, 1 pF each
+xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+
+xchan vdd 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
+
+.save v(outr) v(outs) v(xchan.xpix.fd)
+.options method=gear
+
+.control
+set num_threads=1
+tran 1n 24.1u 0 2n
+echo "frame signal output" > frames.txt
+let frame = 2
+while frame le 11
+  let start = 0.1u + 2u * frame
+  let t_reset = start + 0.68u
+  let t_signal = start + 1.68u
+  let t_output = start + 1.75u
+  meas tran fd_reset find v(xchan.xpix.fd) at=$&t_reset
+  meas tran fd_signal find v(xchan.xpix.fd) at=$&t_signal
+  meas tran out_reset find v(outr) at=$&t_output
+  meas tran out_signal find v(outs) at=$&t_output
+  let signal = fd_reset - fd_signal
+  let output = out_reset - out_signal
+  echo "$&frame $&signal $&output" >> frames.txt
+  let frame = frame + 1
+end
+.endc
+.end

@@ -1,0 +1,128 @@
+// Readout sequencer for one Raikol column.
+// While wake is high it powers the channel up, waits for the bias to settle (with a precharge
+// pulse on the column and a photodiode reset), then reads rows: pixel reset, reset sample,
+// charge transfer and signal sample, one ready pulse per row. Every output is registered and
+// low in reset and while asleep, which is the channel's power-down state.
+
+`timescale 1ns / 1ps
+
+module raikol_sequencer #(
+    parameter int PRE_CYCLES      = 3,
+    parameter int SHUTTER_CYCLES  = 4,
+    parameter int BIAS_CYCLES     = 12,
+    parameter int RESET_CYCLES    = 4,
+    parameter int SAMPLE_R_CYCLES = 10,
+    parameter int TRANSFER_CYCLES = 4,
+    parameter int SAMPLE_S_CYCLES = 16
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic wake,
+    output logic bias_en,
+    output logic pre,
+    output logic rst_pix,
+    output logic tx,
+    output logic sel,
+    output logic shr,
+    output logic shs,
+    output logic en,
+    output logic ready
+);
+
+    typedef enum logic [2:0] {
+        OFF,
+        WAKE,
+        BIAS_WAIT,
+        RESET,
+        SAMPLE_R,
+        TRANSFER,
+        SAMPLE_S,
+        READY
+    } state_t;
+
+    localparam int COUNT_WIDTH = 6;
+
+    state_t state, state_next;
+    logic [COUNT_WIDTH-1:0] count, count_next;
+
+    function automatic logic [COUNT_WIDTH-1:0] cycles(input int value);
+        return COUNT_WIDTH'(value - 1);
+    endfunction
+
+    // state and dwell counter
+    always_comb begin
+        state_next = state;
+        count_next = count - 1'b1;
+        if (!wake) begin
+            state_next = OFF;
+            count_next = '0;
+        end else if (state == OFF) begin
+            state_next = WAKE;
+            count_next = cycles(PRE_CYCLES);
+        end else if (count == '0) begin
+            case (state)
+                WAKE: begin
+                    state_next = BIAS_WAIT;
+                    count_next = cycles(BIAS_CYCLES - PRE_CYCLES);
+                end
+                BIAS_WAIT, READY: begin
+                    state_next = RESET;
+                    count_next = cycles(RESET_CYCLES);
+                end
+                RESET: begin
+                    state_next = SAMPLE_R;
+                    count_next = cycles(SAMPLE_R_CYCLES);
+                end
+                SAMPLE_R: begin
+                    state_next = TRANSFER;
+                    count_next = cycles(TRANSFER_CYCLES);
+                end
+                TRANSFER: begin
+                    state_next = SAMPLE_S;
+                    count_next = cycles(SAMPLE_S_CYCLES);
+                end
+                SAMPLE_S: begin
+                    state_next = READY;
+                    count_next = '0;
+                end
+                default: begin
+                    state_next = OFF;
+                    count_next = '0;
+                end
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= OFF;
+            count <= '0;
+        end else begin
+            state <= state_next;
+            count <= count_next;
+        end
+    end
+
+    // registered outputs from the next state
+    logic shutter;
+    assign shutter = (state_next == BIAS_WAIT) &&
+                     (count_next > cycles(BIAS_CYCLES - PRE_CYCLES - SHUTTER_CYCLES));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            {bias_en, pre, rst_pix, tx, sel, shr, shs, en, ready} <= '0;
+        end else begin
+            bias_en <= state_next != OFF;
+            en      <= state_next != OFF;
+            pre     <= state_next == WAKE;
+            rst_pix <= shutter || state_next == RESET;
+            tx      <= shutter || state_next == TRANSFER;
+            sel     <= state_next == RESET || state_next == SAMPLE_R ||
+                       state_next == TRANSFER || state_next == SAMPLE_S;
+            shr     <= state_next == RESET || state_next == SAMPLE_R;
+            shs     <= state_next == TRANSFER || state_next == SAMPLE_S;
+            ready   <= state_next == READY;
+        end
+    end
+
+endmodule

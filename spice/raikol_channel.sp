@@ -1,0 +1,14 @@
+* Raikol column readout channel
+.include raikol_pixel.sp
+.include raikol_column.sp
+.include raikol_sink.sp
+.include raikol_sh.sp
+.include raikol_buffers.sp
+
+.subckt raikol_channel VDD VSS IREF BIAS_EN PRE RST_N TX SEL SHR SHS EN PDN OUTR OUTS
+xpix VDD VSS PDN RST_N TX SEL PIX raikol_pixel
+xcol VDD VSS PIX COL raikol_column
+xsink VDD VSS IREF BIAS_EN PRE COL NB NC raikol_sink
+xsh VDD VSS COL SHR SHS VR VS raikol_sh
+xbuf VDD VSS VR VS OUTR OUTS NB EN raikol_buffers
+.ends raikol_channel

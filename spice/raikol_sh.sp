@@ -1,0 +1,39 @@
+* Raikol sample-and-hold
+.subckt raikol_sh VDD VSS COL SHR SHS VR VS
+
+* An open native still conducts with its gate at 0 V once COL nears VSS (ff, 85 C).
+* Each switch is a T of two natives whose middle node is pulled to VDD while open, so the
+* native beside the hold node sees a source at VDD or at its own held level and stays off.
+* A column floor clamp would have to sit within 0.1 V of the lowest signal level instead.
+
+* reset sample switch
+* L 0.9: at L 0.5 an off native leaks ~25 nA/um at 0.5 V, ff, 85 C
+XMR1 COL SHR MIDR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold side: 1.9 kohm at ss_cold, 0.9 V
+XMR2 MIDR SHR VR VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pull-up while open, 6-18 uA at 0.5 V
+XMR3 MIDR SHR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* signal sample switch
+XMS1 COL SHS MIDS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 MIDS SHS VS VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 MIDS SHS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold capacitors, 4 x 0.25 pF units each
+* 11 x 11 um: 2 fF/um2 x 121 + 0.19 fF/um x 44 = 0.250 pF
+XCR1 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCS1 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCS2 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCR2 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCS3 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCR3 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCR4 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCS4 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+
+* estimated wire loads
+* The met3 bottom plates sit on VSS, so their ~8 fF to substrate (4 x 132 um2 x 12.4 aF/um2
+* plus fringe) is shorted and left out. Hold-node strap: 40 um of met4, 0.3 um wide, over
+* the VSS plates: 40 x (0.3 x 0.085 + 2 x 0.04) fF = 4.2 fF, taken as 5 fF.
+CWR VR VSS 5f
+CWS VS VSS 5f
+.ends raikol_sh

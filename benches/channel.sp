@@ -80,7 +80,7 @@ meas tran digital_down avg i(vdigital) from=0.5u to=1.9u
 let pd_current_na = -1e9 * supply_down
 let digital_pd_current_na = -1e9 * digital_down
 
-* CDS output of each row, just after its hold edge
+* CDS output of each row at the end of its ready cycle, before the next reset sample opens
 meas tran t_bias when v(bias_en)=$&half rise=1
 let cds = vector(5)
 let hold = vector(5)
@@ -89,7 +89,7 @@ let row = 0
 while row lt 5
   let edge = row + 1
   meas tran t_hold when v(shs)=$&half fall=$&edge
-  let t_read = t_hold + 50n
+  let t_read = t_hold + 45n
   let t_before = t_hold - 20n
   let t_reset_sample = t_hold - 1.02u
   meas tran out_reset find v(outr) at=$&t_read

@@ -61,6 +61,14 @@ xchan vdd 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channe
 
 .control
 set num_threads=1
+* first pass at the trial light of the .param, then again scaled so the last frame's
+* floating-diffusion signal is 405 mV
+tran 1n 24.1u 0 2n
+meas tran trial_reset find v(xchan.xpix.fd) at=22.78u
+meas tran trial_signal find v(xchan.xpix.fd) at=23.78u
+let light_scaled = 0.97 * 0.405 / (trial_reset - trial_signal)
+alterparam light_full = $&light_scaled
+reset
 tran 1n 24.1u 0 2n
 echo "frame signal output" > frames.txt
 let frame = 2

@@ -59,6 +59,13 @@ xchan vdd 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channe
 
 .control
 set num_threads=1
+* first pass at the trial light of the .param, then again scaled to a 400 mV column step
+tran 1n 9.2u 0 2n
+meas tran trial_reset find v(xchan.col) at=3.15u
+meas tran trial_signal find v(xchan.col) at=6.15u
+let light_scaled = 1.1 * 0.4 / (trial_reset - trial_signal)
+alterparam light = $&light_scaled
+reset
 tran 1n 9.2u 0 2n
 
 * dark frame

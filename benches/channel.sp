@@ -49,14 +49,14 @@ xdrivers vdd vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 * The shutter dumps what the photodiode gathered before wake-up, so the first row starts
 * from the same photodiode state as every later one.
 vlight light 0 PWL(0 0
-+ {t_shutter + 40n} 0 {t_shutter + 42n} {light} {t_shutter + 140n} {light} {t_shutter + 142n} 0
-+ {t_first + 0.74u} 0 {t_first + 0.742u} {light} {t_first + 0.84u} {light} {t_first + 0.842u} 0
-+ {t_first + t_frame + 0.74u} 0 {t_first + t_frame + 0.742u} {light}
-+ {t_first + t_frame + 0.84u} {light} {t_first + t_frame + 0.842u} 0
-+ {t_first + 2 * t_frame + 0.74u} 0 {t_first + 2 * t_frame + 0.742u} {light}
-+ {t_first + 2 * t_frame + 0.84u} {light} {t_first + 2 * t_frame + 0.842u} 0
-+ {t_first + 3 * t_frame + 0.74u} 0 {t_first + 3 * t_frame + 0.742u} {light}
-+ {t_first + 3 * t_frame + 0.84u} {light} {t_first + 3 * t_frame + 0.842u} 0)
++ {t_shutter + 5n} 0 {t_shutter + 7n} {light} {t_shutter + 25n} {light} {t_shutter + 27n} 0
++ {t_first + 0.705u} 0 {t_first + 0.707u} {light} {t_first + 0.725u} {light} {t_first + 0.727u} 0
++ {t_first + t_frame + 0.705u} 0 {t_first + t_frame + 0.707u} {light}
++ {t_first + t_frame + 0.725u} {light} {t_first + t_frame + 0.727u} 0
++ {t_first + 2 * t_frame + 0.705u} 0 {t_first + 2 * t_frame + 0.707u} {light}
++ {t_first + 2 * t_frame + 0.725u} {light} {t_first + 2 * t_frame + 0.727u} 0
++ {t_first + 3 * t_frame + 0.705u} 0 {t_first + 3 * t_frame + 0.707u} {light}
++ {t_first + 3 * t_frame + 0.725u} {light} {t_first + 3 * t_frame + 0.727u} 0)
 xphotodiode pdn 0 light raikol_bench_pd
 
 * ADC sampling loads, 1 pF each

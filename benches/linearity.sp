@@ -38,16 +38,16 @@ xdrivers vdd vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 
 * light, handed over inside each transfer
 vlight light 0 PWL(0 0
-+ 4.84u 0 4.842u {0.0000*light_full} 4.94u {0.0000*light_full} 4.942u 0
-+ 6.84u 0 6.842u {0.0595*light_full} 6.94u {0.0595*light_full} 6.942u 0
-+ 8.84u 0 8.842u {0.1190*light_full} 8.94u {0.1190*light_full} 8.942u 0
-+ 10.84u 0 10.842u {0.2381*light_full} 10.94u {0.2381*light_full} 10.942u 0
-+ 12.84u 0 12.842u {0.3571*light_full} 12.94u {0.3571*light_full} 12.942u 0
-+ 14.84u 0 14.842u {0.4762*light_full} 14.94u {0.4762*light_full} 14.942u 0
-+ 16.84u 0 16.842u {0.5952*light_full} 16.94u {0.5952*light_full} 16.942u 0
-+ 18.84u 0 18.842u {0.7143*light_full} 18.94u {0.7143*light_full} 18.942u 0
-+ 20.84u 0 20.842u {0.8333*light_full} 20.94u {0.8333*light_full} 20.942u 0
-+ 22.84u 0 22.842u {0.9524*light_full} 22.94u {0.9524*light_full} 22.942u 0)
++ 4.805u 0 4.807u {0.0000*light_full} 4.825u {0.0000*light_full} 4.827u 0
++ 6.805u 0 6.807u {0.0595*light_full} 6.825u {0.0595*light_full} 6.827u 0
++ 8.805u 0 8.807u {0.1190*light_full} 8.825u {0.1190*light_full} 8.827u 0
++ 10.805u 0 10.807u {0.2381*light_full} 10.825u {0.2381*light_full} 10.827u 0
++ 12.805u 0 12.807u {0.3571*light_full} 12.825u {0.3571*light_full} 12.827u 0
++ 14.805u 0 14.807u {0.4762*light_full} 14.825u {0.4762*light_full} 14.827u 0
++ 16.805u 0 16.807u {0.5952*light_full} 16.825u {0.5952*light_full} 16.827u 0
++ 18.805u 0 18.807u {0.7143*light_full} 18.825u {0.7143*light_full} 18.827u 0
++ 20.805u 0 20.807u {0.8333*light_full} 20.825u {0.8333*light_full} 20.827u 0
++ 22.805u 0 22.807u {0.9524*light_full} 22.825u {0.9524*light_full} 22.827u 0)
 xphotodiode pdn 0 light raikol_bench_pd
 
 * ADC sampling loads, 1 pF each

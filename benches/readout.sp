@@ -45,7 +45,7 @@ xdrivers vdd vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 * light, handed over inside the measured frame's transfer
-vlight light 0 PWL(0 0 3240n 0 3242n {light} 3340n {light} 3342n 0)
+vlight light 0 PWL(0 0 3205n 0 3207n {light} 3225n {light} 3227n 0)
 xphotodiode pdn 0 light raikol_bench_pd
 
 * ADC sampling loads, 1 pF each

@@ -142,28 +142,26 @@ def column_fall(step, bias, capacitance, follower, t_end, steps=20000):
 
 @dataclass
 class Channel:
-    """Operating point of one corner, from block simulations or first estimates."""
+    """Operating point of one corner, from block simulations (benches/column.sp and others)."""
     name: str
-    c_column: float           # F at BOT, selected pixel at the signal level
-    gm_per_amp: float          # follower gm/I_D at the signal level, 1/V
-    slope_factor: float        # weak-inversion n of the pixel follower
-    r_select: float            # ohm, row select in triode
-    r_wire: float              # ohm, whole column ladder
-    c_wire: float              # F, whole column ladder
+    c_column: float            # F at BOT, selected pixel at the signal level, switch tracking
+    g_column: float            # S at BOT at the bias below, read at 1 MHz
+    bias: float                # A, column bias of that measurement
+    r_series: float            # ohm, row select plus half the ladder, in series with 1/gm
     r_switch: float            # ohm, sample switch on-resistance
     c_hold: float              # F
     tau_buffer: float          # s, output follower into the ADC load
     step: float = 0.4
     tolerance: float = 1e-3
-    notes: list = field(default_factory=list)
+
+    def gm_per_amp(self):
+        """Follower gm/I_D that reproduces g_column with r_series in series."""
+        return 1.0 / ((1.0 / self.g_column - self.r_series) * self.bias)
 
 
-def column_tau(channel, bias):
-    """Elmore tau of the column: follower, row select and ladder driving C at BOT."""
-    gm = channel.gm_per_amp * bias
-    c_rest = channel.c_column - channel.c_wire
-    driver = 1.0 / gm + channel.r_select
-    return driven_line_elmore(driver, channel.r_wire, channel.c_wire, c_rest)
+def column_conductance(channel, bias):
+    """Conductance into the column bottom for another bias (follower gm scales with I_B)."""
+    return 1.0 / (1.0 / (channel.gm_per_amp() * bias) + channel.r_series)
 
 
 def downstream_taus(channel):
@@ -172,24 +170,36 @@ def downstream_taus(channel):
 
 def budget(channel, bias):
     """Falling and rising settling times to the buffer output for one column bias."""
-    tau_column = column_tau(channel, bias)
-    gm_effective = channel.c_column / tau_column
-    turn = bias / gm_effective
-    fall_hard = slew_exponential_time(channel.step, bias, gm_effective, channel.c_column,
+    conductance = column_conductance(channel, bias)
+    tau_column = channel.c_column / conductance
+    turn = bias / conductance
+    fall_hard = slew_exponential_time(channel.step, bias, conductance, channel.c_column,
                                       channel.tolerance)
+    horizon = 4e-6
+    taus = downstream_taus(channel)
 
-    # falling edge: slew, then exponential, through the chain
-    def fall_drive(time):
+    # falling edge, hard turn: slew, then exponential, through the chain
+    def hard_drive(time):
         if time <= 0:
             return channel.step
         slew_end = (channel.step - turn) * channel.c_column / bias
         if time < slew_end:
             return channel.step - time * bias / channel.c_column
         return turn * math.exp(-(time - slew_end) / tau_column)
-    horizon = 3e-6
-    taus = downstream_taus(channel)
-    times, out = chain_response(fall_drive, taus, horizon)
+    times, out = chain_response(hard_drive, taus, horizon)
     fall = settle_time(times, out, 0.0, channel.tolerance)
+
+    # falling edge, exponential-law follower integrated, through the chain; the law's slope
+    # is matched to the measured conductance, so n U_T = I_B / g
+    law = exponential_law(bias, turn / THERMAL_VOLTAGE)
+    fall_times, errors = column_fall(channel.step, bias, channel.c_column, law, horizon)
+    step_width = fall_times[1]
+
+    def law_drive(time):
+        index = min(int(time / step_width), len(errors) - 1)
+        return errors[index] if time > 0 else channel.step
+    times, out = chain_response(law_drive, taus, horizon)
+    fall_law = settle_time(times, out, 0.0, channel.tolerance)
 
     # rising edge: no slew, the column pole then the chain
     times, out = chain_response(lambda t: channel.step if t <= 0 else 0.0,
@@ -197,27 +207,29 @@ def budget(channel, bias):
     rise = settle_time(times, out, 0.0, channel.tolerance)
     return {
         "bias_ua": bias * 1e6,
-        "gm_us": gm_effective * 1e6,
+        "gm_us": conductance * 1e6,
         "tau_ns": tau_column * 1e9,
         "turn_mv": turn * 1e3,
         "slew_v_per_us": bias / channel.c_column * 1e-6,
         "fall_hard_us": fall_hard * 1e6,
         "fall_us": fall * 1e6,
+        "fall_law_us": fall_law * 1e6,
         "rise_us": rise * 1e6,
     }
 
 
-# First-cut numbers: the estimator table in the README gives their sources.
+# g and C at 5 uA from benches/column.sp (signoff sim, schematic) at each corner; r_series
+# from the row-select drop in benches/pixel_transfer.sp (4-5 mV at 5 uA) plus half the
+# 1.35 kohm ladder; r_switch and tau_buffer from the sample-and-hold and buffer block runs.
 CORNERS = {
-    "tt": Channel("tt", c_column=2.6e-12, gm_per_amp=17.0, slope_factor=1.35, r_select=3e3,
-                  r_wire=1.35e3, c_wire=1.0e-12, r_switch=4e3, c_hold=1.0e-12,
-                  tau_buffer=8e-9),
-    "ss_cold": Channel("ss_cold", c_column=2.8e-12, gm_per_amp=18.0, slope_factor=1.35,
-                       r_select=5e3, r_wire=1.5e3, c_wire=1.1e-12, r_switch=8e3,
-                       c_hold=1.0e-12, tau_buffer=10e-9),
-    "ff_hot": Channel("ff_hot", c_column=2.4e-12, gm_per_amp=14.0, slope_factor=1.35,
-                      r_select=2e3, r_wire=1.2e3, c_wire=0.9e-12, r_switch=3e3,
-                      c_hold=1.0e-12, tau_buffer=6e-9),
+    "tt": Channel("tt", c_column=4.41e-12, g_column=79.8e-6, bias=5e-6, r_series=1.6e3,
+                  r_switch=4e3, c_hold=1.0e-12, tau_buffer=8e-9),
+    "ss_cold": Channel("ss_cold", c_column=4.67e-12, g_column=86.4e-6, bias=5e-6,
+                       r_series=1.7e3, r_switch=5.8e3, c_hold=1.0e-12,
+                       tau_buffer=10e-9),
+    "ff_hot": Channel("ff_hot", c_column=4.16e-12, g_column=72.2e-6, bias=5e-6,
+                      r_series=1.5e3, r_switch=3e3, c_hold=1.0e-12,
+                      tau_buffer=6e-9),
 }
 
 CLOCK_HZ = 20e6
@@ -243,13 +255,14 @@ def table(biases, corners=CORNERS):
 
 def format_table(rows):
     header = ("| corner | I_B (uA) | gm (uS) | tau (ns) | I_B/gm (mV) | slew (V/us) "
-              "| fall, hard turn (us) | fall, with chain (us) | rise (us) |")
-    lines = [header, "|" + "---|" * 9]
+              "| fall, hard turn (us) | fall, with chain (us) | fall, exponential law (us) "
+              "| rise (us) |")
+    lines = [header, "|" + "---|" * 10]
     for name, row in rows:
         lines.append(
             f"| {name} | {row['bias_ua']:.1f} | {row['gm_us']:.0f} | {row['tau_ns']:.1f} "
             f"| {row['turn_mv']:.1f} | {row['slew_v_per_us']:.2f} | {row['fall_hard_us']:.3f} "
-            f"| {row['fall_us']:.3f} | {row['rise_us']:.3f} |")
+            f"| {row['fall_us']:.3f} | {row['fall_law_us']:.3f} | {row['rise_us']:.3f} |")
     return "\n".join(lines)
 
 
@@ -257,18 +270,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bias-ua", type=float, nargs="+", default=[3, 4, 5, 6, 8])
     parser.add_argument("--chosen-ua", type=float, default=5.0)
+    parser.add_argument("--measured-fall-us", type=float, default=0.0,
+                        help="slowest simulated falling settle, timed from the transfer")
+    parser.add_argument("--measured-rise-us", type=float, default=0.0,
+                        help="slowest simulated rising settle, timed from reset on")
     args = parser.parse_args(argv)
     print(format_table(table([b * 1e-6 for b in args.bias_ua])))
     worst = [budget(channel, args.chosen_ua * 1e-6) for channel in CORNERS.values()]
-    fall = max(row["fall_us"] for row in worst)
-    rise = max(row["rise_us"] for row in worst)
+    fall = max([row["fall_law_us"] for row in worst] + [args.measured_fall_us])
+    rise = max([row["rise_us"] for row in worst] + [args.measured_rise_us])
     counts = sample_counts(fall, rise)
     print()
     print(f"chosen I_B = {args.chosen_ua:.1f} uA: slowest fall {fall:.3f} us, "
-          f"slowest rise {rise:.3f} us")
+          f"slowest rise {rise:.3f} us (estimate, or the simulated figure where larger)")
     print(f"sample windows at {CLOCK_HZ / 1e6:.0f} MHz with {MARGIN:.1f}x margin: "
-          f"reset sample {counts['reset_sample']} cycles, "
-          f"signal sample {counts['signal_sample']} cycles")
+          f"reset sample (reset and sample) {counts['reset_sample']} cycles, "
+          f"signal sample (transfer and sample) {counts['signal_sample']} cycles")
 
 
 if __name__ == "__main__":

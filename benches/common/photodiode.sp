@@ -1,7 +1,7 @@
 * Raikol bench photodiode charge model
 * The photodiode is represented by the charge it hands over at transfer: LIGHT (a bench
-* voltage) draws 50 nA per volt out of PD, and the bench pulses it only while TX is on, so
-* the charge leaves the floating diffusion through the transfer gate. A 100 ns pulse of
+* voltage) draws 250 nA per volt out of PD, and the bench pulses it for 20 ns just after TX
+* opens, so the charge leaves the floating diffusion through the transfer gate. A pulse of
 * V volts moves 5 fC x V. Between transfers PD rests at the transfer gate's channel level.
 .subckt raikol_bench_pd PD VSS LIGHT
 
@@ -9,5 +9,5 @@
 XD1 VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 
 * photo charge
-GLIGHT PD VSS LIGHT VSS 50n
+GLIGHT PD VSS LIGHT VSS 250n
 .ends raikol_bench_pd

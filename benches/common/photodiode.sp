@@ -5,8 +5,9 @@
 * V volts moves 5 fC x V. Between transfers PD rests at the transfer gate's channel level.
 .subckt raikol_bench_pd PD VSS LIGHT
 
-* transfer node, 1 x 1 um junction
-XD1 VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+* transfer node, 0.5 x 0.5 um junction: small, so the charge it shares with the floating
+* diffusion when TX stays in triode (ff, 85 C) hardly depends on the previous frame
+XD1 VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
 
 * photo charge
 GLIGHT PD VSS LIGHT VSS 250n

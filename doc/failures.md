@@ -1,0 +1,51 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix.
+
+## Pixel and column
+- dCOL/dFD sagged 18.5 % over the top of the floating-diffusion range with the planned lvt
+  follower and lvt row select. Both run near weak inversion at 5 uA with the same threshold,
+  so with FD at VDD the row select sits at the edge of triode. A row select four times wider
+  still gave 5.5 %. Fix: a regular-Vt follower (W 2, L 0.25) under the lvt row select, 1.1 %.
+- A row select at L 0.15 gave 4 to 5 %: the short-channel halo raises its threshold. Fix: L 0.25.
+- The reset release kicked FD about 0.1 V above VDD, with C_FD only 2.3 fF from the devices.
+  Fix: a 2 x 2 um MIM on FD; the kick is now 23 to 30 mV and bleeds off within the reset sample.
+- A photodiode modelled as a plain junction crept up through TX's subthreshold tail after each
+  transfer, giving a dark frame about 30 mV of false signal. Fix: the bench hands the signal
+  charge over through TX while it is open, and the PD junction is small.
+- The first transfer after power-down emptied FD to 0.03 V, because PD starts at 0 V. Fix: the
+  sequencer empties the photodiode during the bias wait.
+- With a 1 x 1 um PD junction the first row at ff_hot read 1.1 mV off the steady rows (wake-up
+  4.05 us): at 1.98 V TX stays in triode at the signal level, so PD shares charge with FD and
+  its state depends on the frame before. Fix: a 0.5 x 0.5 um junction, 0.72 mV.
+
+## Sink
+- The IREF input switch, an nfet_01v8 W 2 / L 0.15 with its source at NB (0.72 V at ss_cold),
+  was pushed to the edge of saturation by body effect; across mismatch its drop ranged 0.05 to
+  0.37 V and ate the bench mirror's headroom. Fix: nfet_01v8_lvt W 4 / L 0.5, about 10 mV.
+- The buffer sinks first used a W 2 / L 4 placeholder that did not track the sink's mirror.
+  Fix: two W 3 / L 2 units, the sink's own mirror unit.
+
+## Sample-and-hold
+- An L 0.5 native leaks about 24 nA/um at ff_hot with its source at 0.5 V (about 100 mV/us on
+  1 pF) and conducts 50 uA/um at Vgs = 0. Fix: L 0.9 on both natives of each T-switch.
+- Without the middle-node pull-up, VR drooped 415 mV in 2 us at tt with COL at VSS. Fix: the
+  pfet pull-up while the switch is open.
+
+## Control and benches
+- The RST_N final stage with a pfet of L 6 released in 200 to 350 ns. Fix: L 2, 45 to 115 ns.
+- The sequencer ran about 1.5 times fast in the channel bench: the clock's adc_bridge had a gap
+  between its thresholds, and Icarus counted 0 to X and X to 1 as two rising edges. Fix: equal
+  thresholds.
+- The channel bench read the CDS output 50 ns after the hold edge, on the next row's
+  reset-sample edge, and saw up to 2.3 mV of error. Fix: read at 45 ns, at the end of the
+  ready cycle.
+- A fixed light gave a 343 mV column step at ss_cold and 495 mV at ff_hot. Fix: the readout and
+  linearity benches run once with a trial light and again with it scaled to the target step.
+- Handing the charge over for 100 ns inside TX added 0.1 us to the falling step. Fix: 20 ns.
+- The column bench read a negative capacitance below 100 kHz, where the resistor holding FD
+  stops it following the column. Fix: read g and C at 1 MHz.
+
+## Tools
+- The gm/ID generator stopped interpolating because gm/ID ripples in the last digit in deep
+  subthreshold. Fix: keep only the points where gm/ID strictly falls.

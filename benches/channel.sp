@@ -65,6 +65,10 @@ xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 xchan vdd 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
 
+* The floating column settles near 0.3 V after a long power-down. It starts at VDD here, the
+* highest level a shorter one can leave, so the precharge has the most to pull down.
+.ic v(xchan.col)={vdd}
+
 .save v(vdd) v(outr) v(outs) v(shs) v(bias_en) v(xchan.xpix.fd) i(vsupply) i(vdigital)
 .options method=gear
 

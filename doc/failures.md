@@ -9,7 +9,8 @@ Each note gives what failed, its cause and the fix.
   still gave 5.5 %. Fix: a regular-Vt follower (W 2, L 0.25) under the lvt row select, 1.1 %.
 - A row select at L 0.15 gave 4 to 5 %: the short-channel halo raises its threshold. Fix: L 0.25.
 - The reset release kicked FD about 0.1 V above VDD, with C_FD only 2.3 fF from the devices.
-  Fix: a 2 x 2 um MIM on FD; the kick is now 23 to 30 mV and bleeds off within the reset sample.
+  Fix: a 2 x 2 um MIM on FD; the kick now leaves FD 23 to 30 mV above VDD, about one thermal
+  voltage, where it stays through both samples and cancels in CDS.
 - A photodiode modelled as a plain junction crept up through TX's subthreshold tail after each
   transfer, giving a dark frame about 30 mV of false signal. Fix: the bench hands the signal
   charge over through TX while it is open, and the PD junction is small.

@@ -21,6 +21,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
+	@echo "Pending (signoff/pending):"; cat signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

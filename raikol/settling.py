@@ -3,9 +3,10 @@
 The deck writes a table (ngspice wrdata with wr_singlescale and wr_vecnames): a header of
 vector names, then one row of numbers per time point.  A falling step starts at the rising edge
 of one marker (TX: charge transfer), a rising step at the falling edge of another (RST_N: reset
-on).  The step's size is read from `lead` seconds before its marker edge.  Each step ends where the next marker edge begins; its final value is the output averaged
-over the last `tail` seconds of that window.  The settling time is the last moment the output
-lies more than the tolerance from that final value.
+on).  Each step ends where the next marker edge begins, and its size is read from `lead`
+seconds before its own edge to its final value, the output averaged over the last `tail`
+seconds of the window.  The settling time is the last moment the output lies more than the
+tolerance from that final value.
 """
 
 import argparse

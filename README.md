@@ -60,8 +60,9 @@ delay of driver, ladder and load. Its inputs g and C at the column bottom come f
 
 The simulated figures are the readout bench's `settle_fall_us` and `settle_rise_us` in
 `signoff run signoff/raikol.toml` (schematic). They run 10 to 20 % longer than the
-exponential-law estimate because the transistor step starts at the rising edge of TX and
-carries the transfer gate's kick at its falling edge. We chose I_B = 5 uA: at 4 uA the
+exponential-law estimate. The transistor step is timed from the rising edge of TX and carries
+the transfer pulse and the transfer gate's kick at its falling edge, which the estimate leaves
+out; we have not yet split the gap between these. We chose I_B = 5 uA: at 4 uA the
 slowest estimated fall is 0.75 us, leaving the 1.0 us stretch row no margin once that gap is
 added, and 5 uA keeps active power at half its limit. The sample windows are the slowest
 figure (estimate or simulation) plus 30 %: the estimator asks for at least 11 cycles at
@@ -93,8 +94,8 @@ All controls but RST_N are active high, so all lines at 0 V (RST_N at VDD) is th
 state with no DC path. The sequencer (`rtl/raikol_sequencer.sv`, ports `clk rst_n wake` in,
 `bias_en pre rst_pix tx sel shr shs en ready` out) runs on the digital supply vddd; its lines
 reach the channel through kit sky130_fd_sc_hd buffers, and RST_N through a kit level shifter
-and the VDD-powered final stage `spice/raikol_rowdrv.sp`, whose release edge takes 45 to
-115 ns so the reset pfet's channel charge returns to VDD.
+and the VDD-powered final stage `spice/raikol_rowdrv.sp`, whose release edge is slowed
+(`benches/drivers.sp`) so the reset pfet's channel charge returns to VDD.
 
 ### Key parameters
 
@@ -111,9 +112,10 @@ from an extracted layout yet.
 | CDS gain | 0.713 | 0.727 | 0.737 | V/V | 0.5 to 1.0 |
 | wake-up, bias enable to first settled sample | 2.300 | 2.300 | 2.301 | us | at most 3 |
 | active power at tt, bench reference included | | 50.4 | | uW | at most 100 |
-| power-down current at ff_hot, analog supply | | 3.46 | | nA | at most 100 |
+| power-down current at ff_hot, analog supply | | 2.59 | | nA | at most 100 |
 | output noise, an estimate from .noise | 232 | 257 | 289 | uV rms | at most 400 (stretch) |
 | column time constant at the sink, 5 uA | 54.1 | 55.2 | 57.7 | ns | |
+| RST_N release edge, 10 to 90 % | 44.9 | 66.6 | 115.2 | ns | 40 to 120 (own row) |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -137,7 +139,7 @@ Tests (the Python tests, then `signoff run` on every configuration in `signoff/`
 | folder | contents |
 |---|---|
 | `spice/` | one leaf subcircuit a file, and the channel top |
-| `benches/` | ngspice decks: readout, linearity, channel, noise, column, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference and photodiode model |
+| `benches/` | ngspice decks: readout, linearity, channel, noise, column, drivers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference and photodiode model |
 | `rtl/`, `tb/` | the sequencer and its d_cosim wrapper |
 | `raikol/` | settling estimator, settling and linearity measurements, gm/ID generator |
 | `signoff/` | the configuration, the locked limits and the pending list |

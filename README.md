@@ -155,8 +155,9 @@ Tests (the Python tests, then `signoff run` on every configuration in `signoff/`
   still leaves 0.31 V for the sink at the bottom of a 400 mV step.
 - The column ladder uses the kit's metal resistor model sky130_fd_pr__res_generic_m2, which
   simulates here. Its capacitance is an estimated wire load.
-- The deselected rows load the column with about 3.1 pF, not the 0.5 pF first budgeted, so the
-  column sees 4.2 to 4.7 pF with the hold capacitor.
+- The column bench reads 4.2 to 4.7 pF at the sink, of which 0.94 pF is wire and 1 pF the
+  hold capacitor. Most of the rest is the deselected rows' junctions, well above the 0.5 pF
+  first budgeted for them.
 - A sixth leaf, `raikol_rowdrv`, is the VDD-powered final stage of RST_N. It is outside
   `raikol_channel`, whose ports are those of the plan.
 - The sequencer empties the photodiode (reset and transfer together for 4 cycles) during the

@@ -9,7 +9,7 @@ C de/dt = -I_B + I_SF(e) that the behavioural model uses.
 
 import argparse
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 THERMAL_VOLTAGE = 0.02585
 

@@ -5,14 +5,19 @@
 * native: ~0.15 V shift at ss_cold, WL 18 um2 for ~1.4 mV sigma
 XMR1 VDD VR OUTR VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * enable on the drain side: the mirror source stays at VSS like its reference
-XMR2 OUTR EN SINKR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 5 uA from NB: two units of the sink's mirror, 1:1 with its reference
+XMR2 OUTR EN SINKR VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 uA from NB: four units of the sink's mirror, twice its reference
+* The ADC load is switched onto OUTR holding the far extreme: the pull-down slews 1 pF
 XMR3 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR4 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR5 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR6 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * signal follower
 XMS1 VDD VS OUTS VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMS2 OUTS EN SINKS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 OUTS EN SINKS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 SINKS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMS4 SINKS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMS5 SINKS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMS6 SINKS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends raikol_buffers

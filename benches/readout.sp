@@ -18,6 +18,7 @@ vreference_on reference_on 0 {vdd}
 xreference vdd 0 reference_on iref raikol_bench_reference
 
 * sequence, 2 ns edges through 1 kohm into the drivers
+* TX rises one 50 ns cycle after SHR falls, as the sequencer does it
 vbias_in bias_src 0 PWL(0 0 20n 0 22n {vddd})
 ven_in en_src 0 PWL(0 0 20n 0 22n {vddd})
 vpre_in pre_src 0 0
@@ -27,12 +28,12 @@ vrst_in rst_src 0 PWL(0 0 50n 0 52n {vddd} 250n {vddd} 252n 0
 + 2500n 0 2502n {vddd} 2700n {vddd} 2702n 0
 + 6200n 0 6202n {vddd} 6400n {vddd} 6402n 0)
 vtx_in tx_src 0 PWL(0 0 50n 0 52n {vddd} 250n {vddd} 252n 0
-+ 1000n 0 1002n {vddd} 1200n {vddd} 1202n 0
-+ 3200n 0 3202n {vddd} 3400n {vddd} 3402n 0)
++ 1050n 0 1052n {vddd} 1250n {vddd} 1252n 0
++ 3250n 0 3252n {vddd} 3450n {vddd} 3452n 0)
 vshr_in shr_src 0 PWL(0 0 300n 0 302n {vddd} 1000n {vddd} 1002n 0
 + 2500n 0 2502n {vddd} 3200n {vddd} 3202n 0)
-vshs_in shs_src 0 PWL(0 0 1000n 0 1002n {vddd} 2000n {vddd} 2002n 0
-+ 3200n 0 3202n {vddd})
+vshs_in shs_src 0 PWL(0 0 1050n 0 1052n {vddd} 2050n {vddd} 2052n 0
++ 3250n 0 3252n {vddd})
 rbias_in bias_src bias_in 1k
 ren_in en_src en_in 1k
 rpre_in pre_src pre_in 1k
@@ -45,7 +46,7 @@ xdrivers vdd vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 * light, handed over inside the measured frame's transfer
-vlight light 0 PWL(0 0 3205n 0 3207n {light} 3225n {light} 3227n 0)
+vlight light 0 PWL(0 0 3255n 0 3257n {light} 3275n {light} 3277n 0)
 xphotodiode pdn 0 light raikol_bench_pd
 
 * ADC sampling loads, 1 pF each
@@ -60,20 +61,22 @@ xchan vdd 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channe
 .control
 set num_threads=1
 * first pass at the trial light of the .param, then again scaled to a 400 mV column step
+* The measured pass keeps a fixed 0.5 ns maximum step: the dark offset moved 0.3 mV between
+* 1 ns and 0.2 ns steps while TX rose on the reset sample's hold edge.
 tran 1n 9.2u 0 2n
 meas tran trial_reset find v(xchan.col) at=3.15u
 meas tran trial_signal find v(xchan.col) at=6.15u
 let light_scaled = 1.1 * 0.4 / (trial_reset - trial_signal)
 alterparam light = $&light_scaled
 reset
-tran 1n 9.2u 0 2n
+tran 0.5n 9.2u 0 0.5n
 
 * dark frame
-meas tran dark_r find v(outr) at=2.1u
-meas tran dark_s find v(outs) at=2.1u
+meas tran dark_r find v(outr) at=2.15u
+meas tran dark_s find v(outs) at=2.15u
 let offset_mv = 1000 * (dark_r - dark_s)
 meas tran dark_hold_start find v(outr) at=1.05u
-meas tran dark_hold_end find v(outr) at=2.0u
+meas tran dark_hold_end find v(outr) at=2.05u
 let dark_drift_mv = 1000 * (dark_hold_end - dark_hold_start)
 
 * floating-diffusion and output drift late in the transfer window

@@ -1,8 +1,9 @@
 // Readout sequencer for one Raikol column.
 // While wake is high it powers the channel up, waits for the bias to settle (with a precharge
 // pulse on the column and a photodiode reset), then reads rows: pixel reset, reset sample,
-// charge transfer and signal sample, one ready pulse per row. Every output is registered and
-// low in reset and while asleep, which is the channel's power-down state.
+// charge transfer and signal sample, followed by a ready window in which the ADC samples the
+// held output. wake passes a two-flop synchroniser and reset is released in step with the
+// clock; every output is registered and low in reset and while asleep.
 
 `timescale 1ns / 1ps
 
@@ -13,7 +14,8 @@ module raikol_sequencer #(
     parameter int RESET_CYCLES    = 4,
     parameter int SAMPLE_R_CYCLES = 10,
     parameter int TRANSFER_CYCLES = 4,
-    parameter int SAMPLE_S_CYCLES = 16
+    parameter int SAMPLE_S_CYCLES = 16,
+    parameter int READY_CYCLES    = 8
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -29,18 +31,46 @@ module raikol_sequencer #(
     output logic ready
 );
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         OFF,
         WAKE,
         BIAS_WAIT,
         RESET,
         SAMPLE_R,
+        GAP,
         TRANSFER,
         SAMPLE_S,
-        READY
+        READY,
+        IDLE
     } state_t;
 
     localparam int COUNT_WIDTH = 6;
+
+    // reset: asserted at once, released on the clock
+    logic reset_meta, reset_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta   <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta   <= 1'b1;
+            reset_sync_n <= reset_meta;
+        end
+    end
+
+    // wake synchroniser
+    logic wake_meta, wake_sync;
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            wake_meta <= 1'b0;
+            wake_sync <= 1'b0;
+        end else begin
+            wake_meta <= wake;
+            wake_sync <= wake_meta;
+        end
+    end
 
     state_t state, state_next;
     logic [COUNT_WIDTH-1:0] count, count_next;
@@ -53,7 +83,7 @@ module raikol_sequencer #(
     always_comb begin
         state_next = state;
         count_next = count - 1'b1;
-        if (!wake) begin
+        if (!wake_sync) begin
             state_next = OFF;
             count_next = '0;
         end else if (state == OFF) begin
@@ -65,7 +95,7 @@ module raikol_sequencer #(
                     state_next = BIAS_WAIT;
                     count_next = cycles(BIAS_CYCLES - PRE_CYCLES);
                 end
-                BIAS_WAIT, READY: begin
+                BIAS_WAIT, IDLE: begin
                     state_next = RESET;
                     count_next = cycles(RESET_CYCLES);
                 end
@@ -74,6 +104,10 @@ module raikol_sequencer #(
                     count_next = cycles(SAMPLE_R_CYCLES);
                 end
                 SAMPLE_R: begin
+                    state_next = GAP;
+                    count_next = '0;
+                end
+                GAP: begin
                     state_next = TRANSFER;
                     count_next = cycles(TRANSFER_CYCLES);
                 end
@@ -83,6 +117,10 @@ module raikol_sequencer #(
                 end
                 SAMPLE_S: begin
                     state_next = READY;
+                    count_next = cycles(READY_CYCLES);
+                end
+                READY: begin
+                    state_next = IDLE;
                     count_next = '0;
                 end
                 default: begin
@@ -93,8 +131,8 @@ module raikol_sequencer #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
             state <= OFF;
             count <= '0;
         end else begin
@@ -108,8 +146,8 @@ module raikol_sequencer #(
     assign shutter = (state_next == BIAS_WAIT) &&
                      (count_next > cycles(BIAS_CYCLES - PRE_CYCLES - SHUTTER_CYCLES));
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
             {bias_en, pre, rst_pix, tx, sel, shr, shs, en, ready} <= '0;
         end else begin
             bias_en <= state_next != OFF;
@@ -117,7 +155,7 @@ module raikol_sequencer #(
             pre     <= state_next == WAKE;
             rst_pix <= shutter || state_next == RESET;
             tx      <= shutter || state_next == TRANSFER;
-            sel     <= state_next == RESET || state_next == SAMPLE_R ||
+            sel     <= state_next == RESET || state_next == SAMPLE_R || state_next == GAP ||
                        state_next == TRANSFER || state_next == SAMPLE_S;
             shr     <= state_next == RESET || state_next == SAMPLE_R;
             shs     <= state_next == TRANSFER || state_next == SAMPLE_S;

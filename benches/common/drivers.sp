@@ -1,20 +1,34 @@
 * Control drivers between the sequencer and the channel
-* Kit cells on the digital supply, a kit level shifter and the VDD-powered reset stage for
-* RST_N. Each line carries an estimated 20 fF of routing.
+* Each line leaves the digital supply through a kit buffer and reaches its block through a kit
+* buffer powered from VDD, so a high line sits at VDD whatever vddd is. The VDD buffer's hvt
+* input stage stays off at a 0.36 V supply difference, and with vddd at 0 V its output is low.
+* RST_N goes through the kit level shifter and the slow VDD-powered stage raikol_rowdrv. Each
+* line carries an estimated 20 fF of routing.
 .include ../../spice/raikol_rowdrv.sp
 
 .subckt raikol_bench_drivers VDD VDDD VSS BIAS_EN_IN PRE_IN RST_IN TX_IN SEL_IN SHR_IN SHS_IN EN_IN
 + BIAS_EN PRE RST_N TX SEL SHR SHS EN
-xbias BIAS_EN_IN VSS VSS VDDD VDDD BIAS_EN sky130_fd_sc_hd__buf_2
-xpre PRE_IN VSS VSS VDDD VDDD PRE sky130_fd_sc_hd__buf_2
-xtx TX_IN VSS VSS VDDD VDDD TX sky130_fd_sc_hd__buf_2
-xsel SEL_IN VSS VSS VDDD VDDD SEL sky130_fd_sc_hd__buf_2
-xshr SHR_IN VSS VSS VDDD VDDD SHR sky130_fd_sc_hd__buf_2
-xshs SHS_IN VSS VSS VDDD VDDD SHS sky130_fd_sc_hd__buf_2
-xen EN_IN VSS VSS VDDD VDDD EN sky130_fd_sc_hd__buf_2
 
-* reset line: buffer, level shifter to VDD, slow final stage
-xrst RST_IN VSS VSS VDDD VDDD rst_low sky130_fd_sc_hd__buf_2
+* digital side
+xbias_low BIAS_EN_IN VSS VSS VDDD VDDD bias_low sky130_fd_sc_hd__buf_2
+xpre_low PRE_IN VSS VSS VDDD VDDD pre_low sky130_fd_sc_hd__buf_2
+xtx_low TX_IN VSS VSS VDDD VDDD tx_low sky130_fd_sc_hd__buf_2
+xsel_low SEL_IN VSS VSS VDDD VDDD sel_low sky130_fd_sc_hd__buf_2
+xshr_low SHR_IN VSS VSS VDDD VDDD shr_low sky130_fd_sc_hd__buf_2
+xshs_low SHS_IN VSS VSS VDDD VDDD shs_low sky130_fd_sc_hd__buf_2
+xen_low EN_IN VSS VSS VDDD VDDD en_low sky130_fd_sc_hd__buf_2
+xrst_low RST_IN VSS VSS VDDD VDDD rst_low sky130_fd_sc_hd__buf_2
+
+* VDD side
+xbias bias_low VSS VSS VDD VDD BIAS_EN sky130_fd_sc_hd__buf_2
+xpre pre_low VSS VSS VDD VDD PRE sky130_fd_sc_hd__buf_2
+xtx tx_low VSS VSS VDD VDD TX sky130_fd_sc_hd__buf_2
+xsel sel_low VSS VSS VDD VDD SEL sky130_fd_sc_hd__buf_2
+xshr shr_low VSS VSS VDD VDD SHR sky130_fd_sc_hd__buf_2
+xshs shs_low VSS VSS VDD VDD SHS sky130_fd_sc_hd__buf_2
+xen en_low VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
+
+* reset line: level shifter to VDD, slow final stage
 xshift rst_low VSS VDD VDDD VDD rst_high sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
 xfinal VDD VSS rst_high RST_N raikol_rowdrv
 

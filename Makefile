@@ -1,12 +1,22 @@
 # Raikol column readout channel
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl test pytest signoff readout estimate gmid cases clean
+.PHONY: all venv rtl test pytest signoff readout estimate gmid cases clean
 
-all: rtl
+all: venv rtl
+
+# pinned Python environment
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # sequencer for the channel bench (ngspice d_cosim)
 rtl: build/rtl/raikol_sequencer.vvp
@@ -17,26 +27,26 @@ build/rtl/raikol_sequencer.vvp: rtl/raikol_sequencer.sv tb/raikol_sequencer_cosi
 
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: all
 	@echo "Pending (signoff/pending):"; cat signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # main bench at the typical corner
-readout:
+readout: all
 	signoff sim signoff/raikol.toml readout --corner tt
 
-estimate:
+estimate: venv
 	$(PYTHON) -m raikol.estimator
 
-gmid:
+gmid: venv
 	$(PYTHON) -m raikol.gmid
 
-cases:
+cases: venv
 	$(PYTHON) tests/cases/make_cases.py
 
 clean:

@@ -1,10 +1,13 @@
 # Raikol column readout channel
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := crossings/raikol_crossings.toml
+SIGNOFF_JOBS ?= 2
 
-.PHONY: all rtl test pytest signoff readout estimate gmid cases clean
+.PHONY: all rtl test pytest signoff readout estimate gmid cases crossings clean
 
 all: rtl
 
@@ -15,9 +18,14 @@ build/rtl/raikol_sequencer.vvp: rtl/raikol_sequencer.sv tb/raikol_sequencer_cosi
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
 
+# pinned Python environment, made when missing
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt || { rm -rf $(VENV); exit 1; }
+
 test: pytest signoff
 
-pytest:
+pytest: | $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
@@ -30,14 +38,21 @@ signoff: rtl
 readout:
 	signoff sim signoff/raikol.toml readout --corner tt
 
-estimate:
+estimate: | $(VENV)/bin/python
 	$(PYTHON) -m raikol.estimator
 
-gmid:
+gmid: | $(VENV)/bin/python
 	$(PYTHON) -m raikol.gmid
 
-cases:
+cases: | $(VENV)/bin/python
 	$(PYTHON) tests/cases/make_cases.py
+
+# each block's shortest bench at the crossings of the supply and temperature ranges, outside
+# CI; the record is committed, failures too
+crossings: | $(VENV)/bin/python
+	@status=0; signoff run -j $(SIGNOFF_JOBS) $(CROSSINGS) || status=1; \
+	$(PYTHON) crossings/record.py $(CROSSINGS) build/signoff/raikol_crossings doc/crossings.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

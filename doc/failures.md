@@ -32,6 +32,15 @@ Each note gives what failed, its cause and the fix.
   1 pF) and conducts 50 uA/um at Vgs = 0. Fix: L 0.9 on both natives of each T-switch.
 - Without the middle-node pull-up, VR drooped 415 mV in 2 us at tt with COL at VSS. Fix: the
   pfet pull-up while the switch is open.
+- At fast, 85 C and 1.62 V (`make crossings`, buffers bench, schematic) the held signal sample
+  at 0.30 V rose 1.74 mV over the 400 ns ADC window, so OUTS came within 1 mV of its value at
+  the window's end only 116 ns after the sampling switch closed, against 80 ns. The buffer
+  itself follows its input to 1 mV in about 60 ns. The cause is subthreshold leakage of the
+  hold-side native of the signal T-switch, with its gate at 0 V and its middle node pulled to
+  VDD, about 4 nA at that level. It falls about tenfold for each 65 mV of held level: with the
+  bench's column 70 mV higher, where the pixel puts it at that corner, the drift is 0.17 mV and
+  the settling 57 ns. A hold-side native of W 2 instead of W 4 gave 55 ns at 0.30 V. Not mended
+  yet; the crossing record lists it.
 
 ## Control and benches
 - The RST_N final stage with a pfet of L 6 released in 200 to 350 ns. Fix: L 2, 45 to 115 ns.

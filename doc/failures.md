@@ -37,7 +37,7 @@ Each note gives what failed, its cause and the fix.
   the window's end only 116 ns after the sampling switch closed, against 80 ns. The buffer
   itself follows its input to 1 mV in about 60 ns. The cause is subthreshold leakage of the
   hold-side native of the signal T-switch, with its gate at 0 V and its middle node pulled to
-  VDD, about 4 nA at that level. It falls about tenfold for each 65 mV of held level: with the
+  VDD, about 4.5 nA at that level. It falls about tenfold for each 70 mV of held level: with the
   bench's column 70 mV higher, where the pixel puts it at that corner, the drift is 0.17 mV and
   the settling 57 ns. A hold-side native of W 2 instead of W 4 gave 55 ns at 0.30 V. Not mended
   yet; the crossing record lists it.

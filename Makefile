@@ -4,9 +4,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := crossings/raikol_crossings.toml
+SIGNOFF_JOBS ?= 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl test pytest signoff readout estimate gmid cases clean
+.PHONY: all venv rtl test pytest signoff readout estimate gmid cases crossings clean
 
 all: venv rtl
 
@@ -48,6 +50,13 @@ gmid: venv
 
 cases: venv
 	$(PYTHON) tests/cases/make_cases.py
+
+# each block's shortest bench at the crossings of the supply and temperature ranges, outside
+# CI; the record is committed, failures too
+crossings: all
+	@status=0; signoff run -j $(SIGNOFF_JOBS) $(CROSSINGS) || status=1; \
+	$(PYTHON) crossings/record.py $(CROSSINGS) build/signoff/raikol_crossings doc/crossings.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -9,14 +9,15 @@
 * reset sample switch
 * L 0.9: at L 0.5 an off native leaks ~25 nA/um at 0.5 V, ff, 85 C
 XMR1 COL SHR MIDR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* hold side: 1.9 kohm at ss_cold, 0.9 V
-XMR2 MIDR SHR VR VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold side: ~3.8 kohm at ss_cold, 0.9 V
+* W 2, not 4: its leak into a held level of 0.3 V (ff, 85 C, 1.62 V) moved VS 1.7 mV in 400 ns
+XMR2 MIDR SHR VR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pull-up while open, 6-18 uA at 0.5 V
 XMR3 MIDR SHR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * signal sample switch
 XMS1 COL SHS MIDS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 MIDS SHS VS VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 MIDS SHS VS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS3 MIDS SHS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold capacitors, 4 x 0.25 pF units each

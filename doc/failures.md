@@ -37,10 +37,9 @@ Each note gives what failed, its cause and the fix.
   the window's end only 116 ns after the sampling switch closed, against 80 ns. The buffer
   itself follows its input to 1 mV in about 60 ns. The cause is subthreshold leakage of the
   hold-side native of the signal T-switch, with its gate at 0 V and its middle node pulled to
-  VDD, about 4.5 nA at that level. It falls about tenfold for each 70 mV of held level: with the
-  bench's column 70 mV higher, where the pixel puts it at that corner, the drift is 0.17 mV and
-  the settling 57 ns. A hold-side native of W 2 instead of W 4 gave 55 ns at 0.30 V. Not mended
-  yet; the crossing record lists it.
+  VDD, about 4.5 nA at that level. It falls about tenfold for each 70 mV of held level. Fix:
+  hold-side natives of W 2 instead of W 4 on both switches, 55 ns at that crossing; the track
+  time constant at ss_hot grows from 6.7 to 9.0 ns and settling is unchanged (0.753 us).
 
 ## Control and benches
 - The RST_N final stage with a pfet of L 6 released in 200 to 350 ns. Fix: L 2, 45 to 115 ns.

@@ -54,6 +54,19 @@ Each note gives what failed, its cause and the fix.
 - Handing the charge over for 100 ns inside TX added 0.1 us to the falling step. Fix: 20 ns.
 - The column bench read a negative capacitance below 100 kHz, where the resistor holding FD
   stops it following the column. Fix: read g and C at 1 MHz.
+- With SEL, TX, SHR, SHS and the bias lines driven from vddd, VDD at 1.98 V and vddd at
+  1.62 V (ff_hot, `supplies` bench) gave cds_gain 0.497 and OUTR 0.92 V instead of 1.05 V: the
+  row select's gate at 1.62 V capped the column. Fix: every line reaches the channel through a
+  kit buffer powered from VDD (0.735 with the same supplies). Its hvt input stage stays off at
+  a 0.36 V supply difference, and with vddd at 0 V every line sits low (5.1 nA at ff_hot).
+- The RST_N release edge took 119.97 ns at ss_hot against the 120 ns row, once ss_hot became a
+  sign-off corner. Fix: the final pfet at W 0.45 instead of 0.42, 42.6 to 110 ns.
+- With TX rising on the reset sample's hold edge the dark offset at ss_cold moved 0.3 mV with
+  the time step. Fix: one idle cycle between SHR falling and TX rising; the offset then moved
+  0.012 mV between 2, 1, 0.5 and 0.2 ns steps (0.993 to 1.005 mV).
+- The bench photodiode lags: at tt a lit row after a dark one carried 2.5 mV less FD signal
+  than one after the wake-up shutter, which read as 1.7 mV of CDS error against the reference
+  frame. Fix: the channel bench scales the reference's CDS to each row's own FD signal.
 
 ## Tools
 - The gm/ID generator stopped interpolating because gm/ID ripples in the last digit in deep

@@ -3,8 +3,12 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV := build/venv
+CORE := raikol_sink raikol_sh raikol_buffers
+CORE_GDS := $(CORE:%=build/gds/%.gds)
+CORE_PNG := $(CORE:%=doc/layout_%.png)
 
-.PHONY: all rtl test pytest signoff readout estimate gmid cases clean
+.PHONY: all rtl test pytest signoff readout estimate gmid cases layout layout-plots clean
 
 all: rtl
 
@@ -38,6 +42,24 @@ gmid:
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# pinned Python environment for the layout scripts
+$(VENV)/.installed: requirements.txt
+	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# drawn core: raikol_sink, raikol_sh, raikol_buffers
+layout: $(CORE_GDS)
+
+$(CORE_GDS) &: layout/raikol_core.py $(VENV)/.installed
+	$(VENV)/bin/python layout/raikol_core.py build/gds
+
+# layout plots for the docs
+layout-plots: $(CORE_PNG)
+
+$(CORE_PNG) &: layout/plot_core.py $(CORE_GDS)
+	$(VENV)/bin/python layout/plot_core.py build/gds doc
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 * Raikol sample-and-hold
 .subckt raikol_sh VDD VSS COL SHR SHS VR VS
+* ad, as, pd, ps as drawn in layout/raikol_core.py
 
 * An open native still conducts with its gate at 0 V once COL nears VSS (ff, 85 C).
 * Each switch is a T of two natives whose middle node is pulled to VDD while open, so the
@@ -8,18 +9,18 @@
 
 * reset sample switch
 * L 0.9: at L 0.5 an off native leaks ~25 nA/um at 0.5 V, ff, 85 C
-XMR1 COL SHR MIDR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1 COL SHR MIDR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.79 as=0.5 pd=4.79 ps=2.5
 * hold side: 1.9 kohm at ss_cold, 0.9 V
-XMR2 MIDR SHR VR VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2 MIDR SHR VR VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.29 as=1 pd=7.29 ps=5
 * pull-up while open, 6-18 uA at 0.5 V
-XMR3 MIDR SHR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3 MIDR SHR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 
 * signal sample switch
-XMS1 COL SHS MIDS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 MIDS SHS VS VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 MIDS SHS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1 COL SHS MIDS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.79 as=0.5 pd=4.79 ps=2.5
+XMS2 MIDS SHS VS VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.9 ad=1.29 as=1 pd=7.29 ps=5
+XMS3 MIDS SHS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 
-* hold capacitors, 4 x 0.25 pF units each
+* hold capacitors, 4 x 0.25 pF units each, drawn ABBA over BAAB in this order
 * 11 x 11 um: 2 fF/um2 x 121 + 0.19 fF/um x 44 = 0.250 pF
 XCR1 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCS1 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
@@ -29,11 +30,5 @@ XCS3 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCR3 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCR4 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCS4 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-
-* estimated wire loads
-* The met3 bottom plates sit on VSS, so their ~8 fF to substrate (4 x 132 um2 x 12.4 aF/um2
-* plus fringe) is shorted and left out. Hold-node strap: 40 um of met4, 0.3 um wide, over
-* the VSS plates: 40 x (0.3 x 0.085 + 2 x 0.04) fF = 4.2 fF, taken as 5 fF.
-CWR VR VSS 5f
-CWS VS VSS 5f
+* hold-node wiring comes from the extracted layout
 .ends raikol_sh

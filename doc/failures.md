@@ -47,6 +47,20 @@ Each note gives what failed, its cause and the fix.
 - The column bench read a negative capacitance below 100 kHz, where the resistor holding FD
   stops it following the column. Fix: read g and C at 1 MHz.
 
+## Layout
+- Gate contacts 0.19 um from the diffusion broke Magic's rule of 0.235 um from a poly contact to
+  p+ diffusion on the pfets. Fix: every gate contact 0.32 um from its diffusion.
+- NPC drawn only over the centres of the gate contacts left the outer contacts of long gates
+  without it, and LVS read them as open. Fix: NPC over the contacts' full extent.
+- With met4 over the whole of each MIM unit, Magic counted its overlap with the met3 plate
+  under the MIM: 61 fF on each hold node and 7.4 fF from VR to VS. Fix: each top plate reached
+  through a met4 cross of single via3 rows, and tracks only as long as their straps need,
+  29 fF and 1.7 fF.
+- With the VS half drawn as the VR half turned about the centre, a slip in the strapping
+  appeared in both halves at once and left four units on each node, so LVS could not see it.
+  Fix: the units come from an explicit pattern, and each node is strapped from it by the same
+  code on its own, turned, canvas.
+
 ## Tools
 - The gm/ID generator stopped interpolating because gm/ID ripples in the last digit in deep
   subthreshold. Fix: keep only the points where gm/ID strictly falls.

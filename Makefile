@@ -24,7 +24,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@echo "Pending (signoff/pending):"; cat signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

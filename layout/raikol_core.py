@@ -103,17 +103,19 @@ class Row:
     """Islands of diffusion side by side, their tops aligned. An island is (kind, w, l, items): items
     alternate source/drain nets and gates, a gate a net or (net, l); a tap's items are its net.
     Each source/drain net gets a met2 track below the row and each gate net one above; the row
-    hangs from `ceiling` or stands on `floor`. A track spans its own contacts until reach() extends it."""
+    hangs from `ceiling` or stands on `floor`. A track spans its own contacts until reach() extends it;
+    `order` sets the order of the tracks of the nets it names, outward from the row."""
 
-    def __init__(self, cv, x, islands, ceiling=None, floor=None):
+    def __init__(self, cv, x, islands, ceiling=None, floor=None, order=()):
         self.cv, self.columns, self.heads, self.span = cv, {}, {}, {}
         sd_nets, gate_nets = [], []
         for kind, w, l, items in islands:
             for k, item in enumerate([items] if kind.endswith("tap") else items):
                 net = item[0] if isinstance(item, tuple) else item
                 (gate_nets if k % 2 else sd_nets).append(net)
-        sd_nets = list(dict.fromkeys(sd_nets))
-        gate_nets = sorted(dict.fromkeys(gate_nets), key=lambda net: net == "VSS")
+        rank = {net: k for k, net in enumerate(order)}
+        sd_nets = sorted(dict.fromkeys(sd_nets), key=lambda net: rank.get(net, len(rank)))
+        gate_nets = sorted(dict.fromkeys(gate_nets), key=lambda net: rank.get(net, len(rank) + (net == "VSS")))
         tallest = max(island[1] for island in islands)
         if ceiling is not None:
             top = ceiling - (HEAD + (len(gate_nets) - 1) * TRACK_PITCH + TRACK_W / 2)
@@ -261,12 +263,12 @@ def dummy(kind, w, l):
     return (kind, w, l, ["VSS", "VSS", "VSS"])
 
 
-def stack_rows(cv, specs, gap=0.8):
+def stack_rows(cv, specs, gap=0.8, order=()):
     """Rows one under the other on a common centre line, each hanging `gap` below the one above."""
     widths = [Row(Canvas("trial"), 0.0, spec, ceiling=0.0).x1 for spec in specs]
     rows, ceiling = [], 0.0
     for spec, width in zip(specs, widths):
-        rows.append(Row(cv, snap((max(widths) - width) / 2), spec, ceiling=ceiling))
+        rows.append(Row(cv, snap((max(widths) - width) / 2), spec, ceiling=ceiling, order=order))
         ceiling = rows[-1].y0 - gap
     return rows
 
@@ -337,7 +339,8 @@ def buffers():
          ("ptap", ENABLE_W, 0, "VSS")],
         [("ptap", MIRROR_W, 0, "VSS"), dummy("nfet", MIRROR_W, MIRROR_L),
          ("nfet", MIRROR_W, MIRROR_L, interleave(BUFFER_UNITS, "SINKR", "SINKS", "VSS", "NB")),
-         dummy("nfet", MIRROR_W, MIRROR_L), ("ptap", MIRROR_W, 0, "VSS")]])
+         dummy("nfet", MIRROR_W, MIRROR_L), ("ptap", MIRROR_W, 0, "VSS")]],
+        order=["VR", "VSS", "VS", "OUTR", "VDD", "OUTS"])   # a supply between the two sides
     rows = [followers, enables, mirror]
     straps(cv, rows, nets, ["VSS", "OUTR", "OUTS"])
     for net, row in (("VDD", followers), ("VR", followers), ("VS", followers), ("EN", enables), ("NB", mirror)):
@@ -392,30 +395,39 @@ class Turned(Canvas):
         super().label(level, text, self.width - x, self.height - y)
 
 
+def shield(cv, x0, y0, x1, y1):
+    """A VSS met4 shield tied down to the met3 plate."""
+    cv.wire(M4, x0, y0, x1, y1, 0.4)
+    for t in cuts(0, math.hypot(x1 - x0, y1 - y0), 0.2, 1.0):
+        f = t / max(math.hypot(x1 - x0, y1 - y0), 1e-9)
+        cv.centred(CUT[M3], x0 + f * (x1 - x0), y0 + f * (y1 - y0), 0.2)
+
+
 def sample_hold():
     """Hold capacitors in HOLD_PATTERN. Each node is strapped by the same code, VS on a canvas
-    turned about the array's centre, so VR's bus runs north and VS's south, and each node's
-    line runs down the centre gap on its own side of a VSS shield."""
+    turned about the array's centre: VR's upper units hang from a bus to the north, and a line
+    down the gap left of the centre pair reaches its lower pair, joined across the centre. No
+    strap crosses the other node's, and VSS shields stand where a strap passes the other's units."""
     top = Canvas("raikol_sh")
-    space, mid_gap, plate = 1.2, 3.0, 2.0
+    space, lane, plate = 1.2, 2.6, 2.0          # gaps between units; the two with a line are wider
     columns = len(HOLD_PATTERN[0])
-    assert columns == 4 and len(HOLD_PATTERN) == 2, "the strapping below is drawn for two rows of four"
-    xs = [k * (MIM_SIDE + space) + (mid_gap - space if k >= columns // 2 else 0) for k in range(columns)]
+    assert len(HOLD_PATTERN) == 2 and columns % 2 == 0
+    near, far = columns // 2 - 1, columns // 2   # the centre pair
+    xs = [0.0]
+    for col in range(1, columns):
+        xs.append(xs[-1] + MIM_SIDE + (lane if col in (near, far + 1) else space))
     width, height = xs[-1] + MIM_SIDE, 2 * MIM_SIDE + space
     cx, cy = width / 2, height / 2
-    line, bus, tab_y = cx - 1.0, height + plate, MIM_SIDE / 2
-    # VSS bottom plate under all units, and the shield between the two lines tied down to it
+    bus, tab_y, line = height + plate, MIM_SIDE / 2, xs[near] - lane / 2
+    # VSS bottom plate under all units
     top.box(METAL[M3], -plate, -plate, width + plate, height + plate)
-    top.wire(M4, cx, 0, cx, height, 0.5)
-    for y in cuts(0.3, height - 0.3, 0.2, 2.0):
-        top.centred(CUT[M3], cx, y, 0.2)
-    for row, letters in enumerate(reversed(HOLD_PATTERN)):
+    for row in range(2):
         for col in range(columns):
             mim_unit(top, xs[col], row * (MIM_SIDE + space))
 
     sw, natives, pullup = switch()
     base = bus + 2.0
-    hold = natives.reach("VR", line - cx)[0] + base
+    hold = natives.reach("VR", 0.0)[0] + base
     for node, letter in (("VR", "A"), ("VS", "B")):
         cv = top if node == "VR" else Turned(top, width, height)
         # this node's units, seen from its own side: its bus row is the upper one
@@ -423,24 +435,30 @@ def sample_hold():
                 for col, one in enumerate(letters) if one == letter]
         if node == "VS":
             mine = [(columns - 1 - col, 1 - row) for col, row in mine]
-        near, far = columns // 2 - 1, columns // 2   # lower units beside this node's line, and across it
+        lower = sorted(col for col, row in mine if row == 0)
+        assert lower and lower[0] == near and set(lower) <= {near, far}, f"{node}: no strap drawn for {lower}"
         stubs = [xs[col] + MIM_SIDE / 2 for col, row in mine if row == 1]
         for x in stubs:
             cv.wire(M4, x, height - 0.3, x, bus, 0.5)
-        cv.wire(M4, min(stubs + [line]), bus, max(stubs + [line]), bus, 0.5)
-        lower = [col for col, row in mine if row == 0]
-        assert set(lower) <= {near, far} and (far not in lower or near in lower), f"{node}: no strap drawn for {lower}"
-        if near in lower:
-            cv.wire(M4, line, tab_y, line, bus, 0.5)
-            cv.wire(M4, xs[near] + MIM_SIDE - 0.5, tab_y, line, tab_y, 0.5)
+        cv.wire(M4, min(stubs + [line, cx]), bus, max(stubs + [line, cx]), bus, 0.5)
+        cv.wire(M4, line, tab_y, line, bus, 0.5)
+        cv.wire(M4, line, tab_y, xs[near] + 0.5, tab_y, 0.5)
         if far in lower:
-            for x in (xs[near] + MIM_SIDE - 0.8, xs[far] + 0.8):
-                cv.stack(x, tab_y, M4, M5)
-            cv.wire(M5, xs[near] + MIM_SIDE - 0.8, tab_y, xs[far] + 0.8, tab_y, 1.6)
+            cv.wire(M4, xs[near] + MIM_SIDE - 0.5, tab_y, xs[far] + 0.5, tab_y, 0.5)
+        # shields: under the bus and beside the line, where the other node's units are
+        others = [col for col in range(columns) if (col, 1) not in mine]
+        for col in others:
+            if col - 1 not in others:
+                end = next(k for k in range(col, columns) if k + 1 not in others)
+                shield(cv, xs[col] - 0.3, height + 0.6, xs[end] + MIM_SIDE + 0.3, height + 0.6)
+        if (near, 1) not in mine:
+            shield(cv, line + 0.75, MIM_SIDE + 0.3, line + 0.75, height + 0.6)
+        if (near - 1, 0) not in mine:
+            shield(cv, line - 0.75, 0.0, line - 0.75, MIM_SIDE)
         # the switch above the bus, and the hold node's drop from its track
-        cv.stack(line, hold, M2, M4)
-        cv.wire(M4, line, bus, line, hold, 0.5)
-        cv.label(M4, node, line, bus)
+        cv.stack(cx, hold, M2, M4)
+        cv.wire(M4, cx, bus, cx, hold, 0.5)
+        cv.label(M4, node, cx, bus)
     top.cell.add(gdstk.Reference(sw.cell, (cx, base)))
     top.cell.add(gdstk.Reference(sw.cell, (cx, height - base), rotation=math.pi))
 
@@ -455,7 +473,7 @@ def sample_hold():
         for y in ys:
             top.stack(x, y, M2, M3)
         top.wire(M3, x, min(ys), x, max(ys), STRAP_W)
-    top.label(M3, "VSS", cx, -plate / 2)
+    top.label(M3, "VSS", -plate / 2, -plate / 2)
     top.label(M3, "COL", -plate - 0.9, cy)
     top.label(M3, "VDD", width + plate + 0.9, cy)
     control = cx + natives.span["SHR", natives.gate["SHR"]][0] + 0.2, natives.gate["SHR"] + base

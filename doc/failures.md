@@ -54,8 +54,12 @@ Each note gives what failed, its cause and the fix.
   without it, and LVS read them as open. Fix: NPC over the contacts' full extent.
 - With met4 over the whole of each MIM unit, Magic counted its overlap with the met3 plate
   under the MIM: 61 fF on each hold node and 7.4 fF from VR to VS. Fix: each top plate reached
-  through a met4 cross of single via3 rows, and tracks only as long as their straps need,
-  29 fF and 1.7 fF.
+  through a met4 cross of single via3 rows, and tracks only as long as their straps need.
+- Each hold node's met5 bridge over the other node's line added 0.6 fF from VR to VS, and each
+  strap beside a unit of the other node 0.2 fF. With 2.5 fF in all, the readout bench at tt
+  read 2.4 mV of CDS offset on the extracted core against 1.1 mV on the schematic. Fix: straps
+  with no crossing, VSS met4 shields where a strap passes the other node's units, and the
+  buffers' VSS gate track between their VR and VS tracks: 0.57 fF in all, 1.5 mV.
 - With the VS half drawn as the VR half turned about the centre, a slip in the strapping
   appeared in both halves at once and left four units on each node, so LVS could not see it.
   Fix: the units come from an explicit pattern, and each node is strapped from it by the same

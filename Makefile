@@ -6,11 +6,14 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := crossings/raikol_crossings.toml
 SIGNOFF_JOBS ?= 2
+CORE := raikol_sink raikol_sh raikol_buffers
+CORE_GDS := $(CORE:%=build/gds/%.gds)
+CORE_PNG := $(CORE:%=doc/layout_%.png)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl test pytest signoff readout estimate gmid cases crossings clean
+.PHONY: all venv rtl layout layout-plots test pytest signoff readout estimate gmid cases crossings clean
 
-all: venv rtl
+all: venv rtl layout
 
 # pinned Python environment
 venv: $(VENV)/installed
@@ -19,6 +22,18 @@ $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# drawn core: raikol_sink, raikol_sh, raikol_buffers
+layout: $(CORE_GDS)
+
+$(CORE_GDS) &: layout/raikol_core.py $(VENV)/installed
+	$(PYTHON) layout/raikol_core.py build/gds
+
+# layout plots for the docs
+layout-plots: $(CORE_PNG)
+
+$(CORE_PNG) &: layout/plot_core.py $(CORE_GDS)
+	$(PYTHON) layout/plot_core.py build/gds doc
 
 # sequencer for the channel bench (ngspice d_cosim)
 rtl: build/rtl/raikol_sequencer.vvp

@@ -68,6 +68,24 @@ Each note gives what failed, its cause and the fix.
   than one after the wake-up shutter, which read as 1.7 mV of CDS error against the reference
   frame. Fix: the channel bench scales the reference's CDS to each row's own FD signal.
 
+## Layout
+- Gate contacts 0.19 um from the diffusion broke Magic's rule of 0.235 um from a poly contact to
+  p+ diffusion on the pfets. Fix: every gate contact 0.32 um from its diffusion.
+- NPC drawn only over the centres of the gate contacts left the outer contacts of long gates
+  without it, and LVS read them as open. Fix: NPC over the contacts' full extent.
+- With met4 over the whole of each MIM unit, Magic counted its overlap with the met3 plate
+  under the MIM: 61 fF on each hold node and 7.4 fF from VR to VS. Fix: each top plate reached
+  through a met4 cross of single via3 rows, and tracks only as long as their straps need.
+- Each hold node's met5 bridge over the other node's line added 0.6 fF from VR to VS, and each
+  strap beside a unit of the other node 0.2 fF. With 2.5 fF in all, the readout bench at tt
+  read 2.4 mV of CDS offset on the extracted core against 1.1 mV on the schematic. Fix: straps
+  with no crossing, VSS met4 shields where a strap passes the other node's units, and the
+  buffers' VSS gate track between their VR and VS tracks: 0.57 fF in all, 1.5 mV.
+- With the VS half drawn as the VR half turned about the centre, a slip in the strapping
+  appeared in both halves at once and left four units on each node, so LVS could not see it.
+  Fix: the units come from an explicit pattern, and each node is strapped from it by the same
+  code on its own, turned, canvas.
+
 ## Tools
 - The gm/ID generator stopped interpolating because gm/ID ripples in the last digit in deep
   subthreshold. Fix: keep only the points where gm/ID strictly falls.

@@ -219,16 +219,21 @@ def budget(channel, bias):
 
 
 # g and C at 5 uA from benches/column.sp (signoff sim, schematic) at each corner; r_series
-# from the row-select drop in benches/pixel_transfer.sp (4-5 mV at 5 uA) plus half the
-# 1.35 kohm ladder; r_switch and tau_buffer from the sample-and-hold and buffer block runs.
+# from the row-select drop in benches/pixel_transfer.sp (4-6 mV at 5 uA) plus half the
+# 1.76 kohm ladder at the corner's sheet resistance and temperature; r_switch and tau_buffer
+# from the sample-and-hold and buffer block runs (ss_hot: the same track setup as
+# benches/column.sp, a 1 uA step into the hold node and an AC probe at the output).
 CORNERS = {
-    "tt": Channel("tt", c_column=4.41e-12, g_column=79.8e-6, bias=5e-6, r_series=1.6e3,
+    "tt": Channel("tt", c_column=4.13e-12, g_column=75.5e-6, bias=5e-6, r_series=1.75e3,
                   r_switch=4e3, c_hold=1.0e-12, tau_buffer=8e-9),
-    "ss_cold": Channel("ss_cold", c_column=4.67e-12, g_column=86.4e-6, bias=5e-6,
-                       r_series=1.7e3, r_switch=5.8e3, c_hold=1.0e-12,
+    "ss_cold": Channel("ss_cold", c_column=4.42e-12, g_column=81.4e-6, bias=5e-6,
+                       r_series=1.62e3, r_switch=5.8e3, c_hold=1.0e-12,
                        tau_buffer=10e-9),
-    "ff_hot": Channel("ff_hot", c_column=4.16e-12, g_column=72.2e-6, bias=5e-6,
-                      r_series=1.5e3, r_switch=3e3, c_hold=1.0e-12,
+    "ss_hot": Channel("ss_hot", c_column=4.30e-12, g_column=66.8e-6, bias=5e-6,
+                      r_series=2.40e3, r_switch=4.4e3, c_hold=1.0e-12,
+                      tau_buffer=4.5e-9),
+    "ff_hot": Channel("ff_hot", c_column=3.88e-12, g_column=69.3e-6, bias=5e-6,
+                      r_series=1.92e3, r_switch=3e3, c_hold=1.0e-12,
                       tau_buffer=6e-9),
 }
 

@@ -8,6 +8,32 @@ Each note gives what failed, its cause and the fix.
   so with FD at VDD the row select sits at the edge of triode. A row select four times wider
   still gave 5.5 %. Fix: a regular-Vt follower (W 2, L 0.25) under the lvt row select, 1.1 %.
 - A row select at L 0.15 gave 4 to 5 %: the short-channel halo raises its threshold. Fix: L 0.25.
+- At ss_hot the regular follower (W 2, L 0.25) under the 6 / 0.25 row select sagged 2.06 %.
+  Hot, the row select's triode resistance rises while its overdrive stays small, and its
+  drop grows from 3 to 6 mV over the top 200 mV of FD. Fix: a follower of W/L 6.4 (W 1.6,
+  L 0.25) under a row select of L 0.3, 1.35 % at ss_hot. The column level at reset at ss_cold
+  falls from 0.709 to 0.695 V, and the bottom of a 400 mV step stays at 0.31 V.
+- The column assumed a 3 um pitch, which a pixel with a 6 um row select cannot have, and took
+  the coupling to its neighbours at 50 aF/um where the kit's rule gives 83 aF/um at 0.3 um.
+  Fix: a 6.5 um pitch whose area sum stands in the pixel file, and a column rescaled to it
+  (1.76 kohm and 0.785 pF of wire, the load from the kit's Magic rules on one row of the
+  pixel's wiring). The FD MIM moved over the reset well and the readout strip.
+- A row select split into two fingers of 3 um, to shrink the pitch, sagged 2.38 % at ss_hot
+  against 2.06 % for one finger of 6 um (pixel_transfer, old sizes). Fix: one finger across
+  the pixel.
+- The two lvt followers of the plan, each under a row select of at least three times its
+  W/L, against the chosen one, on the rescaled column (schematic, ranges over tt, ss_cold,
+  ss_hot and ff_hot):
+
+  | follower (row select) | slope deviation (%) | column at reset, ss_cold (V) | INL (mV) | settling (us) | column tau (ns) |
+  |---|---|---|---|---|---|
+  | lvt 2 / 0.25, W/L 8 (lvt 6 / 0.25) | 18.0 to 23.9 | 0.818 | 2.85 to 6.29 | 0.617 to 0.722 | 50 to 62 |
+  | lvt 0.5 / 0.5, W/L 1 (lvt 6 / 0.3) | 2.31 to 3.97 | 0.738 | 0.40 to 1.16 | 0.848 to 1.071 | 101 to 132 |
+  | nfet_01v8 1.6 / 0.25, W/L 6.4 (lvt 6 / 0.3), chosen | 0.85 to 1.35 | 0.695 | 0.65 to 1.61 | 0.630 to 0.737 | 54 to 64 |
+
+  The lvt follower at W/L 8 misses the 2 % row by ten times. The one at W/L 1 runs in strong
+  inversion, so it misses the 2 % row and the 80 ns column time constant, and settles in
+  1.07 us at ss_hot. Fix: the regular-Vt follower, which meets every row.
 - The reset release kicked FD about 0.1 V above VDD, with C_FD only 2.3 fF from the devices.
   Fix: a 2 x 2 um MIM on FD; the kick now leaves FD 23 to 30 mV above VDD, about one thermal
   voltage, where it stays through both samples and cancels in CDS.

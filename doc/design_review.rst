@@ -7,8 +7,9 @@ gives the failing case, its severity, the fix or the reason for none, and the be
 that covers it with its result at the four sign-off corners (tt, ss_cold, ss_hot, ff_hot).
 Results come from ``signoff run signoff/raikol.toml`` unless another command is named, on
 schematics with estimated wire loads for the pixel, column and drivers and on the extracted
-layout for the sink, sample-and-hold and buffers. Rows named in the last column are rows of
-``signoff/raikol.toml`` or of the block configurations, and they gate CI.
+layout for the sink, sample-and-hold and buffers. Four figures separated by slashes are tt /
+ss_cold / ss_hot / ff_hot. Rows named in the bench column are rows of ``signoff/raikol.toml``
+or of the block configurations, and they gate CI.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +29,14 @@ layout for the sink, sample-and-hold and buffers. Rows named in the last column 
        (the lvt follower sagged 18 % at the top, see the README)
      - ``pixel_transfer`` (row review_dead_zone, at most 2 %); ``linearity`` with frames at 0,
        25 and 50 mV; ``channel`` cds_gain
-     - RESULT_R1
+     - slope deviation 0.85 / 1.16 / 1.35 / 1.03 %; INL 0.88 / 1.29 / 0.72 / 0.42 mV; cds_gain 0.719 / 0.705 / 0.700 / 0.729
    * - R2. A grounded column in power-down draws the deselected rows' leakage
      - ff_hot with PRE holding COL at 0 V: about 0.65 uA through 1,079 row selects
      - high
      - COL floats in power-down and PRE is a pulse at wake only; ``raikol_column`` carries the
        deselected rows as one lumped follower and row-select pair
      - ``channel`` pd_current_na at ff_hot from a transient; wake_us starting with COL at VDD
-     - RESULT_R2
+     - 4.99 nA at ff_hot; wake-up 2.48 us at every corner, starting with COL at VDD
    * - R3. An open native hold switch conducts when COL nears VSS
      - ff_hot and tt, over-range pixel: the open reset switch conducts at Vgs = 0 and VR droops
      - high
@@ -43,14 +44,14 @@ layout for the sink, sample-and-hold and buffers. Rows named in the last column 
        open
      - ``overrange`` (rows review_overrange_droop and review_overrange_order); ``sh`` on the
        block alone (row sh_hold_droop); planted fault sh_bypassed_tswitch
-     - RESULT_R3
+     - droop 0.37 / 0.24 / 0.23 / 0.51 mV on the extracted core (0.002 to 0.003 mV on the schematic); order met at every corner; block row 0.27 / 0.18 / 0.20 / 0.41 mV; the fault's droop reaches 213 mV at tt
    * - R4. The floating diffusion moves during the sample windows
      - ff_hot: reset-pfet leakage and the reset-release kick move FD
      - medium
      - reset pfet L 1 um; RST_N release slowed by ``raikol_rowdrv``; a 2 x 2 um MIM on FD
      - ``readout`` with 3 us waits (rows review_fd_hold, review_output_hold,
        review_dark_drift); ``drivers`` (row review_reset_release, 40 to 120 ns)
-     - RESULT_R4
+     - FD slope -0.08 / -0.05 / -0.05 / -0.12 mV/us; output slope at most -0.085 mV/us; dark drift 0.25 / 0.18 / 0.12 / 0.33 mV; release 63 / 109 / 110 / 43 ns
    * - R5. Unequal supplies, and a power-down that is not fail-safe
      - VDD 1.98 V with vddd 1.62 V, or vddd off
      - medium
@@ -59,7 +60,7 @@ layout for the sink, sample-and-hold and buffers. Rows named in the last column 
      - ``supplies``, vddd at the other end of its range (row review_unequal_supplies);
        ``linearity`` at vddd 1.62 and 1.98 V (row review_unequal_linearity); ``unpowered``,
        vddd at 0 V (row review_unpowered)
-     - RESULT_R5
+     - cds_gain 0.719 / 0.705 / 0.700 / 0.729 with vddd at the other end; INL at most 1.38 mV over both vddd values; 0.17 / 0.09 / 3.5 / 6.2 nA with vddd at 0 V
    * - R6. The model and the transistors time different falling steps
      - ss_cold: a model fed the follower's gm alone misses the row select and ladder in series
      - medium
@@ -67,7 +68,7 @@ layout for the sink, sample-and-hold and buffers. Rows named in the last column 
        estimator integrates C de/dt = -I_B + I_SF(e)
      - ``column`` (row budget_column_tau); ``tests/test_estimator.py``; the model bench is not
        built yet and stands in ``signoff/pending``
-     - RESULT_R6
+     - column tau 55.4 / 55.0 / 65.2 / 56.7 ns (at most 80); estimator tests pass; model agreement pending
    * - R7. The CDS output is valid for about 30 ns a row
      - ss_cold: the next row's SHR edge pulls OUTR 20 mV some 55 ns after the hold; an ADC that
        samples on READY's falling edge races it
@@ -78,20 +79,20 @@ layout for the sink, sample-and-hold and buffers. Rows named in the last column 
        four mirror units (10 uA) in each buffer sink for that kick-back
      - ``channel`` (rows review_adc_spread and review_adc_settled); ``buffers`` on the block
        alone (row buffers_adc_settle, at most 80 ns)
-     - RESULT_R7
+     - read spread 0.002 / 0.002 / 0.014 / 0.002 mV; reads against the reference at most 0.15 / 0.09 / 0.14 / 0.25 mV; block row 49 / 53 / 59 / 46 ns (extracted)
    * - R8. Slow, low supply and hot is the slowest corner and misses the row-select row
      - ss_hot: settling 0.755 us and dCOL/dFD sagging 2.06 % against 2 %
      - medium
      - ss_hot is a sign-off corner; the pixel is resized for margin there
      - every row at ss_hot
-     - RESULT_R8
+     - every row met at ss_hot: settling 0.749 us, slope deviation 1.35 %, column tau 65.2 ns
    * - R9. The pixel does not fit the pitch that the column assumes
      - a 3 um pitch cannot hold the pixel's devices, and the column's length and junction load
        follow from the pitch
      - medium
-     - RESULT_R9_FIX
+     - a 6.5 um pitch with a 63 % fill factor, its area sum in the pixel file; the FD MIM over the reset well and readout strip; the column scaled to 7,020 um of 0.5 um met2 and to the resized rows
      - ``readout``, ``linearity``, ``column`` and ``channel`` with the rescaled column
-     - RESULT_R9
+     - column 3.9 to 4.4 pF and 67 to 81 uS at the sink (``column``); settling and INL as in R1 and R8
    * - R10. Wake-up is timed from BIAS_EN and judged on the bench photodiode's memory
      - ff_hot: row 0 sat 0.72 mV from row 3 because the bench photodiode's state carried over
      - medium
@@ -99,14 +100,14 @@ layout for the sink, sample-and-hold and buffers. Rows named in the last column 
        a second channel in the same bench, with the same shutter and light and three times
        longer sample windows, scaled to the row's own FD signal
      - ``channel`` (rows wakeup and review_first_row, within 1 mV)
-     - RESULT_R10
+     - wake_us 2.477 / 2.478 / 2.478 / 2.477 us; first-row error -0.29 / -0.24 / -0.19 / -0.36 mV
    * - R11. wake and rst_n reach the sequencer unsynchronised
      - a wake edge near a clock edge splits the state, counter and outputs for a cycle
      - medium
      - a two-flop synchroniser on wake; reset asserted at once and released on the clock
      - the sequencer's Icarus bench with wake at every clock phase is not built yet (in
        ``signoff/pending``); ``channel`` runs the synchronised sequencer
-     - RESULT_R11
+     - ``channel`` and ``supplies`` run the synchronised sequencer at every corner; the phase sweep is open
    * - R12. TX rises on the reset sample's hold edge
      - ss_cold: TX 1 to 5 ns ahead of SHR falling moves the dark offset 0.2 to 0.3 mV, and the
        offset moved 0.3 mV with the time step
@@ -115,7 +116,7 @@ layout for the sink, sample-and-hold and buffers. Rows named in the last column 
        at a fixed 0.5 ns maximum step
      - ``readout`` offset at ss_cold with the gap at 2, 1, 0.5 and 0.2 ns steps (a scratch run
        of the bench)
-     - RESULT_R12
+     - offset at ss_cold 0.994 / 1.005 / 0.993 / 1.002 mV at 2, 1, 0.5 and 0.2 ns, where the review saw 0.55 to 0.87 mV without the gap
    * - P1. SEL driven from vddd clamps the column when vddd is below VDD
      - VDD 1.98 V, vddd 1.62 V: the row select's gate at 1.62 V caps the column, and dim pixels
        read black
@@ -123,14 +124,14 @@ layout for the sink, sample-and-hold and buffers. Rows named in the last column 
      - as R5: every control reaches the channel through a VDD-powered stage
      - ``supplies`` and ``linearity`` at unequal supplies (rows review_unequal_supplies and
        review_unequal_linearity)
-     - RESULT_P1
+     - confirmed first: with SEL from vddd the ``supplies`` bench gave cds_gain 0.497 at ff_hot (vddd 1.62 V); now 0.700 to 0.729, and INL at most 1.38 mV
    * - P2. Falling settling timed from the end of the TX pulse
      - a step timed from TX falling has done most of its slewing before timing starts
      - high for the model; none for the transistors
      - the readout bench already times the falling step from TX rising, with the whole
        400 mV to come; the model's bench must time it the same way (its pending row says so)
      - ``readout`` (rows settle and settle_mismatch); ``tests/test_settling.py``
-     - RESULT_P2
+     - settle 0.656 / 0.682 / 0.749 / 0.642 us from TX rising; the 40-run set 0.643 to 0.738 us
    * - P3. The wake-up row accepts an unsettled sample whose reference has the same error
      - a window too short for the slowest corner leaves the first row and the steady rows
        short by the same amount, so wake_us still passes
@@ -138,4 +139,4 @@ layout for the sink, sample-and-hold and buffers. Rows named in the last column 
      - the first row and the steady lit rows are judged against the long-window reference
        frame of R10
      - ``channel`` (rows wakeup, review_first_row and review_adc_settled)
-     - RESULT_P3
+     - first-row error within 0.36 mV and the steady rows within 0.25 mV of the reference at every corner

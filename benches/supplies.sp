@@ -1,8 +1,6 @@
 Raikol whole channel with the sequencer's supply at the other end of its range
-* VDD follows the corner and vddd sits at the other end of 1.62-1.98 V (1.62 V when VDD is
-* above the middle of the range, else 1.98 V), so a control that reached the channel at vddd
-* would clamp the column (SEL) or leave a pfet half on (RST_N, BIAS_EN).
 .param t_wake = 1u
+* vddd at the other end of 1.62-1.98 V from VDD
 .param digital = {vdd > 1.8 ? 1.62 : 1.98}
 .include benches/common/sequenced.sp
 

@@ -44,7 +44,7 @@ or of the block configurations, and they gate CI.
        open
      - ``overrange`` (rows review_overrange_droop and review_overrange_order); ``sh`` on the
        block alone (row sh_hold_droop); planted fault sh_bypassed_tswitch
-     - droop 0.37 / 0.24 / 0.23 / 0.51 mV on the extracted core (0.002 to 0.003 mV on the schematic); order met at every corner; block row 0.27 / 0.18 / 0.20 / 0.41 mV; the fault's droop reaches 213 mV at tt
+     - droop 0.37 / 0.24 / 0.23 / 0.51 mV on the extracted core (0.002 to 0.003 mV on the schematic); order met at every corner; block row 0.27 / 0.18 / 0.20 / 0.41 mV, and 0.89 mV at the crossing ss, 1.98 V, -20 C (``make crossings``), where the tracking VS falls 1.08 V beside the held VR; the fault's droop reaches 213 mV at tt
    * - R4. The floating diffusion moves during the sample windows
      - ff_hot: reset-pfet leakage and the reset-release kick move FD
      - medium

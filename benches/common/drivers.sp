@@ -1,9 +1,4 @@
 * Control drivers between the sequencer and the channel
-* Each line leaves the digital supply through a kit buffer and reaches its block through a kit
-* buffer powered from VDD, so a high line sits at VDD whatever vddd is. The VDD buffer's hvt
-* input stage stays off at a 0.36 V supply difference, and with vddd at 0 V its output is low.
-* RST_N goes through the kit level shifter and the slow VDD-powered stage raikol_rowdrv. Each
-* line carries an estimated 20 fF of routing.
 .include ../../spice/raikol_rowdrv.sp
 
 .subckt raikol_bench_drivers VDD VDDD VSS BIAS_EN_IN PRE_IN RST_IN TX_IN SEL_IN SHR_IN SHS_IN EN_IN
@@ -20,6 +15,8 @@ xen_low EN_IN VSS VSS VDDD VDDD en_low sky130_fd_sc_hd__buf_2
 xrst_low RST_IN VSS VSS VDDD VDDD rst_low sky130_fd_sc_hd__buf_2
 
 * VDD side
+* A high line sits at VDD whatever vddd is. The kit buffer's hvt input stage stays off at a
+* 0.36 V supply difference, and with vddd at 0 V its output is low.
 xbias bias_low VSS VSS VDD VDD BIAS_EN sky130_fd_sc_hd__buf_2
 xpre pre_low VSS VSS VDD VDD PRE sky130_fd_sc_hd__buf_2
 xtx tx_low VSS VSS VDD VDD TX sky130_fd_sc_hd__buf_2
@@ -32,7 +29,7 @@ xen en_low VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
 xshift rst_low VSS VDD VDDD VDD rst_high sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
 xfinal VDD VSS rst_high RST_N raikol_rowdrv
 
-* routing
+* routing, estimated
 cbias BIAS_EN VSS 20f
 cpre PRE VSS 20f
 ctx TX VSS 20f

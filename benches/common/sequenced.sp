@@ -1,13 +1,10 @@
 * Channel under its sequencer, with a bench photodiode and switched ADC loads
-* The including deck sets digital (the sequencer's supply) and t_wake. The channel starts
-* powered down with the column floated up; at t_wake the sequencer (Icarus through d_cosim,
-* 20 MHz clock) wakes it and reads rows that alternate lit and dark, so each ADC sample starts
-* from the far extreme that the previous row left on the ADC capacitor.
 .include ../../spice/raikol_channel.sp
 .include drivers.sp
 .include reference.sp
 .include photodiode.sp
 
+* the including deck sets digital (the sequencer's supply) and t_wake
 .param light = 1.0
 .param cycle = 50n
 * the third clock edge after wake: two synchroniser stages, then the registered outputs
@@ -49,6 +46,8 @@ xdrivers vdd vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 * light: a packet inside the wake-up shutter's transfer and inside rows 0, 2 and 4
+* Lit and dark rows alternate, so each ADC sample starts from the far extreme that the row
+* before left on the ADC capacitor.
 * The shutter dumps what the photodiode gathered before wake-up, so row 0 starts from the same
 * photodiode state as the rows after a dark one.
 vlight light 0 PWL(0 0

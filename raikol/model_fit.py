@@ -1,0 +1,155 @@
+"""Fits of the real-number model's laws to block-run tables (numpy only).
+
+The follower law is the EKV forward current with the body effect,
+    I = 2 n beta U_T^2 ln^2(1 + exp((V_P - v_s) / 2 U_T)),
+    V_P = v_g - V_T0 - gamma (sqrt(v_g - V_T0 + (sqrt(phi) + gamma/2)^2) - sqrt(phi) - gamma/2),
+    n = 1 + gamma / (2 sqrt(V_P + phi)),
+fitted on log current by Levenberg-Marquardt.  Sinks are
+    I(v) = I_B0 (1 + lambda (v - v_ref)) (1 - exp(-v / v_knee)),
+and conductances and capacitances are straight lines in the node voltage.
+"""
+
+import math
+
+import numpy as np
+
+
+class FitError(Exception):
+    pass
+
+
+def softplus(y):
+    y = np.asarray(y, dtype=float)
+    return np.where(y > 30.0, y + np.log1p(np.exp(-np.minimum(y, 700.0))),
+                    np.log1p(np.exp(np.minimum(y, 30.0))))
+
+
+def pinch_off(vg, vt0, gamma, phi):
+    """EKV pinch-off voltage V_P(v_g) and slope factor n, the body effect included."""
+    root = math.sqrt(phi) + gamma / 2.0
+    vp = np.asarray(vg, dtype=float) - vt0 - gamma * (
+        np.sqrt(np.maximum(np.asarray(vg, dtype=float) - vt0 + root * root, 1e-12)) - root)
+    n = 1.0 + gamma / (2.0 * np.sqrt(np.maximum(vp + phi, 1e-6)))
+    return vp, n
+
+
+def ekv(beta, vt0, gamma, phi, ut, vg, vs):
+    """EKV forward current I = 2 n beta U_T^2 ln^2(1 + exp((V_P - v_s) / 2 U_T))."""
+    vp, n = pinch_off(vg, vt0, gamma, phi)
+    return 2.0 * n * beta * ut * ut * softplus((vp - np.asarray(vs, dtype=float)) / (2.0 * ut)) ** 2
+
+
+def levenberg_marquardt(residuals, start, iterations=200, tolerance=1e-12):
+    """Minimise sum(residuals(p)**2) from start; numerical Jacobian."""
+    params = np.asarray(start, dtype=float)
+    damping = 1e-3
+    current = residuals(params)
+    cost = float(current @ current)
+    for _ in range(iterations):
+        jacobian = np.empty((current.size, params.size))
+        for index in range(params.size):
+            step = 1e-6 * max(abs(params[index]), 1e-3)
+            trial = params.copy()
+            trial[index] += step
+            jacobian[:, index] = (residuals(trial) - current) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ current
+        improved = False
+        while damping < 1e12:
+            shift = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+            trial = params + shift
+            candidate = residuals(trial)
+            if np.all(np.isfinite(candidate)) and float(candidate @ candidate) < cost:
+                params, current = trial, candidate
+                new_cost = float(current @ current)
+                converged = cost - new_cost < tolerance * max(cost, 1e-30)
+                cost = new_cost
+                damping = max(damping / 10.0, 1e-12)
+                improved = True
+                break
+            damping *= 10.0
+        if not improved or converged:
+            break
+    return params, cost
+
+
+def fit_ekv(vg, vs, current, ut, low, high):
+    """beta, V_T0, gamma, phi of the EKV law over points with low <= current <= high.
+
+    Returns the parameters and the rms error of the log current (natural log units)."""
+    vg, vs, current = (np.asarray(a, dtype=float) for a in (vg, vs, current))
+    keep = (current >= low) & (current <= high)
+    if keep.sum() < 10:
+        raise FitError(f"only {int(keep.sum())} points between {low:.2e} and {high:.2e} A")
+    vg, vs, current = vg[keep], vs[keep], current[keep]
+    target = np.log(current)
+
+    def residuals(p):
+        log_beta, vt0, gamma, phi = p
+        if not (0.0 <= gamma <= 2.0 and 0.2 <= phi <= 2.0):
+            return np.full(target.size, 1e3)
+        model = ekv(math.exp(log_beta), vt0, gamma, phi, ut, vg, vs)
+        return np.log(np.maximum(model, 1e-30)) - target
+
+    best = None
+    for gamma in (0.2, 0.5, 0.9):
+        for vt0 in (-0.2, 0.2, 0.5, 0.8):
+            for log_beta in (math.log(1e-5), math.log(1e-4), math.log(1e-3)):
+                params, cost = levenberg_marquardt(residuals, [log_beta, vt0, gamma, 0.8],
+                                                   iterations=40)
+                if best is None or cost < best[1]:
+                    best = (params, cost)
+    params, cost = levenberg_marquardt(residuals, best[0], iterations=400)
+    rms = math.sqrt(cost / target.size)
+    return {"beta": math.exp(params[0]), "vt0": float(params[1]), "gamma": float(params[2]),
+            "phi": float(params[3])}, rms
+
+
+def fit_line(x, y):
+    """Least-squares straight line: (value at x_ref = 0 offset, slope)."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.size < 2 or np.ptp(x) == 0:
+        raise FitError("a line needs two distinct points")
+    slope, offset = np.polyfit(x, y, 1)
+    return float(offset), float(slope)
+
+
+def fit_sink(voltage, current, v_ref, span):
+    """I_B0, lambda, v_knee of a sink swept from 0 V; span = (low, high) of the straight part."""
+    voltage, current = np.asarray(voltage, dtype=float), np.asarray(current, dtype=float)
+    straight = (voltage >= span[0]) & (voltage <= span[1])
+    if straight.sum() < 3:
+        raise FitError("the sink sweep has too few points in its straight part")
+    offset, slope = fit_line(voltage[straight] - v_ref, current[straight])
+    if offset <= 0:
+        raise FitError(f"sink current {offset:.3e} A is not positive")
+    line = offset * (1.0 + slope / offset * (voltage - v_ref))
+    low = (voltage > 0.0) & (voltage < span[0]) & (current > 0.05 * offset) & \
+          (current < 0.95 * line)
+    if low.sum() < 2:
+        raise FitError("the sink sweep shows no knee below its straight part")
+    knees = -voltage[low] / np.log(1.0 - current[low] / line[low])
+    return {"ib": offset, "lambda": slope / offset, "knee": float(np.median(knees))}
+
+
+def read_table(path, columns):
+    """Rows of a whitespace table with a header line, as arrays; fails on garbled lines."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except FileNotFoundError:
+        raise FitError(f"{path}: table is missing") from None
+    if len(lines) < 3:
+        raise FitError(f"{path}: table has {len(lines)} lines")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != columns:
+            raise FitError(f"{path}: line {number} has {len(fields)} fields, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise FitError(f"{path}: line {number} is not numeric") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise FitError(f"{path}: non-finite values")
+    return table.T

@@ -11,7 +11,7 @@ CORE_GDS := $(CORE:%=build/gds/%.gds)
 CORE_PNG := $(CORE:%=doc/layout_%.png)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plots test pytest signoff readout estimate gmid cases crossings clean
+.PHONY: all venv rtl sequencer layout layout-plots test pytest signoff readout estimate gmid cases crossings clean
 
 all: venv rtl layout
 
@@ -41,6 +41,10 @@ rtl: build/rtl/raikol_sequencer.vvp
 build/rtl/raikol_sequencer.vvp: rtl/raikol_sequencer.sv tb/raikol_sequencer_cosim.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
+
+# the sequencer's Icarus benches by hand: self-checking bench around the model, reset test
+sequencer:
+	IVERILOG=$(IVERILOG) tb/run_sequencer.sh build/sequencer
 
 test: pytest signoff
 

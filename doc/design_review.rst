@@ -105,9 +105,13 @@ or of the block configurations, and they gate CI.
      - a wake edge near a clock edge splits the state, counter and outputs for a cycle
      - medium
      - a two-flop synchroniser on wake; reset asserted at once and released on the clock
-     - the sequencer's Icarus bench with wake at every clock phase is not built yet (in
-       ``signoff/pending``); ``channel`` runs the synchronised sequencer
-     - ``channel`` and ``supplies`` run the synchronised sequencer at every corner; the phase sweep is open
+     - ``sequencer`` (rows sequencer_bench and sequencer_reset): wake edges, rising and falling,
+       at every 0.5 ns of the 50 ns clock, wake dropped in every state, and the reset test;
+       ``channel`` and ``supplies`` run the synchronised sequencer at every corner
+     - ``make sequencer``: 0 failures, 0 unknown outputs; a wake edge reaches the outputs 100.5
+       to 150.0 ns after it (two to three cycles) at every phase. Run with a stand-in for the
+       model's ports, as the real-number model is not in this tree yet: the CDS checks wait
+       for it
    * - R12. TX rises on the reset sample's hold edge
      - ss_cold: TX 1 to 5 ns ahead of SHR falling moves the dark offset 0.2 to 0.3 mV, and the
        offset moved 0.3 mV with the time step

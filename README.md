@@ -93,6 +93,15 @@ After wake the sequencer pulses PRE for 3 cycles, empties the photodiode (reset 
 together for 4 cycles) and waits 12 cycles for the bias before the first row. BIAS_EN and EN
 stay high while wake is high. The first signal sample is held 2.48 us after wake rises.
 
+The `sequencer` bench (`tb/run_sequencer.sh`, Icarus) runs the sequencer with the real-number
+model on its lines. It checks every state's length in cycles against the parameters, the order
+of the controls (SHR and SHS apart; TX inside SEL but for the wake-up shutter; PRE only in the
+wake-up; an idle cycle before each SHR and each TX), the dark and lit CDS, wake dropped in every
+state, and wake edges at every 0.5 ns of the clock period: a wake edge reaches the outputs
+two to three clock periods after it, and the sequence that follows is whole. Its reset test
+counts outputs that are unknown in and after a reset, from power-up with every flop unknown and
+from a running row, with wake high and low.
+
 ## What
 
 ### Signal interface
@@ -181,15 +190,16 @@ Tests (the Python tests, then `signoff run` on every configuration in `signoff/`
     make test
 
 Other targets: `make layout` (the core GDS under `build/gds`), `make layout-plots`, `make
-estimate`, `make crossings` (each block's shortest bench at the crossings of the supply,
-temperature and passive ranges, outside CI; its record is `doc/crossings.md`, failures too).
+estimate`, `make sequencer` (the sequencer's Icarus benches, under `build/sequencer`), `make
+crossings` (each block's shortest bench at the crossings of the supply, temperature and
+passive ranges, outside CI; its record is `doc/crossings.md`, failures too).
 `.ci/run` installs the system packages it uses and calls `make test`.
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf subcircuit a file, and the channel top |
 | `benches/` | ngspice decks: readout, linearity, channel, supplies, unpowered, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel |
-| `rtl/`, `tb/` | the sequencer and its d_cosim wrapper |
+| `rtl/`, `tb/` | the sequencer, its d_cosim wrapper, its self-checking bench around the model, its reset test and their script |
 | `layout/` | the core's drawing script and its plot generator |
 | `raikol/` | settling estimator, settling and linearity measurements, gm/ID generator |
 | `signoff/` | the configurations, the locked limits and the pending list |

@@ -93,6 +93,10 @@ Each note gives what failed, its cause and the fix.
 - The bench photodiode lags: at tt a lit row after a dark one carried 2.5 mV less FD signal
   than one after the wake-up shutter, which read as 1.7 mV of CDS error against the reference
   frame. Fix: the channel bench scales the reference's CDS to each row's own FD signal.
+- The sequencer bench's first wake-phase sweep reported a late start for the wake edge at
+  25 ns, on the falling clock edge where the checker samples: the checker read the new wake
+  level before the process that records the edge's time had run. Fix: the checker keeps the
+  wake level together with the edge's time.
 
 ## Layout
 - Gate contacts 0.19 um from the diffusion broke Magic's rule of 0.235 um from a poly contact to

@@ -41,6 +41,8 @@ xload_signal_ref outs_ref 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 .save v(vdd) v(wake) v(shs) v(adc_reset) v(adc_signal) v(xchan.xpix.fd) i(vsupply) i(vdigital)
 .save v(outr_ref) v(outs_ref) v(xref.xpix.fd)
+* the wake-up waveform for the datasheet's plots
+.save v(bias_en) v(pre) v(rst_n) v(tx) v(sel) v(shr) v(ready) v(outr) v(outs)
 .options method=gear
 
 .control
@@ -147,5 +149,10 @@ echo "cds_reference_mv = $&cds_reference_mv"
 echo "fd_signal_mv = $&fd_signal_mv"
 echo "fd_first_mv = $&fd_first_mv"
 echo "fd_reference_mv = $&fd_reference_mv"
+
+* waveform for doc/datasheet_plots.py: the sequencer's lines at the channel and the two outputs
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt wake bias_en pre rst_n tx sel shr shs ready outr outs
 .endc
 .end

@@ -11,7 +11,7 @@ CORE_GDS := $(CORE:%=build/gds/%.gds)
 CORE_PNG := $(CORE:%=doc/layout_%.png)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plots test pytest signoff readout estimate gmid cases crossings clean
+.PHONY: all venv rtl layout layout-plots datasheet test pytest signoff readout estimate gmid cases crossings clean
 
 all: venv rtl layout
 
@@ -42,6 +42,12 @@ build/rtl/raikol_sequencer.vvp: rtl/raikol_sequencer.sv tb/raikol_sequencer_cosi
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
 
+# datasheet plots and key-parameter table from the last whole run; name that run's commit
+DATASHEET_RUN ?= signoff run of signoff/raikol.toml, commit <to be filled>
+
+datasheet: venv
+	$(PYTHON) doc/datasheet_plots.py build/signoff/raikol doc --run "$(DATASHEET_RUN)"
+
 test: pytest signoff
 
 pytest: venv
@@ -65,6 +71,7 @@ gmid: venv
 
 cases: venv
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/make_datasheet_cases.py
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside
 # CI; the record is committed, failures too

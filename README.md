@@ -95,6 +95,8 @@ stay high while wake is high. The first signal sample is held 2.48 us after wake
 
 ## What
 
+The datasheet, a draft: `doc/datasheet.md`, with every key parameter at each corner and the plots.
+
 ### Signal interface
 
 | signal | direction | supply domain | description |

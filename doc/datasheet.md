@@ -1,0 +1,236 @@
+# Raikol column readout channel: datasheet
+
+**Draft.** The figures below come from the signoff run of `signoff/raikol.toml` at commit
+5f4435a, the last whole run before this draft; the wake-up and sequence plots come from
+`signoff sim signoff/raikol.toml channel --corner tt` at commit 4b0cf44, because the whole run
+predates the waveform that they draw (the channel bench's figures at tt are the same in both
+runs). Everything here is regenerated from the final run with `make datasheet`. Rows and plots
+of the behavioural model are placeholders until the model is built (see "Open in this draft").
+
+## What it is
+
+Raikol is a hard-macro column readout channel for a low-power CMOS image sensor on SKY130
+(sky130A). It carries a 4T pixel's floating-diffusion signal down a long column line to a
+cascoded current sink, stores the reset and signal levels in a sample-and-hold, and drives them
+through two native source followers as a correlated-double-sampled (CDS) differential output
+into a 1 pF ADC sampling load. A SystemVerilog sequencer wakes the channel from power-down and
+runs the readout on a 20 MHz clock. A 400 mV column step settles to 1 mV at the buffer output
+within 1.5 us over corners and mismatch, from a 1.62 to 1.98 V supply, at -20 to 85 C.
+
+## Block diagram
+
+```
+ bench: photodiode charge     IREF (bench pfet mirror)          clock, wake
+             |                      |                               |
+      +------v-------+       +------v--------+            +---------v---------+
+      | raikol_pixel |       | raikol_sink   |<-----------| raikol_sequencer  |
+      | RST pfet, TX |       | reference,    |  BIAS_EN   | (Icarus, d_cosim) |
+      | SF, RS (lvt) |       | cascode, PRE  |  PRE       | kit hd buffers on |
+      +------+-------+       +---+-------+---+            | VDD; level shifter|
+             | PIX               | COL   | NB             | and raikol_rowdrv |
+      +------v---------------+   |       |                +--+--+--+--+--+--+-+
+      | raikol_column        +---+       |            RST_N TX SEL SHR SHS EN
+      | 5 x RC, 1,079 idle   |   |       |
+      +----------------------+   |       |
+                          +------v------+ |  +-------v-----------+
+                          | raikol_sh   | VR | raikol_buffers    |--> OUTR --|| 1 pF
+                          | T-switches, |--->| 2 native followers|
+                          | 2 x 1 pF MIM|--->| on mirror sinks   |--> OUTS --|| 1 pF
+                          +-------------+ VS +-------------------+
+```
+
+The core (`raikol_sink`, `raikol_sh`, `raikol_buffers`) is drawn; its layout plots are
+`doc/layout_raikol_sink.png`, `doc/layout_raikol_sh.png` and `doc/layout_raikol_buffers.png`
+(made by `layout/plot_core.py`). The pixel and the column belong to the pixel array and stay
+schematics with estimated wire loads, as do the control drivers (`benches/common/drivers.sp`
+and `spice/raikol_rowdrv.sp`).
+
+## Signal interface
+
+Channel (`raikol_channel`, with `raikol_rowdrv` as the final stage of RST_N):
+
+| signal | direction | supply domain | description |
+|---|---|---|---|
+| VDD | supply | analog, 1.62-1.98 V | channel supply |
+| VSS | supply | ground | ground and substrate |
+| IREF | input | VDD | bias reference current, 5 uA into the sink |
+| BIAS_EN | input | VDD | high: bias on; low: every bias branch off |
+| PRE | input | VDD | high: column precharge to VSS, a short pulse at wake |
+| RST_N | input | VDD | low: floating diffusion reset to VDD |
+| TX | input | VDD | high: charge transfer from the photodiode |
+| SEL | input | VDD | high: row selected |
+| SHR | input | VDD | high: reset sample tracks the column |
+| SHS | input | VDD | high: signal sample tracks the column |
+| EN | input | VDD | high: output buffers on |
+| PDN | analog | VDD | photodiode node of the pixel |
+| OUTR | output | VDD | buffered reset sample |
+| OUTS | output | VDD | buffered signal sample; the CDS output is OUTR - OUTS |
+
+Sequencer (`rtl/raikol_sequencer.sv`):
+
+| signal | direction | supply domain | description |
+|---|---|---|---|
+| vddd | supply | digital, 1.62-1.98 V, independent of VDD | sequencer supply; at 0 V every control line sits low |
+| clk | input | vddd | 20 MHz clock (50 ns cycle) |
+| rst_n | input | vddd | low: reset, asserted at once and released on the clock; all outputs low |
+| wake | input | vddd | high: wake and read rows; low: power-down; passes a two-flop synchroniser |
+| bias_en, pre, tx, sel, shr, shs, en | output | vddd | to the channel's lines of the same names through kit buffers on vddd, then kit buffers on VDD |
+| rst_pix | output | vddd | high: pixel reset; reaches RST_N (low) through the kit level shifter and `raikol_rowdrv` |
+| ready | output | vddd | high: the ADC samples OUTR and OUTS |
+
+All channel controls but RST_N are active high, so all lines at 0 V (RST_N at VDD) is the
+power-down state, with no DC path. Every control reaches the channel at VDD whatever vddd is.
+The ADC must sample OUTR and OUTS while READY is high; its sampling capacitor may start from any
+level in the output range.
+
+## Operating sequence
+
+![One row of the sequence, simulated](datasheet_sequence.png)
+
+The timing diagram is drawn from the simulated lines at the channel (`wake.txt` of the channel
+bench at tt: sequencer RTL in Icarus, kit drivers, extracted core, schematic pixel, column and
+drivers); the generator measures each state's length on the waveform and stops if it differs
+from the sequencer's parameters in `rtl/raikol_sequencer.sv` by more than 0.3 cycle. RST_N
+rises slowly on purpose (its release is slowed by `raikol_rowdrv`), so the diagram times each
+line from where it leaves its level. Source: signoff sim of the channel bench at tt, commit
+4b0cf44.
+
+One row, 44 cycles of 50 ns (2.2 us):
+
+| state | cycles | lines high | purpose |
+|---|---|---|---|
+| RESET | 4 (RESET_CYCLES) | SEL, SHR; RST_N low | floating diffusion reset, reset sample tracks |
+| SAMPLE_R | 10 (SAMPLE_R_CYCLES) | SEL, SHR | reset sample settles (the rising step) |
+| GAP | 1 | SEL | TX never rises on SHR's hold edge |
+| TRANSFER | 4 (TRANSFER_CYCLES) | SEL, TX, SHS | charge transfer, signal sample tracks (the falling step) |
+| SAMPLE_S | 16 (SAMPLE_S_CYCLES) | SEL, SHS | signal sample settles |
+| READY | 8 (READY_CYCLES) | READY | the ADC samples OUTR and OUTS |
+| IDLE | 1 | none | the ADC has opened before SHR closes again |
+
+Wake-up, from wake rising:
+
+| step | cycles | lines |
+|---|---|---|
+| synchroniser and registered outputs | 2 to 3, by the phase of wake | BIAS_EN and EN rise on the third clock edge after wake |
+| precharge | 3 (PRE_CYCLES) | PRE high |
+| photodiode empty | 4 (SHUTTER_CYCLES) | RST_N low and TX high together |
+| bias wait, from BIAS_EN to the first row | 12 (BIAS_CYCLES, precharge and emptying included) | BIAS_EN, EN |
+| first row to its signal-sample hold edge | 35 | as one row |
+
+The first signal sample is held 2.48 us after wake rises (the wakeup row below). BIAS_EN and EN
+stay high while wake is high; wake low returns every line to power-down.
+
+## Key parameters
+
+At the four sign-off corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
+and ff_hot (1.98 V, 85 C). "Extracted core" means the sink, sample-and-hold and buffers
+simulated from their extracted layout, with the pixel, column and drivers from schematics with
+estimated wire loads; "schematic" means a bench that holds none of the core (the RST_N edge is
+a property of the drivers alone); "model" marks the behavioural model's rows. signoff's tables
+label every row "on the schematic" because part of the channel is a schematic. The mismatch set
+runs on the same netlists as the corners (the samples' cell netlists hold the extracted core).
+typ is the tt value; min and max span the corners, or the runs of the mismatch set. A limit
+marked "own row" is the project's own, from its design review; "stretch" gates nothing.
+
+The table is written by `doc/datasheet_plots.py` from the run's `spec/values.csv`, with the
+limits from `signoff/raikol.toml` and its locked limits file; edit the generator, not the rows.
+
+<!-- key parameters: begin -->
+Generated by `doc/datasheet_plots.py` from spec/values.csv of the signoff run of signoff/raikol.toml, commit 5f4435a; do not edit between the markers.
+
+| parameter | min | typ | max | unit | limit | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| settling, worse edge, 400 mV column step to 1 mV | 0.642 | 0.656 | 0.749 | us | at most 1.5 | 0.656 | 0.682 | 0.749 | 0.642 | extracted core |
+| settling, 40-run mismatch set at ss_cold | 0.643 |  | 0.738 | us | at most 1.5 |  |  |  |  | extracted core |
+| CDS offset sigma, 40-run mismatch set at ss_cold |  | 2.74 |  | mV | at most 4 |  |  |  |  | extracted core |
+| INL over a 400 mV floating-diffusion swing | 0.42 | 0.88 | 1.29 | mV | at most 8 | 0.88 | 1.29 | 0.72 | 0.42 | extracted core |
+| INL, vddd at 1.62 V and at 1.98 V, the worse | 0.53 | 1.38 | 1.38 | mV | at most 8 (own row) | 1.38 | 1.29 | 0.72 | 0.53 | extracted core |
+| CDS gain, whole channel with its sequencer | 0.700 | 0.719 | 0.729 | V/V | 0.5 to 1 | 0.719 | 0.705 | 0.700 | 0.729 | extracted core |
+| CDS gain, vddd at the other end of its range | 0.700 | 0.719 | 0.729 | V/V | 0.5 to 1 (own row) | 0.719 | 0.705 | 0.700 | 0.729 | extracted core |
+| wake-up, wake input to the first settled sample | 2.477 | 2.477 | 2.478 | us | at most 3 | 2.477 | 2.478 | 2.478 | 2.477 | extracted core |
+| first row after wake against a long-window reference | -0.36 | -0.29 | -0.19 | mV | -1 to 1 (own row) | -0.29 | -0.24 | -0.19 | -0.36 | extracted core |
+| ADC reads at 20, 50 and 90 % of its window, spread | 0.002 | 0.002 | 0.014 | mV | at most 1 (own row) | 0.002 | 0.002 | 0.014 | 0.002 | extracted core |
+| ADC reads of the steady lit rows against the reference | 0.09 | 0.15 | 0.25 | mV | at most 1 (own row) | 0.15 | 0.09 | 0.14 | 0.25 | extracted core |
+| active power, bench reference included |  | 69.9 |  | uW | at most 100 | 69.9 |  |  |  | extracted core |
+| power-down current, analog supply |  | 4.99 |  | nA | at most 100 |  |  |  | 4.99 | extracted core |
+| power-down current, vddd at 0 V | 0.09 | 0.17 | 6.24 | nA | at most 100 (own row) | 0.17 | 0.09 | 3.51 | 6.24 | extracted core |
+| output noise, an estimate from .noise | 251 | 278 | 309 | uV rms | at most 400 (stretch) | 278 | 251 | 283 | 309 | extracted core |
+| column time constant at the sink, 5 uA | 55.0 | 55.4 | 65.2 | ns | at most 80 (own row) | 55.4 | 55.0 | 65.2 | 56.7 | extracted core |
+| RST_N release edge, 10 to 90 % | 42.6 | 63.1 | 110.0 | ns | 40 to 120 (own row) | 63.1 | 109.3 | 110.0 | 42.6 | schematic |
+| **placeholder:** model's falling-step settling against the extracted transistors | to be filled | to be filled | to be filled | % | at most 10 |  |  |  |  | model, not in this run |
+| **placeholder:** INL of the model's 64-level ramp | to be filled | to be filled | to be filled | mV | none |  |  |  |  | model, not in this run |
+<!-- key parameters: end -->
+
+Per-block rows of the drawn core (their own configurations, `signoff/raikol_sink.toml`,
+`signoff/raikol_sh.toml` and `signoff/raikol_buffers.toml`, extracted, worst of the four
+corners) are in the README.
+
+## Plots
+
+All plots are made by `doc/datasheet_plots.py`; each names its run and source in its footer.
+
+### Settling
+
+![Both settling edges at the worst corner](datasheet_settling.png)
+
+The falling step is timed from TX rising, with the whole 400 mV still to come; the rising step
+from RST_N falling. The vertical axis is the output's distance from its final value, linear
+within the 1 mV band and logarithmic beyond. The corner is the one with the largest settle
+value in the run. Source: extracted core; signoff run of signoff/raikol.toml, commit 5f4435a.
+
+### CDS output and linearity
+
+![CDS output and INL against the floating-diffusion signal](datasheet_linearity.png)
+
+Ten frames at each corner from 0 to 405 mV of floating-diffusion signal; the lower panel is
+each frame's distance from the corner's best-fit line (the INL row's measure). The model's
+64-level ramp records are drawn as dashed lines when a run holds them; this run does not, and
+the legend says so. Source: extracted core; signoff run of signoff/raikol.toml, commit 5f4435a.
+
+### Wake-up
+
+![Wake-up: the sequencer's lines and the two outputs](datasheet_wakeup.png)
+
+The lines as they reach the channel, and OUTR and OUTS on their 1 pF loads, from power-down
+with the column starting at VDD. Row 0 is lit and row 1 dark. Source: extracted core; signoff
+sim of the channel bench at tt, commit 4b0cf44.
+
+### Offset
+
+![Offset histogram of the mismatch set](datasheet_offset.png)
+
+The dark-frame CDS offset (OUTR - OUTS) of the 40 runs of the mismatch set at ss_cold,
+untrimmed. Source: extracted core with the kit's mismatch; signoff run of signoff/raikol.toml,
+commit 5f4435a.
+
+## Departure from the specification
+
+The pixel follower is a regular-Vt nfet_01v8 (W 1.6, L 0.25) where the specification names an
+nfet_01v8_lvt: under the lvt row select an lvt follower sags the pixel's gain by 18 to 24 % at
+the top of the floating-diffusion range. The README gives the figures, and `doc/failures.md`
+the attempts.
+
+## How to reproduce
+
+    make all                       # pinned Python environment, core layout, sequencer
+    signoff run signoff/raikol.toml
+    make datasheet DATASHEET_RUN="signoff run of signoff/raikol.toml, commit <hash>"
+
+`make datasheet` runs `doc/datasheet_plots.py build/signoff/raikol doc`, which writes the five
+`doc/datasheet_*.png` and the key-parameter table above. It stops with a message, and draws
+nothing, when a file or a column it needs is missing or garbled, or when a waveform disagrees
+with the run's values. Other targets: `make readout` (the readout bench at tt), `make
+layout-plots` (the layout plots), `make test` (the Python tests, then every configuration).
+
+## Open in this draft
+
+- **Placeholder:** the model agreement row (model_agreement, at most 10 %) and the INL of the
+  model's 64-level ramp; the behavioural model and its bench are not built
+  (`signoff/pending`). The generator fills both rows, and draws the model's ramp in the
+  linearity plot, from a run that holds `spec/model/CORNER/model_ramp.txt` and the
+  model_agreement row.
+- **To be filled:** the final run's commit, in `make datasheet DATASHEET_RUN=...`; every figure
+  and the table are regenerated from that run, which also writes the wake-up waveform, so all
+  plots then come from one run.
+- The sequencer's own rows (its self-checking bench, the reset test with wake at every clock
+  phase, and the OpenROAD flow's timing and routing) are not measured yet (`signoff/pending`).

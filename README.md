@@ -104,6 +104,8 @@ from a running row, with wake high and low.
 
 ## What
 
+The datasheet, a draft: `doc/datasheet.md`, with every key parameter at each corner and the plots.
+
 ### Signal interface
 
 | signal | direction | supply domain | description |

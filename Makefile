@@ -11,7 +11,7 @@ CORE_GDS := $(CORE:%=build/gds/%.gds)
 CORE_PNG := $(CORE:%=doc/layout_%.png)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plots test pytest signoff readout estimate gmid cases crossings clean
+.PHONY: all venv rtl layout layout-plots test pytest signoff readout estimate gmid cases crossings flow clean
 
 all: venv rtl layout
 
@@ -65,6 +65,10 @@ gmid: venv
 
 cases: venv
 	$(PYTHON) tests/cases/make_cases.py
+
+# the sequencer through the kit's stock OpenROAD flow, by hand; under signoff it is the bench flow
+flow:
+	flow/run.sh build/flow
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside
 # CI; the record is committed, failures too

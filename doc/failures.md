@@ -115,3 +115,6 @@ Each note gives what failed, its cause and the fix.
 ## Tools
 - The gm/ID generator stopped interpolating because gm/ID ripples in the last digit in deep
   subthreshold. Fix: keep only the points where gm/ID strictly falls.
+- The stock OpenROAD flow's default Verilog reader stopped at the sequencer's typed function
+  (syntax error, unexpected TOK_ID) before synthesis. Fix: its SystemVerilog front end,
+  SYNTH_HDL_FRONTEND = slang, in `flow/config.mk`.

@@ -11,7 +11,7 @@ CORE_GDS := $(CORE:%=build/gds/%.gds)
 CORE_PNG := $(CORE:%=doc/layout_%.png)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl sequencer layout layout-plots datasheet test pytest signoff readout estimate gmid cases crossings clean
+.PHONY: all venv rtl sequencer layout layout-plots datasheet test pytest signoff readout estimate gmid cases crossings flow clean
 
 all: venv rtl layout
 
@@ -76,6 +76,10 @@ gmid: venv
 cases: venv
 	$(PYTHON) tests/cases/make_cases.py
 	$(PYTHON) tests/cases/make_datasheet_cases.py
+
+# the sequencer through the kit's stock OpenROAD flow, by hand; under signoff it is the bench flow
+flow:
+	flow/run.sh build/flow
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside
 # CI; the record is committed, failures too

@@ -54,52 +54,52 @@ module raikol_model (
 
     // parameters: defaults from the model bench at tt
     real vdd            = 1.8;
-    real ut             = 0.02569;  // kT/q at the corner's temperature
-    real pix_beta       = 1.0e-3;
-    real pix_vt0        = 0.6;
-    real pix_gamma      = 0.36;
-    real pix_phi        = 0.42;
-    real pix_rs         = 2.3e3;
+    real ut             = 0.0258649;  // kT/q at the corner's temperature
+    real pix_beta       = 0.00113978;
+    real pix_vt0        = 0.615025;
+    real pix_gamma      = 0.362613;
+    real pix_phi        = 0.42253;
+    real pix_rs         = 2218.62;
     real law            = 0;
-    real pix_ise        = 1.0e-12;
-    real pix_a          = 0.85;
-    real pix_ue         = 0.05;
-    real sink_ib        = 5.0e-6;
-    real sink_lambda    = 0.0;
-    real sink_knee      = 0.06;
-    real pre_g          = 25.0e-6;
+    real pix_ise        = 2.67074e-10;
+    real pix_a          = 0.843511;
+    real pix_ue         = 0.0633577;
+    real sink_ib        = 4.98687e-06;
+    real sink_lambda    = 0.00371931;
+    real sink_knee      = 0.0593266;
+    real pre_g          = 2.59321e-05;
     real v_ref          = 0.7;
-    real col_c0         = 3.9e-12;
-    real col_c1         = 0.0;
-    real fd_alpha       = 0.1;
-    real sw_g0_s        = 2.0e-4;
-    real sw_g1_s        = -1.9e-4;
-    real sw_g0_r        = 2.0e-4;
-    real sw_g1_r        = -1.9e-4;
-    real hold_c_s       = 1.05e-12;
-    real hold_c_r       = 1.05e-12;
-    real ped_p0_s       = -5.4e-3;
-    real ped_p1_s       = 4.5e-3;
-    real ped_p0_r       = -5.4e-3;
-    real ped_p1_r       = 4.5e-3;
-    real buf_beta       = 1.0e-3;
-    real buf_vt0        = -0.1;
-    real buf_gamma      = 0.3;
-    real buf_phi        = 0.6;
-    real buf_ib         = 10.7e-6;
-    real buf_lambda     = 0.055;
-    real buf_knee       = 0.067;
-    real out_c          = 1.07e-12;
-    real fd_reset       = 1.79;
-    real kick_up        = -0.03;
-    real kick_dn        = -0.017;
+    real col_c0         = 3.99595e-12;
+    real col_c1         = -7.44679e-13;
+    real fd_alpha       = 0.121089;
+    real sw_g0_s        = 0.000198508;
+    real sw_g1_s        = -0.00019124;
+    real sw_g0_r        = 0.000198508;
+    real sw_g1_r        = -0.00019124;
+    real hold_c_s       = 1.04686e-12;
+    real hold_c_r       = 1.04684e-12;
+    real ped_p0_s       = -0.00538694;
+    real ped_p1_s       = 0.00449765;
+    real ped_p0_r       = -0.00538704;
+    real ped_p1_r       = 0.00449778;
+    real buf_beta       = 0.00582923;
+    real buf_vt0        = -0.0685429;
+    real buf_gamma      = 0.576681;
+    real buf_phi        = 2.0;
+    real buf_ib         = 1.0726e-05;
+    real buf_lambda     = 0.0551455;
+    real buf_knee       = 0.0669603;
+    real out_c          = 1.07182e-12;
+    real fd_reset       = 1.79308;
+    real kick_up        = 0.01596;
+    real kick_dn        = -0.01629;
     real kick_scale     = 1;
     real transfer_delay = 5.0;  // ns: the bench's charge pulse (photodiode model)
     real transfer_ramp  = 22.0;  // ns
     real col_init       = 0.0;
     real hold_init      = 0.0;
     real out_init       = 0.0;
-    real fd_init        = 1.79;
+    real fd_init        = 1.79308;
 
     // state
     real v_fd, v_col, v_r, v_s, v_outr, v_outs;
@@ -220,12 +220,13 @@ module raikol_model (
             if (current > 10.0 * sink_ib) current = 10.0 * sink_ib;
         end else begin
             current = start > 0.0 ? start : 0.0;
-            repeat (4) begin
+            for (int k = 0; k < 6; k++) begin
                 ekv(pix_beta, pix_vt0, pix_gamma, pix_phi, vg, v + current * pix_rs, law_current,
                     slope);
                 residual = current - law_current;
                 current = current - residual / (1.0 - pix_rs * slope);
                 if (current < 0.0) current = 0.0;
+                if (residual < 1.0e-12 && residual > -1.0e-12) break;
             end
         end
     endtask

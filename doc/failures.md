@@ -98,6 +98,28 @@ Each note gives what failed, its cause and the fix.
   level before the process that records the edge's time had run. Fix: the checker keeps the
   wake level together with the edge's time.
 
+## Model
+- The first model settled 17 % faster than the transistors at tt (0.543 against 0.656 us). Its
+  column capacitance came from the 1 MHz admittance at the column bottom with the follower on:
+  the line's 1.76 kohm in series with the follower's conductance hid about a quarter of the
+  capacitance at the far end, 3.1 pF where the transistors' slew shows 3.9 pF besides the hold
+  capacitor. Fix: the capacitance is read with the follower off and the bottom fed through
+  10 H.
+- The floating diffusion is left floating after the transfer and follows the column through
+  the follower's gate-source capacitance, 12 % of the column's swing at tt. The model without
+  it had too much conductance in the tail. Fix: the share is read at 1 MHz in the same block
+  run and the model moves the diffusion with the column.
+- An EKV law with a constant slope factor makes the follower's transfer a straight line: the
+  model's INL was 0.014 mV against the transistors' 0.88 mV. Fix: the EKV pinch-off voltage
+  with the body effect (gamma, phi), which gives 0.81 mV.
+- The first kick run had no photodiode reset, so the transfer gate opened onto an empty
+  photodiode and read a -31 mV step as a kick. Fix: the run opens the transfer gate with the
+  reset first, as the wake-up does.
+- The exponential-law variant ran to not-a-number at power-up, where the law gives amperes.
+  Fix: it is capped at ten times the sink current, above anything the falling edge needs.
+- A fixed 0.1 ns step took four minutes for the 64-level ramp. Fix: steps that adapt between
+  0.1 and 1 ns so that no node moves more than 0.5 mV in one: 20 s.
+
 ## Layout
 - Gate contacts 0.19 um from the diffusion broke Magic's rule of 0.235 um from a poly contact to
   p+ diffusion on the pfets. Fix: every gate contact 0.32 um from its diffusion.
@@ -122,3 +144,6 @@ Each note gives what failed, its cause and the fix.
 - The stock OpenROAD flow's default Verilog reader stopped at the sequencer's typed function
   (syntax error, unexpected TOK_ID) before synthesis. Fix: its SystemVerilog front end,
   SYNTH_HDL_FRONTEND = slang, in `flow/config.mk`.
+- Icarus Verilog 13 compiled a `case` on strings and failed at run time (operand width
+  mismatch); `inside` and `soft` are keywords of SystemVerilog; functions take no output
+  arguments. Fix: an if-chain on strings, other names, and tasks for the laws.

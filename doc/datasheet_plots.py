@@ -585,7 +585,7 @@ def plot_sequence(record, png, run, source):
 # ---------------------------------------------------------------------------------------------
 # key-parameter table
 
-# (row, parameter, decimals, unit shown)
+# (row, parameter, decimals, unit shown[, source where the run's netlists do not tell it])
 KEY_ROWS = [
     ("settle", "settling, worse edge, 400 mV column step to 1 mV", 3, None),
     ("settle_mismatch", "settling, {count}-run mismatch set at {corner}", 3, None),
@@ -604,7 +604,19 @@ KEY_ROWS = [
     ("noise", "output noise, an estimate from .noise", 0, "uV rms"),
     ("budget_column_tau", "column time constant at the sink, 5 uA", 1, None),
     ("review_reset_release", "RST_N release edge, 10 to 90 %", 1, None),
-    ("model_agreement", "model's falling-step settling against the extracted transistors", 1, None),
+    ("model_agreement", "model's falling-step settling against the extracted transistors", 1, None,
+     "model against extracted core"),
+    ("model_linearity", "model's 64-level INL against the transistors' 12-frame INL", 2, None,
+     "model against extracted core"),
+    ("sequencer_bench", "sequencer bench failures, around the model", 0, None,
+     "RTL in Icarus, model at tt"),
+    ("sequencer_reset", "sequencer outputs unknown after reset", 0, None, "RTL in Icarus"),
+    ("flow_setup_slack", "sequencer setup slack, slow and fast corners, 5 % derate", 2, None,
+     "routed sequencer, sky130hd"),
+    ("flow_hold_slack", "sequencer hold slack, slow and fast corners, 5 % derate", 2, None,
+     "routed sequencer, sky130hd"),
+    ("flow_violations", "sequencer detailed-routing violations", 0, None,
+     "routed sequencer, sky130hd"),
 ]
 
 
@@ -639,7 +651,7 @@ def key_table(run_dir, rows, corners, model, run, source):
     head = ["parameter", "min", "typ", "max", "unit", "limit"] + corners + ["source"]
     lines = [table_row(head), "|" + "---|" * len(head)]
     blank = [""] * len(corners)
-    for name, parameter, decimals, unit_shown in KEY_ROWS:
+    for name, parameter, decimals, unit_shown, *source_given in KEY_ROWS:
         if name not in specs:
             raise DatasheetError(f"{CONFIG}: no [[spec]] row '{name}'")
         spec = specs[name]
@@ -649,9 +661,10 @@ def key_table(run_dir, rows, corners, model, run, source):
         if not found:
             if bench != "model":
                 raise DatasheetError(f"values.csv has no row '{name}'")
+            # a model row absent from the run: marked, never filled in
             lines.append(placeholder(parameter, unit, limit, corners))
             continue
-        row_source = "model" if bench == "model" else bench_source(run_dir, bench, source)
+        row_source = source_given[0] if source_given else bench_source(run_dir, bench, source)
 
         def fmt(value):
             return f"{value:.{decimals}f}"

@@ -59,11 +59,11 @@ module raikol_model (
     real pix_vt0        = 0.615025;
     real pix_gamma      = 0.362613;
     real pix_phi        = 0.42253;
-    real pix_rs         = 2218.62;
+    real pix_rs         = 1240.9;
     real law            = 0;
-    real pix_ise        = 2.67074e-10;
-    real pix_a          = 0.843511;
-    real pix_ue         = 0.0633577;
+    real pix_ise        = 1.26485e-10;
+    real pix_a          = 0.843512;
+    real pix_ue         = 0.0584222;
     real sink_ib        = 4.98687e-06;
     real sink_lambda    = 0.00371931;
     real sink_knee      = 0.0593266;

@@ -4,9 +4,10 @@
 //             the floating diffusion by +signal=V; writes +out=FILE from 3.0 us as a table
 //             'time outs tx rst_n col' (s, V) for raikol.settling, the markers only inside
 //             the measured frame as the deck writes them.
-// +mode=ramp  benches/linearity.sp's 2 us frames: two settling frames, then 64 frames whose
-//             signals step evenly from 0 to +signal=V; writes +out=FILE as 'frame signal
-//             output' rows (the floating diffusion's drop between the two samples, and the
+// +mode=ramp  benches/linearity.sp's 2 us frames: a settling frame, a trial frame at
+//             +signal=V that scales the charge so that the last frame's floating-diffusion drop
+//             is 405 mV, a settling frame, then 64 frames whose charge steps evenly from 0 to
+//             that full scale; writes +out=FILE as 'frame signal output' rows (the floating diffusion's drop between the two samples, and the
 //             CDS output), for raikol.linearity.
 // +model_params=FILE is read by the model.
 
@@ -75,16 +76,20 @@ module raikol_model_tb;
                 end
             join
         end else if (mode == "ramp") begin
-            real drop, cds;
+            real drop, cds, full;
             bias_en = 1;
             en = 1;
             sel = 1;
             #99;
+            // a trial frame at +signal, then the charge scaled so that the last frame's
+            // floating-diffusion drop is 405 mV, as the linearity deck scales its light
             linearity_frame(0.0, drop, cds);
+            linearity_frame(signal, drop, cds);
+            full = signal * 0.405 / drop;
             linearity_frame(0.0, drop, cds);
             $fdisplay(handle, "frame signal output");
             for (int k = 0; k < 64; k++) begin
-                linearity_frame(signal * k / 63.0, drop, cds);
+                linearity_frame(full * k / 63.0, drop, cds);
                 $fdisplay(handle, "%0d %.9f %.9f", k + 2, drop, cds);
             end
         end else begin

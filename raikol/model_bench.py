@@ -119,9 +119,41 @@ def pixel_law(corner, folder, ut, low, high):
         currents += list(current)
     gates, sources, bottoms, currents = map(np.array, (gates, sources, bottoms, currents))
     law, rms = fit_ekv(gates, sources, currents, ut, low, high)
-    near = (currents > 0.2 * high / 5) & (currents < high)
-    _, series = fit_line(currents[near], sources[near] - bottoms[near])
-    return law, rms, series
+    sweeps = {level: read_table(folder / f"law_pixel_{index}.txt", 3)[:2]
+              for index, level in enumerate(fd_levels(vdd))}
+    return law, rms, sweeps
+
+
+def swept_conductance(sweeps, fd, current):
+    """The conductance into the column bottom at a current, from the sweep at the nearest FD
+    level (V_bot falls as the current rises)."""
+    level = min(sweeps, key=lambda value: abs(value - fd))
+    bottom, flowing = sweeps[level]
+    order = np.argsort(flowing)
+    low = np.interp(0.98 * current, flowing[order], bottom[order])
+    high = np.interp(1.02 * current, flowing[order], bottom[order])
+    if not low > high:
+        raise BenchError(f"the sweep at FD {level:.3f} V does not cross {current:.2e} A")
+    return 0.04 * current / (low - high), level
+
+
+def matched_series(law, ut, sweeps, fd, current, bottom):
+    """Series resistance that gives the law the swept conductance at the signal level: the
+    row select's and the line's resistance, in series with the follower's 1/gm."""
+    source_low, source_high = bottom, fd
+    for _ in range(80):
+        middle = 0.5 * (source_low + source_high)
+        if ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, middle) > current:
+            source_low = middle
+        else:
+            source_high = middle
+    gm = float(ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, middle - 1e-4)
+               - ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, middle + 1e-4)) / 2e-4
+    conductance, _ = swept_conductance(sweeps, fd, current)
+    series = 1.0 / conductance - 1.0 / gm
+    if not series > 0.0:
+        raise BenchError(f"the law's own conductance {gm:.3e} S is below the swept {conductance:.3e} S")
+    return series
 
 
 def sink_law(corner, folder, v_ref):
@@ -314,17 +346,24 @@ def main():
     # 1. block runs and fits
     v_ref = 0.7
     sink = sink_law(corner, blocks, v_ref)
-    law, law_rms, series = pixel_law(corner, blocks, ut, 0.01 * sink["ib"], 5.0 * sink["ib"])
+    law, law_rms, sweeps = pixel_law(corner, blocks, ut, 0.01 * sink["ib"], 5.0 * sink["ib"])
     kick = kicks(corner, blocks)
 
-    # the column at the signal level, 400 mV below its reset level
+    # the column at the signal level, 400 mV below its reset level. The series resistance is
+    # set so that the law's conductance there is the swept one: the fitted law's own gm at I_B
+    # is about 6 % low (tt), so R_s comes out near 1.2 kohm where the row select and the line
+    # drop 2.2 kohm; left at 2.2 kohm, the model's exponential tail ran some 10 % long
     def bias_at(level):
         return sink["ib"] * (1 + sink["lambda"] * (level - v_ref))
-    v_top = law_level(law, series, ut, kick["fd_reset"], bias_at(0.7))
-    v_op, fd_op = v_top - 0.4, kick["fd_reset"]
+    series = 2e3
     for _ in range(3):
-        fd_op = fd_op - (law_level(law, series, ut, fd_op, bias_at(v_op)) - v_op)
+        v_top = law_level(law, series, ut, kick["fd_reset"], bias_at(0.7))
+        v_op, fd_op = v_top - 0.4, kick["fd_reset"]
+        for _ in range(3):
+            fd_op = fd_op - (law_level(law, series, ut, fd_op, bias_at(v_op)) - v_op)
+        series = matched_series(law, ut, sweeps, fd_op, bias_at(v_op), v_op)
     ib_op = bias_at(v_op)
+    g_swept, _ = swept_conductance(sweeps, fd_op, ib_op)
     g_law = (law_current(law, series, ut, fd_op, v_op - 1e-4)
              - law_current(law, series, ut, fd_op, v_op + 1e-4)) / 2e-4
     slope_a = (law_level(law, series, ut, fd_op + 1e-3, ib_op)
@@ -398,7 +437,8 @@ def main():
     model_inl = linearity.inl(model_frames)
     with open(folder / "model_ramp.txt", "w", encoding="ascii") as handle:
         handle.write("fd_mv cds_mv inl_mv\n")
-        slope, offset = linearity.fit_line(model_frames)
+        # the distance from the best-fit line of raikol.linearity, as the INL figure reads it
+        slope, offset = model_inl["gain"], model_inl["offset_mv"] * 1e-3
         for signal_level, output in model_frames:
             handle.write(f"{signal_level * 1e3:.4f} {output * 1e3:.4f} "
                          f"{(output - slope * signal_level - offset) * 1e3:.4f}\n")
@@ -437,6 +477,7 @@ def main():
         "model_i_b_ua": ib_op * 1e6,
         "model_c_column_pf": 1e12 * c_column,
         "model_g_law_us": g_law * 1e6,
+        "column_g_swept_us": g_swept * 1e6,
         "column_g_ac_us": column_g * 1e6,
         "fd_alpha": fd_alpha,
         "law_rms_pct": 100.0 * law_rms,

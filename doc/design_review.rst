@@ -65,10 +65,16 @@ or of the block configurations, and they gate CI.
      - ss_cold: a model fed the follower's gm alone misses the row select and ladder in series
      - medium
      - g and C are taken at the column bottom with the pixel at the signal level; the
-       estimator integrates C de/dt = -I_B + I_SF(e)
-     - ``column`` (row budget_column_tau); ``tests/test_estimator.py``; the model bench is not
-       built yet and stands in ``signoff/pending``
-     - column tau 55.4 / 55.0 / 65.2 / 56.7 ns (at most 80); estimator tests pass; model agreement pending
+       estimator integrates C de/dt = -I_B + I_SF(e). The model integrates the same equation
+       with the follower's EKV law and its series resistance fitted from the block runs, the
+       column's C read with the follower off, the diffusion following the column, then the
+       switch-hold and buffer nodes; both steps are timed from TX rising with the whole step
+       still to come (the case of the second plan reading)
+     - ``column`` (row budget_column_tau); ``tests/test_estimator.py``; ``model`` (rows
+       model_agreement and model_linearity)
+     - column tau 55.4 / 55.0 / 65.2 / 56.7 ns (at most 80); estimator tests pass;
+       settle_error_pct 3.2 / 4.0 / 5.9 / 1.8 % (at most 10); INL difference 0.13 / 0.37 /
+       0.10 / 0.24 mV (at most 0.5)
    * - R7. The CDS output is valid for about 30 ns a row
      - ss_cold: the next row's SHR edge pulls OUTR 20 mV some 55 ns after the hold; an ADC that
        samples on READY's falling edge races it
@@ -108,10 +114,9 @@ or of the block configurations, and they gate CI.
      - ``sequencer`` (rows sequencer_bench and sequencer_reset): wake edges, rising and falling,
        at every 0.5 ns of the 50 ns clock, wake dropped in every state, and the reset test;
        ``channel`` and ``supplies`` run the synchronised sequencer at every corner
-     - ``make sequencer``: 0 failures, 0 unknown outputs; a wake edge reaches the outputs 100.5
-       to 150.0 ns after it (two to three cycles) at every phase. Run with a stand-in for the
-       model's ports, as the real-number model is not in this tree yet: the CDS checks wait
-       for it
+     - sequencer_bench 0 failures, sequencer_reset 0 unknown outputs; a wake edge reaches the
+       outputs 100.5 to 150.0 ns after it (two to three cycles) at every phase; the model's
+       dark CDS 0.3 mV and lit CDS 0.81 to 0.82 of the charge's drop (``make sequencer``)
    * - R12. TX rises on the reset sample's hold edge
      - ss_cold: TX 1 to 5 ns ahead of SHR falling moves the dark offset 0.2 to 0.3 mV, and the
        offset moved 0.3 mV with the time step

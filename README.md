@@ -66,8 +66,12 @@ The simulated figures are the readout bench's `settle_fall_us` and `settle_rise_
 run signoff/raikol.toml` (extracted core, schematic pixel and column). The falls run 13 to 19 %
 longer than the exponential-law estimate. The
 transistor step is timed from the rising edge of TX and carries the transfer pulse and the
-transfer gate's kick at its falling edge, which the estimate leaves out; the split of this gap
-comes with the behavioural model. We chose I_B = 5 uA: at 4 uA the slowest estimated fall
+transfer gate's kicks, which the estimate leaves out. The model bench (below) splits this gap:
+most of it is the capacitance. The column bench reads g and C from the 1 MHz admittance at
+the sink with the follower on, and there the line's 1.76 kohm in series with the follower's
+conductance hides part of the far end's capacitance: with the follower off the same node holds
+4.1 pF at tt, not 3.1, besides the 1.05 pF hold capacitor. With that C the estimator's
+exponential-law fall is 0.672 us at tt against 0.656 us simulated. We chose I_B = 5 uA: at 4 uA the slowest estimated fall
 grows by about a quarter, and 5 uA keeps active power at 70 % of its limit. The sample windows
 are the slowest simulated figure plus 30 %: `python -m raikol.estimator --measured-fall-us
 0.749 --measured-rise-us 0.470` asks for 13 cycles at 20 MHz for reset and reset sample and 20
@@ -102,9 +106,60 @@ two to three clock periods after it, and the sequence that follows is whole. Its
 counts outputs that are unknown in and after a reset, from power-up with every flop unknown and
 from a running row, with wake high and low.
 
+### The real-number model
+
+`model/raikol_model.sv` is a real-number SystemVerilog model of the channel for Icarus, with the
+sequencer's lines as its inputs. It reads like its equations:
+
+- the column, C(v) dv/dt = I_SF(v_fd, v) - I_B(v) - I_switch, with C(v) a line in v;
+- the pixel follower, the EKV law with the body effect,
+  I_SF = 2 n beta U_T^2 ln^2(1 + exp((V_P(v_fd) - v_x) / 2 U_T)), solved with a series
+  resistance R_s from its source v_x to the column bottom;
+- the sink, I_B(v) = I_B0 (1 + lambda (v - v_ref)) (1 - exp(-v / v_knee));
+- each sample switch a conductance that is a line in the column level, into its hold
+  capacitor, with the step that opening the switch leaves on the held level;
+- each output follower the same law into its 1 pF load against its mirror sink;
+- the floating diffusion: VDD in reset, the reset level after it, the transfer gate's kicks on
+  TX's edges, the transfer's charge, and, while it floats, a share of the column's swing
+  through the follower's gate-source capacitance.
+
+`raikol/model_bench.py` is the command bench `model`. At each corner it runs the block decks of
+`benches/model/` on the same netlists as every other bench (the core extracted): the pixel
+follower swept against the column and FD levels, the sink swept, the column's capacitance (with
+the follower off and the bottom fed through 10 H) and the diffusion's share of the column's
+swing at 1 MHz, the switches' conductance, hold capacitance and opening step, the output
+follower and its sink, and a dark frame for the diffusion's reset level and kicks. It fits the
+laws (`raikol/model_fit.py`, Levenberg-Marquardt on log current), writes `model.params`, runs
+the readout and linearity decks on the transistors, then the model on the readout's timing with
+the same floating-diffusion step, and on 64-level ramp records on the linearity deck's frames.
+The fitted law's own gm at I_B is about 6 % low (tt), so R_s is set so that the law's
+conductance at the signal level is the swept one; it comes out near 1.2 kohm where the row
+select and line drop 2.2 kohm.
+
+From `signoff run signoff/raikol.toml` (the model against the extracted core, schematic pixel,
+column and drivers), tt / ss_cold / ss_hot / ff_hot:
+
+| figure | tt | ss_cold | ss_hot | ff_hot | unit | limit |
+|---|---|---|---|---|---|---|
+| falling settle, transistors, from TX rising | 0.656 | 0.682 | 0.749 | 0.642 | us | |
+| falling settle, model, same timing | 0.677 | 0.708 | 0.793 | 0.653 | us | |
+| settle_error_pct | 3.2 | 4.0 | 5.9 | 1.8 | % | at most 10 |
+| INL, transistors, 12 frames | 0.88 | 1.29 | 0.72 | 0.42 | mV | |
+| INL, model, 64 levels | 0.75 | 0.92 | 0.83 | 0.66 | mV | |
+| INL difference | 0.13 | 0.37 | 0.10 | 0.24 | mV | at most 0.5 (own row) |
+
+The estimator's gap splits so (the model with its law swapped for the estimator's exponential
+law, without the kicks, and read at the column and at the output): the law -18 / -18 / -25 /
+-17 ns (the EKV law closes in faster than an exponential matched to the same conductance), the
+downstream poles -4 / -4 / -4 / -3 ns (the buffer's gain of 0.85 shrinks the error more than its
+pole and the switch's delay it), the transfer kicks +3 / +2 / +2 / +4 ns, and -21 / -27 / -44 /
+-11 ns remain between the model and the transistors. The model's rising step, whose reset it
+takes as instant, is not compared. The model runs the sequencer bench at its defaults, which are
+the tt block runs.
+
 ## What
 
-The datasheet, a draft: `doc/datasheet.md`, with every key parameter at each corner and the plots.
+The datasheet: `doc/datasheet.md`, with every key parameter at each corner and the plots.
 
 ### Signal interface
 
@@ -141,8 +196,9 @@ From `signoff run signoff/raikol.toml` at the four sign-off corners tt (1.8 V, 2
 (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the core (sink,
 sample-and-hold, buffers) simulated from its extracted layout and the pixel, column and drivers
 from schematics with estimated wire loads. signoff labels these rows "on the schematic"
-because part of the channel is a schematic. Every figure comes from transistors; none comes
-from the behavioural model, which is not built yet.
+because part of the channel is a schematic. Every figure here comes from transistors; the
+model's rows are in the section above, the sequencer's and the flow's below, and
+`doc/datasheet.md` holds them all in one table.
 
 | parameter | min | typ | max | unit | limit |
 |---|---|---|---|---|---|
@@ -175,6 +231,11 @@ block alone:
 Layout plots: `doc/layout_raikol_sink.png`, `doc/layout_raikol_sh.png`,
 `doc/layout_raikol_buffers.png` (made by `layout/plot_core.py`).
 
+The sequencer, in the same run: the `sequencer` bench reports 0 failures and 0 unknown outputs
+after reset; the stock OpenROAD flow on sky130hd (`flow/`, CORNERS = slow fast, a 5 % derate,
+20 MHz with the I/O budgets in `flow/raikol_sequencer.sdc`) reports 23.55 ns of setup slack,
+0.11 ns of hold slack and no routing violation (173 cells).
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
@@ -192,22 +253,25 @@ Tests (the Python tests, then `signoff run` on every configuration in `signoff/`
     make test
 
 Other targets: `make layout` (the core GDS under `build/gds`), `make layout-plots`, `make
-estimate`, `make sequencer` (the sequencer's Icarus benches, under `build/sequencer`), `make
-crossings` (each block's shortest bench at the crossings of the supply, temperature and
+estimate`, `make sequencer` (the sequencer's Icarus benches, under `build/sequencer`), `make flow`
+(the stock OpenROAD flow, under `build/flow`), `make datasheet` (the datasheet's plots and table
+from the last whole run), `make crossings` (each block's shortest bench at the crossings of the supply, temperature and
 passive ranges, outside CI; its record is `doc/crossings.md`, failures too).
 `.ci/run` installs the system packages it uses and calls `make test`.
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf subcircuit a file, and the channel top |
-| `benches/` | ngspice decks: readout, linearity, channel, supplies, unpowered, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel |
+| `benches/` | ngspice decks: readout, linearity, channel, supplies, unpowered, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel; `model/` the model bench's block decks |
 | `rtl/`, `tb/` | the sequencer, its d_cosim wrapper, its self-checking bench around the model, its reset test and their script |
+| `model/` | the real-number model of the channel and its benches on the transistor decks' timing |
+| `flow/` | the sequencer's stock OpenROAD flow: configuration, SDC, script and report reader |
 | `layout/` | the core's drawing script and its plot generator |
-| `raikol/` | settling estimator, settling and linearity measurements, gm/ID generator |
+| `raikol/` | settling estimator, settling and linearity measurements, gm/ID generator, the model bench and its fits |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the crossings configuration and its record generator |
 | `tests/` | Python tests; `cases/` holds the generated test inputs and their generators; `faults/` the planted faults |
-| `doc/` | gm/ID table, design review table, failure notes, crossings record, layout plots |
+| `doc/` | datasheet and its plot generator, gm/ID table, design review table, failure notes, crossings record, layout plots |
 
 ## Departure from the specification
 

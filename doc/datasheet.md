@@ -1,11 +1,9 @@
 # Raikol column readout channel: datasheet
 
-**Draft.** The figures below come from the signoff run of `signoff/raikol.toml` at commit
-5f4435a, the last whole run before this draft; the wake-up and sequence plots come from
-`signoff sim signoff/raikol.toml channel --corner tt` at commit 4b0cf44, because the whole run
-predates the waveform that they draw (the channel bench's figures at tt are the same in both
-runs). Everything here is regenerated from the final run with `make datasheet`. Rows and plots
-of the behavioural model are placeholders until the model is built (see "Open in this draft").
+Every figure and plot below comes from one signoff run of `signoff/raikol.toml` at commit
+RUNCOMMIT (`.ci/run` on a clean clone), regenerated with `make datasheet`. Each row's source
+column says whether it comes from the extracted core (with the schematic pixel, column and
+drivers), from a schematic alone, or from the model.
 
 ## What it is
 
@@ -92,8 +90,8 @@ bench at tt: sequencer RTL in Icarus, kit drivers, extracted core, schematic pix
 drivers); the generator measures each state's length on the waveform and stops if it differs
 from the sequencer's parameters in `rtl/raikol_sequencer.sv` by more than 0.3 cycle. RST_N
 rises slowly on purpose (its release is slowed by `raikol_rowdrv`), so the diagram times each
-line from where it leaves its level. Source: signoff sim of the channel bench at tt, commit
-4b0cf44.
+line from where it leaves its level. Source: the channel bench at tt in the signoff run of
+commit RUNCOMMIT.
 
 One row, 44 cycles of 50 ns (2.2 us):
 
@@ -126,7 +124,9 @@ At the four sign-off corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (
 and ff_hot (1.98 V, 85 C). "Extracted core" means the sink, sample-and-hold and buffers
 simulated from their extracted layout, with the pixel, column and drivers from schematics with
 estimated wire loads; "schematic" means a bench that holds none of the core (the RST_N edge is
-a property of the drivers alone); "model" marks the behavioural model's rows. signoff's tables
+a property of the drivers alone); "model against extracted core" marks the rows that compare
+the real-number model with the transistors, "RTL in Icarus" and "routed sequencer" the
+sequencer's rows. signoff's tables
 label every row "on the schematic" because part of the channel is a schematic. The mismatch set
 runs on the same netlists as the corners (the samples' cell netlists hold the extracted core).
 typ is the tt value; min and max span the corners, or the runs of the mismatch set. A limit
@@ -171,6 +171,19 @@ Per-block rows of the drawn core (their own configurations, `signoff/raikol_sink
 `signoff/raikol_sh.toml` and `signoff/raikol_buffers.toml`, extracted, worst of the four
 corners) are in the README.
 
+## The real-number model
+
+`model/raikol_model.sv` models the column with the pixel follower's EKV law (body effect and a
+series resistance), the sink, the sample switches and hold capacitors, the output followers
+and the floating diffusion with its kicks and its share of the column's swing. The model bench
+fits its parameters to block runs at each corner on the same netlists, then runs it on the
+readout bench's timing and on 64-level ramp records (the README gives its equations and the
+split of the settling estimator's gap). Its settling agrees with the extracted core within
+3.2 / 4.0 / 5.9 / 1.8 % at tt / ss_cold / ss_hot / ff_hot (the model is the slower), and its
+INL within 0.13 / 0.37 / 0.10 / 0.24 mV. Its rising step, whose reset it takes as instant, is
+not compared. Source: model against extracted core; signoff run of signoff/raikol.toml, commit
+RUNCOMMIT.
+
 ## Plots
 
 All plots are made by `doc/datasheet_plots.py`; each names its run and source in its footer.
@@ -182,16 +195,18 @@ All plots are made by `doc/datasheet_plots.py`; each names its run and source in
 The falling step is timed from TX rising, with the whole 400 mV still to come; the rising step
 from RST_N falling. The vertical axis is the output's distance from its final value, linear
 within the 1 mV band and logarithmic beyond. The corner is the one with the largest settle
-value in the run. Source: extracted core; signoff run of signoff/raikol.toml, commit 5f4435a.
+value in the run. Source: extracted core; signoff run of signoff/raikol.toml, commit RUNCOMMIT.
 
 ### CDS output and linearity
 
 ![CDS output and INL against the floating-diffusion signal](datasheet_linearity.png)
 
-Ten frames at each corner from 0 to 405 mV of floating-diffusion signal; the lower panel is
-each frame's distance from the corner's best-fit line (the INL row's measure). The model's
-64-level ramp records are drawn as dashed lines when a run holds them; this run does not, and
-the legend says so. Source: extracted core; signoff run of signoff/raikol.toml, commit 5f4435a.
+Ten frames at each corner from 0 to 405 mV of floating-diffusion signal, and the model's
+64-level ramp at each corner (dashed); the lower panel is each frame's distance from the
+corner's best-fit line (the INL row's measure). The model's ramp runs the linearity deck's
+frame timing with its charge scaled so that the last frame's drop is 405 mV, as the deck scales
+its light. Source: extracted core and model; signoff run of signoff/raikol.toml, commit
+RUNCOMMIT.
 
 ### Wake-up
 
@@ -199,7 +214,7 @@ the legend says so. Source: extracted core; signoff run of signoff/raikol.toml, 
 
 The lines as they reach the channel, and OUTR and OUTS on their 1 pF loads, from power-down
 with the column starting at VDD. Row 0 is lit and row 1 dark. Source: extracted core; signoff
-sim of the channel bench at tt, commit 4b0cf44.
+run of signoff/raikol.toml, commit RUNCOMMIT.
 
 ### Offset
 
@@ -207,7 +222,7 @@ sim of the channel bench at tt, commit 4b0cf44.
 
 The dark-frame CDS offset (OUTR - OUTS) of the 40 runs of the mismatch set at ss_cold,
 untrimmed. Source: extracted core with the kit's mismatch; signoff run of signoff/raikol.toml,
-commit 5f4435a.
+commit RUNCOMMIT.
 
 ## Departure from the specification
 
@@ -222,21 +237,11 @@ the attempts.
     signoff run signoff/raikol.toml
     make datasheet DATASHEET_RUN="signoff run of signoff/raikol.toml, commit <hash>"
 
+The sequencer's own benches and flow: `make sequencer` (its Icarus bench around the model and
+its reset test) and `make flow` (the stock OpenROAD flow on sky130hd).
+
 `make datasheet` runs `doc/datasheet_plots.py build/signoff/raikol doc`, which writes the five
 `doc/datasheet_*.png` and the key-parameter table above. It stops with a message, and draws
 nothing, when a file or a column it needs is missing or garbled, or when a waveform disagrees
 with the run's values. Other targets: `make readout` (the readout bench at tt), `make
 layout-plots` (the layout plots), `make test` (the Python tests, then every configuration).
-
-## Open in this draft
-
-- **Placeholder:** the model agreement row (model_agreement, at most 10 %) and the INL of the
-  model's 64-level ramp; the behavioural model and its bench are not built
-  (`signoff/pending`). The generator fills both rows, and draws the model's ramp in the
-  linearity plot, from a run that holds `spec/model/CORNER/model_ramp.txt` and the
-  model_agreement row.
-- **To be filled:** the final run's commit, in `make datasheet DATASHEET_RUN=...`; every figure
-  and the table are regenerated from that run, which also writes the wake-up waveform, so all
-  plots then come from one run.
-- The sequencer's own rows (its self-checking bench, the reset test with wake at every clock
-  phase, and the OpenROAD flow's timing and routing) are not measured yet (`signoff/pending`).

@@ -137,18 +137,12 @@ def swept_conductance(sweeps, fd, current):
     return 0.04 * current / (low - high), level
 
 
-def matched_series(law, ut, sweeps, fd, current, bottom):
+def matched_series(law, ut, sweeps, fd, current):
     """Series resistance that gives the law the swept conductance at the signal level: the
     row select's and the line's resistance, in series with the follower's 1/gm."""
-    source_low, source_high = bottom, fd
-    for _ in range(80):
-        middle = 0.5 * (source_low + source_high)
-        if ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, middle) > current:
-            source_low = middle
-        else:
-            source_high = middle
-    gm = float(ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, middle - 1e-4)
-               - ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, middle + 1e-4)) / 2e-4
+    source = law_source(law, ut, fd, current)
+    gm = float(ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, source - 1e-4)
+               - ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, source + 1e-4)) / 2e-4
     conductance, _ = swept_conductance(sweeps, fd, current)
     series = 1.0 / conductance - 1.0 / gm
     if not series > 0.0:
@@ -310,8 +304,8 @@ def law_current(law, series, ut, fd, bottom):
     return 0.5 * (low + high)
 
 
-def law_level(law, series, ut, fd, current):
-    """Column-bottom level at which the follower carries current."""
+def law_source(law, ut, fd, current):
+    """The follower's source level at which it carries current (bisection)."""
     low, high = -1.0, fd
     for _ in range(80):
         middle = 0.5 * (low + high)
@@ -319,7 +313,12 @@ def law_level(law, series, ut, fd, current):
             low = middle
         else:
             high = middle
-    return 0.5 * (low + high) - current * series
+    return 0.5 * (low + high)
+
+
+def law_level(law, series, ut, fd, current):
+    """Column-bottom level at which the follower carries current."""
+    return law_source(law, ut, fd, current) - current * series
 
 
 def corner_from_environment():
@@ -361,7 +360,7 @@ def main():
         v_op, fd_op = v_top - 0.4, kick["fd_reset"]
         for _ in range(3):
             fd_op = fd_op - (law_level(law, series, ut, fd_op, bias_at(v_op)) - v_op)
-        series = matched_series(law, ut, sweeps, fd_op, bias_at(v_op), v_op)
+        series = matched_series(law, ut, sweeps, fd_op, bias_at(v_op))
     ib_op = bias_at(v_op)
     g_swept, _ = swept_conductance(sweeps, fd_op, ib_op)
     g_law = (law_current(law, series, ut, fd_op, v_op - 1e-4)

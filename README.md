@@ -71,7 +71,8 @@ most of it is the capacitance. The column bench reads g and C from the 1 MHz adm
 the sink with the follower on, and there the line's 1.76 kohm in series with the follower's
 conductance hides part of the far end's capacitance: with the follower off the same node holds
 4.1 pF at tt, not 3.1, besides the 1.05 pF hold capacitor. With that C the estimator's
-exponential-law fall is 0.672 us at tt against 0.656 us simulated. We chose I_B = 5 uA: at 4 uA the slowest estimated fall
+exponential-law fall is 0.672 us at tt against 0.656 us simulated. We chose I_B = 5 uA: at 4 uA
+the slowest estimated fall
 grows by about a quarter, and 5 uA keeps active power at 70 % of its limit. The sample windows
 are the slowest simulated figure plus 30 %: `python -m raikol.estimator --measured-fall-us
 0.749 --measured-rise-us 0.470` asks for 13 cycles at 20 MHz for reset and reset sample and 20
@@ -136,8 +137,8 @@ The fitted law's own gm at I_B is about 6 % low (tt), so R_s is set so that the 
 conductance at the signal level is the swept one; it comes out near 1.2 kohm where the row
 select and line drop 2.2 kohm.
 
-From `signoff run signoff/raikol.toml` (the model against the extracted core, schematic pixel,
-column and drivers), tt / ss_cold / ss_hot / ff_hot:
+From `signoff run signoff/raikol.toml` at commit b66af40 (the model against the extracted core,
+schematic pixel, column and drivers), tt / ss_cold / ss_hot / ff_hot:
 
 | figure | tt | ss_cold | ss_hot | ff_hot | unit | limit |
 |---|---|---|---|---|---|---|
@@ -192,7 +193,8 @@ in the output range.
 
 ### Key parameters
 
-From `signoff run signoff/raikol.toml` at the four sign-off corners tt (1.8 V, 27 C), ss_cold
+From `signoff run signoff/raikol.toml` at commit b66af40, at the four sign-off corners tt (1.8
+V, 27 C), ss_cold
 (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the core (sink,
 sample-and-hold, buffers) simulated from its extracted layout and the pixel, column and drivers
 from schematics with estimated wire loads. signoff labels these rows "on the schematic"
@@ -231,7 +233,8 @@ block alone:
 Layout plots: `doc/layout_raikol_sink.png`, `doc/layout_raikol_sh.png`,
 `doc/layout_raikol_buffers.png` (made by `layout/plot_core.py`).
 
-The sequencer, in the same run: the `sequencer` bench reports 0 failures and 0 unknown outputs
+The sequencer, in the same run (commit b66af40): the `sequencer` bench reports 0 failures and 0
+unknown outputs
 after reset; the stock OpenROAD flow on sky130hd (`flow/`, CORNERS = slow fast, a 5 % derate,
 20 MHz with the I/O budgets in `flow/raikol_sequencer.sdc`) reports 23.55 ns of setup slack,
 0.11 ns of hold slack and no routing violation (173 cells).
@@ -255,7 +258,8 @@ Tests (the Python tests, then `signoff run` on every configuration in `signoff/`
 Other targets: `make layout` (the core GDS under `build/gds`), `make layout-plots`, `make
 estimate`, `make sequencer` (the sequencer's Icarus benches, under `build/sequencer`), `make flow`
 (the stock OpenROAD flow, under `build/flow`), `make datasheet` (the datasheet's plots and table
-from the last whole run), `make crossings` (each block's shortest bench at the crossings of the supply, temperature and
+from the last whole run), `make crossings` (each block's shortest bench at the crossings of the
+supply, temperature and
 passive ranges, outside CI; its record is `doc/crossings.md`, failures too).
 `.ci/run` installs the system packages it uses and calls `make test`.
 

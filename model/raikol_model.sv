@@ -320,7 +320,6 @@ module raikol_model (
         v_outr = v_outr + h * m_outr;
         v_outs = v_outs + h * m_outs;
         // next step: no node moves more than DV_STEP
-        fastest = 0.0;
         fastest = abs_max(abs_max(abs_max(m_col, m_r), abs_max(m_s, m_outr)), m_outs);
         next_ns = (fastest > 0.0) ? DV_STEP / fastest * 1.0e9 : DT_MAX;
         if (next_ns > DT_MAX) next_ns = DT_MAX;

@@ -110,17 +110,13 @@ def pixel_law(corner, folder, ut, low, high):
                   f"wrdata law_pixel_{index}.txt i(vbot) v(xpix.follower)"]
     title, body = block_body("law_pixel")
     run_deck("law_pixel", deck_text(title, body, control(lines), corner), folder)
-    gates, sources, bottoms, currents = [], [], [], []
-    for index, level in enumerate(fd_levels(vdd)):
-        bottom, current, source = read_table(folder / f"law_pixel_{index}.txt", 3)
-        gates += [level] * bottom.size
-        sources += list(source)
-        bottoms += list(bottom)
-        currents += list(current)
-    gates, sources, bottoms, currents = map(np.array, (gates, sources, bottoms, currents))
-    law, rms = fit_ekv(gates, sources, currents, ut, low, high)
-    sweeps = {level: read_table(folder / f"law_pixel_{index}.txt", 3)[:2]
+    tables = {level: read_table(folder / f"law_pixel_{index}.txt", 3)
               for index, level in enumerate(fd_levels(vdd))}
+    gates = np.concatenate([np.full(table[0].size, level) for level, table in tables.items()])
+    currents = np.concatenate([table[1] for table in tables.values()])
+    sources = np.concatenate([table[2] for table in tables.values()])
+    law, rms = fit_ekv(gates, sources, currents, ut, low, high)
+    sweeps = {level: table[:2] for level, table in tables.items()}
     return law, rms, sweeps
 
 
@@ -141,8 +137,7 @@ def matched_series(law, ut, sweeps, fd, current):
     """Series resistance that gives the law the swept conductance at the signal level: the
     row select's and the line's resistance, in series with the follower's 1/gm."""
     source = law_source(law, ut, fd, current)
-    gm = float(ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, source - 1e-4)
-               - ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, source + 1e-4)) / 2e-4
+    gm = (law_at(law, ut, fd, source - 1e-4) - law_at(law, ut, fd, source + 1e-4)) / 2e-4
     conductance, _ = swept_conductance(sweeps, fd, current)
     series = 1.0 / conductance - 1.0 / gm
     if not series > 0.0:
@@ -158,7 +153,7 @@ def sink_law(corner, folder, v_ref):
     title, body = block_body("sink")
     run_deck("sink", deck_text(title, body, control(lines), corner), folder)
     voltage, current = read_table(folder / "sink.txt", 2)
-    voltage_pre, current_pre = read_table(folder / "sink_pre.txt", 2)
+    _, current_pre = read_table(folder / "sink_pre.txt", 2)
     fit = fit_sink(voltage, -current, v_ref, (0.35, vdd - 0.5))
     at = np.argmin(abs(voltage - 1.0))
     fit["pre_g"] = float((current[at] - current_pre[at]) / voltage[at])
@@ -233,13 +228,13 @@ def output_follower(corner, folder, ut, levels):
 
 def kicks(corner, folder):
     lines = ["tran 0.2n 1.4u 0 0.2n"]
-    for name, moment in (("fd_before", "990n"), ("fd_high", "1030n"), ("fd_late", "1195n"),
-                         ("fd_after", "1240n"), ("fd_end", "1390n")):
+    moments = (("fd_before", "990n"), ("fd_high", "1030n"), ("fd_late", "1195n"),
+               ("fd_after", "1240n"))
+    for name, moment in moments:
         lines += [f"meas tran {name} find v(xpix.fd) at={moment}", f'echo "{name} = $&{name}"']
     title, body = block_body("kick")
     output = run_deck("kick", deck_text(title, body, control(lines), corner), folder)
-    values = {name: echoed(output, name) for name in
-              ("fd_before", "fd_high", "fd_late", "fd_after", "fd_end")}
+    values = {name: echoed(output, name) for name, _ in moments}
     return {"fd_reset": values["fd_before"],
             "kick_up": values["fd_high"] - values["fd_before"],
             "kick_dn": values["fd_after"] - values["fd_late"]}
@@ -253,9 +248,7 @@ def transistor_deck(name, extra, corner, folder):
                              and line.strip().lower() != ".end"]
     end = max(i for i, line in enumerate(body) if line.strip().lower() == ".endc")
     body = body[:end] + extra + body[end:]
-    text = f"{title}\n.include {corner['header']}\n.include {corner['netlist']}\n" \
-           f"{common_subcircuits()}\n" + "\n".join(body) + "\n.end\n"
-    return run_deck(name, text, folder)
+    return run_deck(name, deck_text(title, "\n".join(body), "", corner), folder)
 
 
 # ---- the model --------------------------------------------------------------------------------
@@ -290,10 +283,15 @@ def settle_fall(path, column="outs"):
 
 # ---- main -------------------------------------------------------------------------------------
 
+def law_at(law, ut, fd, source):
+    """The fitted follower law's current at a gate and a source level."""
+    return float(ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, source))
+
+
 def law_current(law, series, ut, fd, bottom):
     """Follower current into the column bottom, with its series resistance (bisection)."""
     def current_at(source):
-        return float(ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, source))
+        return law_at(law, ut, fd, source)
     low, high = 0.0, current_at(bottom)
     for _ in range(80):
         middle = 0.5 * (low + high)
@@ -309,7 +307,7 @@ def law_source(law, ut, fd, current):
     low, high = -1.0, fd
     for _ in range(80):
         middle = 0.5 * (low + high)
-        if ekv(law["beta"], law["vt0"], law["gamma"], law["phi"], ut, fd, middle) > current:
+        if law_at(law, ut, fd, middle) > current:
             low = middle
         else:
             high = middle

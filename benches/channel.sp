@@ -8,6 +8,8 @@ Raikol whole channel with its sequencer, from power-down
 * longer. It takes a wake-up shutter and one lit frame with the same light packet, so its
 * photodiode has the same history as row 0 of the channel under test.
 vsupply_ref vdd_ref 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel_ref vdd_pix_ref vdd_ref 0
 vdigital_ref vddd_ref 0 {digital}
 vreference_on_ref reference_on_ref 0 {vdd}
 xreference_ref vdd_ref 0 reference_on_ref iref_ref raikol_bench_reference
@@ -28,13 +30,13 @@ rrst_ref rst_src_ref rst_in_ref 1k
 rtx_ref tx_src_ref tx_in_ref 1k
 rshr_ref shr_src_ref shr_in_ref 1k
 rshs_ref shs_src_ref shs_in_ref 1k
-xdrivers_ref vdd_ref vddd_ref 0 bias_in_ref pre_in_ref rst_in_ref tx_in_ref sel_in_ref
+xdrivers_ref vdd_ref vdd_pix_ref vddd_ref 0 bias_in_ref pre_in_ref rst_in_ref tx_in_ref sel_in_ref
 + shr_in_ref shs_in_ref en_in_ref
 + bias_en_ref pre_ref rst_n_ref tx_ref sel_ref shr_ref shs_ref en_ref raikol_bench_drivers
 vlight_ref light_ref 0 PWL(0 0 1.005u 0 1.007u {light} 1.025u {light} 1.027u 0
 + 4.255u 0 4.257u {light} 4.275u {light} 4.277u 0)
 xphotodiode_ref pdn_ref 0 light_ref raikol_bench_pd
-xref vdd_ref 0 iref_ref bias_en_ref pre_ref rst_n_ref tx_ref sel_ref shr_ref shs_ref en_ref
+xref vdd_ref vdd_pix_ref 0 iref_ref bias_en_ref pre_ref rst_n_ref tx_ref sel_ref shr_ref shs_ref en_ref
 + pdn_ref outr_ref outs_ref raikol_channel
 xload_reset_ref outr_ref 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xload_signal_ref outs_ref 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2

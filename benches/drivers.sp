@@ -6,17 +6,19 @@ Raikol reset-line driver: release edge of RST_N
 
 * supplies
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vdigital vddd 0 {vddd}
 
 * reset request, 2 ns edges through 1 kohm
 vreset_in reset_src 0 PWL(0 0 100n 0 102n {vddd} 400n {vddd} 402n 0)
 rreset_in reset_src rst_in 1k
 vidle idle 0 0
-xdrivers vdd vddd 0 idle idle rst_in idle idle idle idle idle
+xdrivers vdd vdd_pix vddd 0 idle idle rst_in idle idle idle idle idle
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 * reset pfet of the pixel, with its floating diffusion
-xreset fd rst_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset fd rst_n vdd_pix vdd_pix sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfd fd 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 .save v(vdd) v(rst_n)

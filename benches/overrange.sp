@@ -4,6 +4,8 @@
 .include benches/common/reference.sp
 
 vdd VDD 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel VDD_PIX VDD 0
 vddd VDDD 0 {vddd}
 
 * bias reference, enabled with the column bias
@@ -26,7 +28,7 @@ rrst rst_src rst_in 1k
 rshr shr_src shr_in 1k
 rshs shs_src shs_in 1k
 rtx tx_src tx_in 1k
-xdrv VDD VDDD 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
+xdrv VDD VDD_PIX VDDD 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 + BIAS_EN PRE RST_N TX SEL SHR SHS EN raikol_bench_drivers
 
 * floating diffusion forced on the inner net: 400 mV, then 1.3 V
@@ -37,7 +39,7 @@ rfd fd_src xchan.xpix.fd 100k
 * photodiode stand-in, transfer gate held off
 cpd PDN 0 10f
 
-xchan VDD 0 IREF BIAS_EN PRE RST_N TX SEL SHR SHS EN PDN OUTR OUTS raikol_channel
+xchan VDD VDD_PIX 0 IREF BIAS_EN PRE RST_N TX SEL SHR SHS EN PDN OUTR OUTS raikol_channel
 
 * ADC sampling loads, 1 pF each
 XLR OUTR 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2

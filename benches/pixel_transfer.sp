@@ -4,6 +4,8 @@ Raikol pixel transfer near the reset level
 
 * supplies
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vreference vdd_copy 0 {vdd}
 
 * bench reference, 5 uA mirrored 1:1 from VDD
@@ -35,7 +37,7 @@ rforce fd_source xchan.xpix.fd 1k
 cload_reset outr 0 1p
 cload_signal outs 0 1p
 
-xchan vdd 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
+xchan vdd vdd_pix 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
 
 .save v(xchan.xpix.fd) v(xchan.col) v(xchan.pix) v(xchan.xpix.follower)
 .dc voffset 0.15 -0.45 -0.005

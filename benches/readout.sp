@@ -11,6 +11,8 @@ Raikol readout: column step settling and dark CDS offset
 
 * supplies
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vdigital vddd 0 {vddd}
 
 * bench reference, on throughout
@@ -42,7 +44,7 @@ rrst_in rst_src rst_in 1k
 rtx_in tx_src tx_in 1k
 rshr_in shr_src shr_in 1k
 rshs_in shs_src shs_in 1k
-xdrivers vdd vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
+xdrivers vdd vdd_pix vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 * light, handed over inside the measured frame's transfer
@@ -53,7 +55,7 @@ xphotodiode pdn 0 light raikol_bench_pd
 xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
-xchan vdd 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
+xchan vdd vdd_pix 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
 
 .save v(outr) v(outs) v(tx) v(rst_n) v(vdd) v(xchan.xpix.fd) v(xchan.col)
 .options method=gear

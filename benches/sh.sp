@@ -14,6 +14,8 @@ Raikol sample-and-hold: reset-sample hold with the column at VSS
 
 * supplies
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vdigital vddd 0 {vddd}
 
 * bench reference
@@ -30,7 +32,7 @@ rbias_in bias_src bias_in 1k
 ren_in en_src en_in 1k
 rshr_in shr_src shr_in 1k
 rshs_in shs_src shs_in 1k
-xdrivers vdd vddd 0 bias_in idle idle idle idle shr_in shs_in en_in
+xdrivers vdd vdd_pix vddd 0 bias_in idle idle idle idle shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 * column stand-in: pixel level through the line's 1.35 kohm of met2, to VSS at 1.2 us

@@ -7,6 +7,8 @@ Raikol power-down with the sequencer's supply off
 * vddd at 0 V: the sequencer and its buffers are unpowered and every control input sits at
 * 0 V. The bench reference is off, the photodiode dark, the column floated up from VDD.
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vdigital vddd 0 0
 vlow control_low 0 0
 rbias control_low bias_in 1k
@@ -17,13 +19,13 @@ rsel control_low sel_in 1k
 rshr control_low shr_in 1k
 rshs control_low shs_in 1k
 ren control_low en_in 1k
-xdrivers vdd vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
+xdrivers vdd vdd_pix vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 vlight light 0 0
 xphotodiode pdn 0 light raikol_bench_pd
 xreference vdd 0 control_low iref raikol_bench_reference
-xchan vdd 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
+xchan vdd vdd_pix 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
 xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 .ic v(xchan.col)={vdd}

@@ -1,5 +1,5 @@
 * Raikol 4T pixel
-.subckt raikol_pixel VDD VSS PD RST_N TX SEL COL
+.subckt raikol_pixel VDD_PIX VSS PD RST_N TX SEL COL
 
 * Pitch 6.5 um square. Rows are mirrored in pairs so that two row selects share one column
 * contact. Columns repeat without mirroring, so the column lines stay 6 um apart.
@@ -18,14 +18,14 @@
 *   photodiode, n diffusion on the substrate                              27.75
 *   total                                                                 42.25
 * wiring
-*   five met1 row lines at 0.28 pitch fill the strip: SEL, TX, RST_N, VDD, VSS
+*   five met1 row lines at 0.28 pitch fill the strip: SEL, TX, RST_N, VDD_PIX, VSS
 *   column line, met2 0.5 wide, centred on the boundary between columns:
 *     shades 2 x 0.115 x 4.7 = 1.1 um2 of photodiode
 *   open photodiode 26.7 um2, fill factor 63 %
 
 * reset
 * long L: ~1 pA into fd at ff_hot where L 0.15 leaks ~1 nA
-XM1 fd RST_N VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1 fd RST_N VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * transfer
 XM2 fd TX PD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -40,9 +40,9 @@ CWF fd VSS 0.6f
 
 * follower
 * Regular Vt: an lvt follower leaves the lvt row select at the edge of triode with FD at
-* VDD, and dCOL/dFD sags 18 to 24 % there.
+* VDD_PIX, and dCOL/dFD sags 18 to 24 % there.
 * W/L 6.4: wider raises the reset column level but sags more at ss_hot, narrower the reverse
-XM3 VDD fd follower VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.25 ad=0.464 as=0.336 pd=3.78 ps=2.02
+XM3 VDD_PIX fd follower VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.25 ad=0.464 as=0.336 pd=3.78 ps=2.02
 
 * row select
 * lvt, W/L 20, 3.1x the follower's: triode, 4 to 6 mV drop

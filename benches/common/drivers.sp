@@ -1,7 +1,7 @@
 * Control drivers between the sequencer and the channel
 .include ../../spice/raikol_rowdrv.sp
 
-.subckt raikol_bench_drivers VDD VDDD VSS BIAS_EN_IN PRE_IN RST_IN TX_IN SEL_IN SHR_IN SHS_IN EN_IN
+.subckt raikol_bench_drivers VDD VDD_PIX VDDD VSS BIAS_EN_IN PRE_IN RST_IN TX_IN SEL_IN SHR_IN SHS_IN EN_IN
 + BIAS_EN PRE RST_N TX SEL SHR SHS EN
 
 * digital side
@@ -20,14 +20,15 @@ xrst_low RST_IN VSS VSS VDDD VDDD rst_low sky130_fd_sc_hd__buf_2
 xbias bias_low VSS VSS VDD VDD BIAS_EN sky130_fd_sc_hd__buf_2
 xpre pre_low VSS VSS VDD VDD PRE sky130_fd_sc_hd__buf_2
 xtx tx_low VSS VSS VDD VDD TX sky130_fd_sc_hd__buf_2
-xsel sel_low VSS VSS VDD VDD SEL sky130_fd_sc_hd__buf_2
+* row select on the pixel supply: its triode drop follows SEL's high level
+xsel sel_low VSS VSS VDD_PIX VDD_PIX SEL sky130_fd_sc_hd__buf_2
 xshr shr_low VSS VSS VDD VDD SHR sky130_fd_sc_hd__buf_2
 xshs shs_low VSS VSS VDD VDD SHS sky130_fd_sc_hd__buf_2
 xen en_low VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
 
-* reset line: level shifter to VDD, slow final stage
-xshift rst_low VSS VDD VDDD VDD rst_high sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-xfinal VDD VSS rst_high RST_N raikol_rowdrv
+* reset line: level shifter to the pixel supply, slow final stage
+xshift rst_low VSS VDD_PIX VDDD VDD_PIX rst_high sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
+xfinal VDD_PIX VSS rst_high RST_N raikol_rowdrv
 
 * routing, estimated
 cbias BIAS_EN VSS 20f

@@ -15,6 +15,8 @@
 
 * supplies, measured apart
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vdigital vddd 0 {digital}
 vconverter vadc 0 {vdd}
 
@@ -42,7 +44,7 @@ asequencer [dwake dreset dclock] [dready den dshs dshr dsel dtx drst dpre dbias]
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/raikol_sequencer.vvp"]
 adrive [dbias dpre drst dtx dsel dshr dshs den dready] [bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in ready] level
 .model level dac_bridge out_low=0 out_high={digital} t_rise=1n t_fall=1n
-xdrivers vdd vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
+xdrivers vdd vdd_pix vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 * light: a packet inside the wake-up shutter's transfer and inside rows 0, 2 and 4
@@ -59,7 +61,7 @@ vlight light 0 PWL(0 0
 + {t_transfer + 4 * t_frame + 25n} {light} {t_transfer + 4 * t_frame + 27n} 0)
 xphotodiode pdn 0 light raikol_bench_pd
 
-xchan vdd 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
+xchan vdd vdd_pix 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
 
 * ADC: kit transmission gates onto 1 pF MIMs, closed while ready is high
 xready_buffer ready 0 0 vadc vadc sample sky130_fd_sc_hd__buf_2

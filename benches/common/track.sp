@@ -6,6 +6,8 @@
 
 * supplies
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 
 * bench reference
 vreference_on reference_on 0 {vdd}
@@ -31,4 +33,4 @@ cpd pdn 0 1f
 xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
-xchan vdd 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
+xchan vdd vdd_pix 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel

@@ -9,6 +9,8 @@ Raikol model block run: the column's capacitance, and the floating diffusion's c
 * levels.
 
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vreference_on reference_on 0 {vdd}
 xreference vdd 0 reference_on iref raikol_bench_reference
 vhigh control_high 0 {vdd}
@@ -23,8 +25,8 @@ rsample_signal control_low shs 1k
 rsample_reset control_low shr 1k
 rphotodiode pdn 0 1g
 
-xpix vdd 0 pdn rst_n tx sel pix raikol_pixel
-xcol vdd 0 pix bot raikol_column
+xpix vdd_pix 0 pdn rst_n tx sel pix raikol_pixel
+xcol vdd_pix 0 pix bot raikol_column
 xsink vdd 0 iref bias_en pre bot nb nc raikol_sink
 xsh vdd 0 bot shr shs vr vs raikol_sh
 xbuf vdd 0 vr vs outr outs nb en raikol_buffers

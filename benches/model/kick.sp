@@ -6,6 +6,8 @@ Raikol model block run: the floating diffusion's reset level and transfer-gate k
 * edges.
 
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vdigital vddd 0 {vddd}
 vreference_on reference_on 0 {vdd}
 xreference vdd 0 reference_on iref raikol_bench_reference
@@ -19,12 +21,12 @@ vtx_src tx_src 0 PWL(0 0 50n 0 52n {vddd} 250n {vddd} 252n 0
 rsel_in sel_src sel_in 1k
 rrst_in rst_src rst_in 1k
 rtx_in tx_src tx_in 1k
-xdrivers vdd vddd 0 bias_in idle rst_in tx_in sel_in idle idle en_in
+xdrivers vdd vdd_pix vddd 0 bias_in idle rst_in tx_in sel_in idle idle en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 vlight light 0 0
 xphotodiode pdn 0 light raikol_bench_pd
 
-xpix vdd 0 pdn rst_n tx sel pix raikol_pixel
-xcol vdd 0 pix bot raikol_column
+xpix vdd_pix 0 pdn rst_n tx sel pix raikol_pixel
+xcol vdd_pix 0 pix bot raikol_column
 xsink vdd 0 iref bias_en pre bot nb nc raikol_sink
 xsh vdd 0 bot shr shs vr vs raikol_sh

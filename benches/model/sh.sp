@@ -5,6 +5,8 @@ Raikol model block run: sample switch conductance, hold capacitance and hold ped
 * and the model bench reads the step that the opening leaves on the held level.
 
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vdigital vddd 0 {vddd}
 vreference_on reference_on 0 {vdd}
 xreference vdd 0 reference_on iref raikol_bench_reference
@@ -15,7 +17,7 @@ vshr_in shr_src 0 PWL(0 {vddd} 200n {vddd} 202n 0)
 vshs_in shs_src 0 PWL(0 {vddd} 200n {vddd} 202n 0)
 rshr_in shr_src shr_in 1k
 rshs_in shs_src shs_in 1k
-xdrivers vdd vddd 0 bias_in idle idle idle idle shr_in shs_in en_in
+xdrivers vdd vdd_pix vddd 0 bias_in idle idle idle idle shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 xsink vdd 0 iref bias_en pre col nb nc raikol_sink

@@ -155,8 +155,11 @@ module raikol_sequencer #(
             pre     <= state_next == WAKE;
             rst_pix <= shutter || state_next == RESET;
             tx      <= shutter || state_next == TRANSFER;
+            // SEL stays high through READY's first cycle: the column holds while the T-switch
+            // pull-up closes behind the signal sample's hold edge (design review R15)
             sel     <= state_next == RESET || state_next == SAMPLE_R || state_next == GAP ||
-                       state_next == TRANSFER || state_next == SAMPLE_S;
+                       state_next == TRANSFER || state_next == SAMPLE_S ||
+                       (state_next == READY && state == SAMPLE_S);
             shr     <= state_next == RESET || state_next == SAMPLE_R;
             shs     <= state_next == TRANSFER || state_next == SAMPLE_S;
             ready   <= state_next == READY;

@@ -133,6 +133,7 @@ module raikol_sequencer_check #(
             9'b1_0_0_0_1_0_0_1_0: return S_GAP;
             9'b1_0_0_1_1_0_1_1_0: return S_TRANSFER;
             9'b1_0_0_0_1_0_1_1_0: return S_SAMPLE_S;
+            9'b1_0_0_0_1_0_0_1_1: return previous == S_SAMPLE_S ? S_READY : S_ILLEGAL;
             9'b1_0_0_0_0_0_0_1_1: return S_READY;
             9'b1_0_0_0_0_0_0_1_0: begin
                 if (previous == S_WAKE || previous == S_SHUTTER || previous == S_BIAS)
@@ -297,6 +298,8 @@ module raikol_sequencer_check #(
     // - An idle cycle before each SHR and each TX: the cycle before SHR or TX rises has SHR,
     //   SHS, TX and READY all low (READY too: the ADC samples in READY, and its switch must
     //   have opened before SHR closes, design review R7).
+    // - SEL falls exactly one cycle after SHS: it is high in READY's first cycle and in no
+    //   other READY cycle. A wake drop ends the row at once and takes SEL down with SHS.
     // - BIAS_EN and EN are high whenever PRE, RST_PIX, TX, SEL, SHR, SHS or READY is.
     task automatic check_order();
         logic  tx_rose, shr_rose;
@@ -321,6 +324,10 @@ module raikol_sequencer_check #(
                            which, previous_outputs[B_SHR],
                            previous_outputs[B_SHS], previous_outputs[B_TX],
                            previous_outputs[B_READY]));
+        if (previous_outputs[B_SHS] && !shs && !sel && bias_en)
+            fail("SEL fell with SHS, not one cycle after it");
+        if (ready && sel && !previous_outputs[B_SHS])
+            fail("SEL high in READY past its first cycle");
         if ((pre || rst_pix || tx || sel || shr || shs || ready) && !(bias_en && en))
             fail("a control high while BIAS_EN or EN is low");
     endtask

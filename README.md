@@ -91,7 +91,7 @@ synchroniser, and reset is asserted at once and released on the clock. A row tak
 | GAP | 1 | SEL | TX never rises on SHR's hold edge |
 | TRANSFER | 4 | SEL, TX, SHS | charge transfer, signal sample tracks (the falling step) |
 | SAMPLE_S | 16 | SEL, SHS | signal sample settles |
-| READY | 8 | READY | the ADC samples OUTR and OUTS (READY_CYCLES) |
+| READY | 8 | READY; SEL in the first cycle | the ADC samples OUTR and OUTS (READY_CYCLES); SEL falls one cycle after SHS, behind the T-switch's pull-up |
 | IDLE | 1 | none | the ADC has opened before SHR closes again |
 
 After wake the sequencer pulses PRE for 3 cycles, empties the photodiode (reset and transfer
@@ -101,7 +101,7 @@ stay high while wake is high. The first signal sample is held 2.48 us after wake
 The `sequencer` bench (`tb/run_sequencer.sh`, Icarus) runs the sequencer with the real-number
 model on its lines. It checks every state's length in cycles against the parameters, the order
 of the controls (SHR and SHS apart; TX inside SEL but for the wake-up shutter; PRE only in the
-wake-up; an idle cycle before each SHR and each TX), the dark and lit CDS, wake dropped in every
+wake-up; an idle cycle before each SHR and each TX; SEL falling one cycle after SHS), the dark and lit CDS, wake dropped in every
 state, and wake edges at every 0.5 ns of the clock period: a wake edge reaches the outputs
 two to three clock periods after it, and the sequence that follows is whole. Its reset test
 counts outputs that are unknown in and after a reset, from power-up with every flop unknown and

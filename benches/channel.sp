@@ -15,7 +15,7 @@ vreference_on_ref reference_on_ref 0 {vdd}
 xreference_ref vdd_ref 0 reference_on_ref iref_ref raikol_bench_reference
 vbias_ref bias_src_ref 0 PWL(0 0 20n 0 22n {digital})
 vpre_ref pre_src_ref 0 0
-vsel_ref sel_src_ref 0 PWL(0 0 2u 0 2.002u {digital} 7.45u {digital} 7.452u 0)
+vsel_ref sel_src_ref 0 PWL(0 0 2u 0 2.002u {digital} 7.5u {digital} 7.502u 0)
 vrst_ref rst_src_ref 0 PWL(0 0 1u 0 1.002u {digital} 1.2u {digital} 1.202u 0
 + 2u 0 2.002u {digital} 2.2u {digital} 2.202u 0)
 vtx_ref tx_src_ref 0 PWL(0 0 1u 0 1.002u {digital} 1.2u {digital} 1.202u 0
@@ -33,8 +33,8 @@ rshs_ref shs_src_ref shs_in_ref 1k
 xdrivers_ref vdd_ref vdd_pix_ref vddd_ref 0 bias_in_ref pre_in_ref rst_in_ref tx_in_ref sel_in_ref
 + shr_in_ref shs_in_ref en_in_ref
 + bias_en_ref pre_ref rst_n_ref tx_ref sel_ref shr_ref shs_ref en_ref raikol_bench_drivers
-vlight_ref light_ref 0 PWL(0 0 1.005u 0 1.007u {light} 1.025u {light} 1.027u 0
-+ 4.255u 0 4.257u {light} 4.275u {light} 4.277u 0)
+vlight_ref light_ref 0 PWL(0 0 1.06u 0 1.062u {light} 1.08u {light} 1.082u 0
++ 4.31u 0 4.312u {light} 4.33u {light} 4.332u 0)
 xphotodiode_ref pdn_ref 0 light_ref raikol_bench_pd
 xref vdd_ref vdd_pix_ref 0 iref_ref bias_en_ref pre_ref rst_n_ref tx_ref sel_ref shr_ref shs_ref en_ref
 + pdn_ref outr_ref outs_ref raikol_channel
@@ -42,6 +42,7 @@ xload_reset_ref outr_ref 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xload_signal_ref outs_ref 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 .save v(vdd) v(wake) v(shs) v(adc_reset) v(adc_signal) v(xchan.xpix.fd) i(vsupply) i(vdigital)
+.save i(v.xdrivers.vlines_vdd) i(v.xdrivers.vlines_pix)
 .save v(outr_ref) v(outs_ref) v(xref.xpix.fd)
 * the wake-up waveform for the datasheet's plots
 .save v(bias_en) v(pre) v(rst_n) v(tx) v(sel) v(shr) v(ready) v(outr) v(outs)
@@ -52,6 +53,7 @@ set num_threads=1
 tran 1n 13.8u 0 2n
 let supply = v(vdd)[0]
 let half = supply / 2
+let tenth = supply / 10
 let digital_half = v(wake)[length(v(wake)) - 1] / 2
 
 * power-down, analog supply alone
@@ -83,7 +85,10 @@ while row lt 5
   let t_middle = t_hold + 200n
   let t_late = t_hold + 360n
   let t_before = t_hold - 20n
-  let t_reset_level = t_hold - 1.02u
+  * FD's reset level 5 ns before TX starts to rise at the far column
+  let tx_edge = row + 2
+  meas tran t_tx when v(tx)=$&tenth rise=$&tx_edge
+  let t_reset_level = t_tx - 5n
   meas tran reset_early find v(adc_reset) at=$&t_early
   meas tran signal_early find v(adc_signal) at=$&t_early
   meas tran reset_middle find v(adc_reset) at=$&t_middle
@@ -122,11 +127,15 @@ while row ge 0
 end
 let first_row_error_mv = 1000 * (cds[0] - cds_reference * signal[0] / fd_reference)
 
-* active power over rows 2 and 3, reference included
+* active power over rows 2 and 3 (the reference has supplies of its own)
 let t_from = hold[2]
 let t_to = hold[4]
 meas tran supply_active avg i(vsupply) from=$&t_from to=$&t_to
-let power_uw = -1e6 * supply * supply_active
+* the row and sample lines serve 960 columns: the channel carries 1/960 of their drivers' draw
+meas tran lines_vdd avg i(v.xdrivers.vlines_vdd) from=$&t_from to=$&t_to
+meas tran lines_pix avg i(v.xdrivers.vlines_pix) from=$&t_from to=$&t_to
+let lines_active = lines_vdd + lines_pix
+let power_uw = -1e6 * supply * (supply_active + lines_active * (1 - 1 / 960))
 
 * gain: steady lit row against steady dark row
 let cds_gain = (cds[4] - cds[3]) / (signal[4] - signal[3])

@@ -47,8 +47,9 @@ rshs_in shs_src shs_in 1k
 xdrivers vdd vdd_pix vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
-* light, handed over inside the measured frame's transfer
-vlight light 0 PWL(0 0 3255n 0 3257n {light} 3275n {light} 3277n 0)
+* light, handed over inside the measured frame's transfer, 60 ns after TX rises, when the
+* slowest TX edge at the far column has opened the transfer gate
+vlight light 0 PWL(0 0 3310n 0 3312n {light} 3330n {light} 3332n 0)
 xphotodiode pdn 0 light raikol_bench_pd
 
 * ADC sampling loads, 1 pF each

@@ -4,7 +4,7 @@ Raikol whole channel with the sequencer's supply at the other end of its range
 .param digital = {vdd > 1.8 ? 1.62 : 1.98}
 .include benches/common/sequenced.sp
 
-.save v(vdd) v(vddd) v(shs) v(adc_reset) v(adc_signal) v(xchan.xpix.fd) i(vsupply)
+.save v(vdd) v(vddd) v(shs) v(tx) v(adc_reset) v(adc_signal) v(xchan.xpix.fd) i(vsupply)
 .options method=gear
 
 .control
@@ -12,6 +12,7 @@ set num_threads=1
 tran 1n 12.8u 0 2n
 let supply = v(vdd)[0]
 let half = supply / 2
+let tenth = supply / 10
 
 * steady dark row 3 and lit row 4, read late in the ADC window
 let cds = vector(2)
@@ -22,7 +23,10 @@ while index lt 2
   meas tran t_hold when v(shs)=$&half fall=$&edge
   let t_read = t_hold + 360n
   let t_before = t_hold - 20n
-  let t_reset_level = t_hold - 1.02u
+  * FD's reset level 5 ns before TX starts to rise at the far column
+  let tx_edge = index + 5
+  meas tran t_tx when v(tx)=$&tenth rise=$&tx_edge
+  let t_reset_level = t_tx - 5n
   meas tran out_reset find v(adc_reset) at=$&t_read
   meas tran out_signal find v(adc_signal) at=$&t_read
   meas tran fd_reset find v(xchan.xpix.fd) at=$&t_reset_level

@@ -1,9 +1,10 @@
 * Raikol reset-line final stage
+* One at each end of a pixel row's RST_N line (960 pixels a side of the driver, 5.6 kohm and
+* ~5 pF of met1 and reset-pfet gates). Powered from the pixel supply, as the reset pfet is.
 .subckt raikol_rowdrv VDD_PIX VSS IN RST_N
-* long L: ~3 uA into the row load, a 42-112 ns release over the corners
-XMP RST_N IN VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.45 L=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-* fast reset on
-XMN RST_N IN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* row line load, 10 x 10 um MIM (~0.2 pF)
-XC RST_N VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* release: ~0.1 mA into the half row, a 40-120 ns rise at the middle of the row over the
+* corners, so the reset pfet's channel charge returns to VDD_PIX
+XMP RST_N IN VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fast reset on: the line's own RC sets the fall
+XMN RST_N IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends raikol_rowdrv

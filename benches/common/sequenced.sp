@@ -5,7 +5,7 @@
 .include photodiode.sp
 
 * the including deck sets digital (the sequencer's supply) and t_wake
-.param light = 1.0
+.param light = 0.91
 .param cycle = 50n
 * the third clock edge after wake: two synchroniser stages, then the registered outputs
 .param t_start = {t_wake + 125n}
@@ -47,18 +47,19 @@ adrive [dbias dpre drst dtx dsel dshr dshs den dready] [bias_in pre_in rst_in tx
 xdrivers vdd vdd_pix vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
-* light: a packet inside the wake-up shutter's transfer and inside rows 0, 2 and 4
+* light: a packet inside the wake-up shutter's transfer and inside rows 0, 2 and 4, 60 ns after
+* TX rises, when the slowest TX edge at the far column has opened the transfer gate
 * Lit and dark rows alternate, so each ADC sample starts from the far extreme that the row
 * before left on the ADC capacitor.
 * The shutter dumps what the photodiode gathered before wake-up, so row 0 starts from the same
 * photodiode state as the rows after a dark one.
 vlight light 0 PWL(0 0
-+ {t_shutter + 5n} 0 {t_shutter + 7n} {light} {t_shutter + 25n} {light} {t_shutter + 27n} 0
-+ {t_transfer + 5n} 0 {t_transfer + 7n} {light} {t_transfer + 25n} {light} {t_transfer + 27n} 0
-+ {t_transfer + 2 * t_frame + 5n} 0 {t_transfer + 2 * t_frame + 7n} {light}
-+ {t_transfer + 2 * t_frame + 25n} {light} {t_transfer + 2 * t_frame + 27n} 0
-+ {t_transfer + 4 * t_frame + 5n} 0 {t_transfer + 4 * t_frame + 7n} {light}
-+ {t_transfer + 4 * t_frame + 25n} {light} {t_transfer + 4 * t_frame + 27n} 0)
++ {t_shutter + 60n} 0 {t_shutter + 62n} {light} {t_shutter + 80n} {light} {t_shutter + 82n} 0
++ {t_transfer + 60n} 0 {t_transfer + 62n} {light} {t_transfer + 80n} {light} {t_transfer + 82n} 0
++ {t_transfer + 2 * t_frame + 60n} 0 {t_transfer + 2 * t_frame + 62n} {light}
++ {t_transfer + 2 * t_frame + 80n} {light} {t_transfer + 2 * t_frame + 82n} 0
++ {t_transfer + 4 * t_frame + 60n} 0 {t_transfer + 4 * t_frame + 62n} {light}
++ {t_transfer + 4 * t_frame + 80n} {light} {t_transfer + 4 * t_frame + 82n} 0)
 xphotodiode pdn 0 light raikol_bench_pd
 
 xchan vdd vdd_pix 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel

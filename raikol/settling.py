@@ -6,7 +6,8 @@ of one marker (TX: charge transfer), a rising step at the falling edge of anothe
 on).  Each step ends where the next marker edge begins, and its size is read from `lead`
 seconds before its own edge to its final value, the output averaged over the last `tail`
 seconds of the window.  The settling time is the last moment the output lies more than the
-tolerance from that final value.
+tolerance from that final value.  A step whose output still moves by more than the tolerance
+over the last tenth of its window has no final value inside it, and fails.
 """
 
 import argparse
@@ -77,11 +78,22 @@ def crossings(time, values, level, direction):
     return found
 
 
+# share of a step's window, at its end, over which the output must already be still
+LATE_SHARE = 0.1
+
+
 def settle_after(time, values, start, end, tolerance, tail):
     """Final value and settling time of values over [start, end)."""
     window = [(t, v) for t, v in zip(time, values) if start <= t < end]
     if len(window) < 10:
         raise WaveformError(f"step window {start:.3e}..{end:.3e} s holds too few points")
+    late = [v for t, v in window if t >= end - LATE_SHARE * (end - start)]
+    if len(late) >= 2 and max(late) - min(late) > tolerance:
+        raise WaveformError(
+            f"step at {start * 1e6:.3f} us still moves {(max(late) - min(late)) * 1e3:.2f} mV "
+            f"over the last {LATE_SHARE * (end - start) * 1e9:.0f} ns of its "
+            f"{(end - start) * 1e6:.3f} us window, more than the {tolerance * 1e3:g} mV "
+            "tolerance: not settled before the next edge")
     tail_values = [v for t, v in window if t >= end - tail] or [window[-1][1]]
     final = sum(tail_values) / len(tail_values)
     last_out = None

@@ -43,6 +43,12 @@ def test_rise_with_known_pole():
     assert result["settle_rise_us"] == pytest.approx(0.1 * 5.991, rel=0.02)
 
 
+def test_edge_still_moving_at_window_end_fails():
+    # 400 mV rising edge, 1 us time constant, 1.5 us window: 89 mV short and still moving
+    with pytest.raises(settling.WaveformError, match="still moves .* not settled"):
+        figures("still_moving.txt")
+
+
 def test_swapped_edge_fails():
     with pytest.raises(settling.WaveformError, match="swapped edge"):
         figures("swapped_edge.txt")

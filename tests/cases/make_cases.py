@@ -67,6 +67,9 @@ def main():
     write("doubled_bias.txt", [(0.5e-6, "fall"), (2.5e-6, "rise")],
           fall=(10e-6, 125e-6, 2.5e-12))
     write("swapped_edge.txt", [(0.5e-6, "fall"), (2.5e-6, "rise")], swap=True)
+    # a 400 mV rise with a 1 us time constant, cut by the next edge 1.5 us later
+    write("still_moving.txt", [(0.5e-6, "fall"), (2.0e-6, "rise"), (3.5e-6, "fall")],
+          rise_tau=1e-6)
     with open(os.path.join(HERE, "empty.txt"), "w", encoding="ascii") as handle:
         handle.write(NOTE + "\n")
     with open(os.path.join(HERE, "fall_first_fall_worse.txt"), encoding="ascii") as handle:

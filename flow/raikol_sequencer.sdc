@@ -5,6 +5,11 @@
 # The channel's clock: 20 MHz.
 create_clock -name clk -period 50 [get_ports clk]
 
+# Setup: 0.1 ns cycle jitter of the sensor's clock and 0.2 ns of skew to the row logic. Hold:
+# the skew only, as one edge launches and captures.
+set_clock_uncertainty -setup 0.3 [get_clocks clk]
+set_clock_uncertainty -hold 0.2 [get_clocks clk]
+
 # 5 % on-chip variation on cells and nets, early and late.
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -15,7 +20,7 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.025 [all_outputs]
 
-set raikol_inputs  [get_ports {wake rst_n}]
+set raikol_async   [get_ports {wake rst_n}]
 set raikol_outputs [get_ports {bias_en pre rst_pix tx sel shr shs en ready}]
 
 # The register clock pin whose clock arrival lies nearest the mean over all registers.
@@ -48,16 +53,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [get_clocks clk]
   lappend raikol_clock -reference_pin [raikol_mean_clock_pin]
   # the budgets below replace those of the first reading
-  unset_input_delay -clock clk $raikol_inputs
   unset_output_delay -clock clk $raikol_outputs
 }
 
-# wake and rst_n come from the sensor's row logic, registered on the same clock. Late: half the
-# period, for the row logic's clock-to-output and the route along the array edge. Early: no
-# credit, the line may change as the edge reaches our registers. wake then passes the two-flop
-# synchroniser, and rst_n asserts at once and releases through the reset synchroniser.
-set_input_delay -max 25 {*}$raikol_clock $raikol_inputs
-set_input_delay -min 0 {*}$raikol_clock $raikol_inputs
+# wake and rst_n are asynchronous: wake passes the two-flop synchroniser, and rst_n asserts at
+# once and releases through the reset synchroniser, so neither has a cycle to meet. A false path
+# rather than a data-path limit: each reaches only its synchroniser's first flops, a few cells
+# from its port, and no logic compares the two.
+set_false_path -from $raikol_async
 
 # The outputs drive the channel's level shifters and VDD-side buffers, which are not clocked.
 # Late: half the period for the drivers and lines, so every control has settled by mid-cycle

@@ -1,10 +1,10 @@
-"""Fits of the real-number model's laws to block-run tables (numpy only).
+"""Fits of the real-number model's laws to block-run tables (numpy and scipy).
 
 The follower law is the EKV forward current with the body effect,
     I = 2 n beta U_T^2 ln^2(1 + exp((V_P - v_s) / 2 U_T)),
     V_P = v_g - V_T0 - gamma (sqrt(v_g - V_T0 + (sqrt(phi) + gamma/2)^2) - sqrt(phi) - gamma/2),
     n = 1 + gamma / (2 sqrt(V_P + phi)),
-fitted on log current by Levenberg-Marquardt.  Sinks are
+fitted on log current by scipy's bounded least squares (trust region reflective).  Sinks are
     I(v) = I_B0 (1 + lambda (v - v_ref)) (1 - exp(-v / v_knee)),
 and conductances and capacitances are straight lines in the node voltage.
 """
@@ -12,6 +12,7 @@ and conductances and capacitances are straight lines in the node voltage.
 import math
 
 import numpy as np
+from scipy.optimize import least_squares
 
 
 class FitError(Exception):
@@ -39,38 +40,9 @@ def ekv(beta, vt0, gamma, phi, ut, vg, vs):
     return 2.0 * n * beta * ut * ut * softplus((vp - np.asarray(vs, dtype=float)) / (2.0 * ut)) ** 2
 
 
-def levenberg_marquardt(residuals, start, iterations=200, tolerance=1e-12):
-    """Minimise sum(residuals(p)**2) from start; numerical Jacobian."""
-    params = np.asarray(start, dtype=float)
-    damping = 1e-3
-    current = residuals(params)
-    cost = float(current @ current)
-    for _ in range(iterations):
-        jacobian = np.empty((current.size, params.size))
-        for index in range(params.size):
-            step = 1e-6 * max(abs(params[index]), 1e-3)
-            trial = params.copy()
-            trial[index] += step
-            jacobian[:, index] = (residuals(trial) - current) / step
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ current
-        improved = False
-        while damping < 1e12:
-            shift = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
-            trial = params + shift
-            candidate = residuals(trial)
-            if np.all(np.isfinite(candidate)) and float(candidate @ candidate) < cost:
-                params, current = trial, candidate
-                new_cost = float(current @ current)
-                converged = cost - new_cost < tolerance * max(cost, 1e-30)
-                cost = new_cost
-                damping = max(damping / 10.0, 1e-12)
-                improved = True
-                break
-            damping *= 10.0
-        if not improved or converged:
-            break
-    return params, cost
+# bounds of the EKV fit: ln beta, V_T0 (V), gamma (V^0.5), phi (V)
+EKV_LOWER = (-np.inf, -np.inf, 0.0, 0.2)
+EKV_UPPER = (np.inf, np.inf, 2.0, 2.0)
 
 
 def fit_ekv(vg, vs, current, ut, low, high):
@@ -86,21 +58,27 @@ def fit_ekv(vg, vs, current, ut, low, high):
 
     def residuals(p):
         log_beta, vt0, gamma, phi = p
-        if not (0.0 <= gamma <= 2.0 and 0.2 <= phi <= 2.0):
-            return np.full(target.size, 1e3)
         model = ekv(math.exp(log_beta), vt0, gamma, phi, ut, vg, vs)
         return np.log(np.maximum(model, 1e-30)) - target
 
+    def solve(start, evaluations, tolerance):
+        return least_squares(residuals, start, bounds=(EKV_LOWER, EKV_UPPER), x_scale="jac",
+                             ftol=tolerance, xtol=tolerance, gtol=tolerance,
+                             max_nfev=evaluations)
+
+    # starts over the plausible range; the log-current surface has flat valleys
     best = None
     for gamma in (0.2, 0.5, 0.9):
         for vt0 in (-0.2, 0.2, 0.5, 0.8):
             for log_beta in (math.log(1e-5), math.log(1e-4), math.log(1e-3)):
-                params, cost = levenberg_marquardt(residuals, [log_beta, vt0, gamma, 0.8],
-                                                   iterations=40)
-                if best is None or cost < best[1]:
-                    best = (params, cost)
-    params, cost = levenberg_marquardt(residuals, best[0], iterations=400)
-    rms = math.sqrt(cost / target.size)
+                result = solve([log_beta, vt0, gamma, 0.8], 60, 1e-8)
+                if best is None or result.cost < best.cost:
+                    best = result
+    result = solve(best.x, 2000, 1e-12)
+    if not np.all(np.isfinite(result.fun)):
+        raise FitError("the EKV fit did not converge to finite residuals")
+    params = result.x
+    rms = math.sqrt(2.0 * result.cost / target.size)
     return {"beta": math.exp(params[0]), "vt0": float(params[1]), "gamma": float(params[2]),
             "phi": float(params[3])}, rms
 

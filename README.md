@@ -130,7 +130,7 @@ follower swept against the column and FD levels, the sink swept, the column's ca
 the follower off and the bottom fed through 10 H) and the diffusion's share of the column's
 swing at 1 MHz, the switches' conductance, hold capacitance and opening step, the output
 follower and its sink, and a dark frame for the diffusion's reset level and kicks. It fits the
-laws (`raikol/model_fit.py`, Levenberg-Marquardt on log current), writes `model.params`, runs
+laws (`raikol/model_fit.py`, scipy's bounded least squares on log current), writes `model.params`, runs
 the readout and linearity decks on the transistors, then the model on the readout's timing with
 the same floating-diffusion step, and on 64-level ramp records on the linearity deck's frames.
 The fitted law's own gm at I_B is about 6 % low (tt), so R_s is set so that the law's
@@ -149,6 +149,16 @@ schematic pixel, column and drivers), tt / ss_cold / ss_hot / ff_hot:
 | INL, model, 64 levels | 0.75 | 0.92 | 0.83 | 0.66 | mV | |
 | INL difference | 0.13 | 0.37 | 0.10 | 0.24 | mV | at most 0.5 (own row) |
 
+The fit's solver changed from a hand-written Levenberg-Marquardt loop to scipy's
+`least_squares` (trust region reflective, pinned in `requirements.txt`), from the same starts.
+On the same block runs (`signoff sim signoff/raikol.toml model --corner tt`, the extracted core
+and the benches' row-line edges, once with each solver) the figures agree to the fifth digit:
+settle_error_pct 4.1371 before and 4.1370 after, inl_difference_mv 0.34714 both, the follower
+law's rms error 10.24 % both, and the fitted I_B 4.983 uA both. Row review_model_bias holds
+that fitted I_B to at least 4 uA, the bias that the estimator rejects; the planted fault
+sink_mirror_unit_dropped (one column mirror unit removed) is caught on a transistor figure
+(budget_column_tau) and on this row.
+
 The estimator's gap splits so (the model with its law swapped for the estimator's exponential
 law, without the kicks, and read at the column and at the output): the law -18 / -18 / -25 /
 -17 ns (the EKV law closes in faster than an exponential matched to the same conductance), the
@@ -166,30 +176,66 @@ The datasheet: `doc/datasheet.md`, with every key parameter at each corner and t
 
 | signal | direction | supply domain | description |
 |---|---|---|---|
-| VDD | supply | analog, 1.62-1.98 V | channel supply |
+| VDD | supply | analog, 1.62-1.98 V | channel supply: sink, sample-and-hold, buffers |
+| VDD_PIX | supply | pixel, equal to VDD | pixel supply: reset and follower drains, the deselected rows, the reset pfet's n-well, the final stages of SEL and RST_N |
 | VSS | supply | ground | ground and substrate |
 | IREF | input | VDD | bias reference current, 5 uA into the sink |
 | BIAS_EN | input | VDD | high: bias on; low: every bias branch off |
 | PRE | input | VDD | high: column precharge to VSS, a short pulse at wake |
-| RST_N | input | VDD | low: floating diffusion reset to VDD |
-| TX | input | VDD | high: charge transfer from the photodiode |
-| SEL | input | VDD | high: row selected |
-| SHR | input | VDD | high: reset sample tracks the column |
-| SHS | input | VDD | high: signal sample tracks the column |
+| RST_N | input | VDD_PIX | low: floating diffusion reset to VDD_PIX; 10-90 % edge at most 120 ns, release at least 40 ns |
+| TX | input | VDD | high: charge transfer from the photodiode; 10-90 % edge at most 55 ns |
+| SEL | input | VDD_PIX | high: row selected; 10-90 % edge at most 260 ns |
+| SHR | input | VDD | high: reset sample tracks the column; 10-90 % edge at most 35 ns |
+| SHS | input | VDD | high: signal sample tracks the column; 10-90 % edge at most 35 ns |
 | EN | input | VDD | high: output buffers on |
-| PDN | analog | VDD | photodiode node of the pixel |
+| PDN | analog | VDD_PIX | photodiode node of the pixel |
 | OUTR | output | VDD | buffered reset sample |
 | OUTS | output | VDD | buffered signal sample; the CDS output is OUTR - OUTS |
 
-All controls but RST_N are active high, so all lines at 0 V (RST_N at VDD) is the power-down
-state with no DC path. Every control is driven to VDD, not to the sequencer's supply vddd:
-the sequencer's lines reach the channel through kit sky130_fd_sc_hd buffers on vddd and then
-kit buffers powered from VDD (`benches/common/drivers.sp`), and RST_N through the kit level
-shifter and the VDD-powered final stage `spice/raikol_rowdrv.sp`, whose release edge is slowed
-so the reset pfet's channel charge returns to VDD. With vddd anywhere in 1.62-1.98 V the
-channel works at either end of VDD's range, and with vddd at 0 V every line sits low. The ADC
-must sample OUTR and OUTS while READY is high; its sampling capacitor may start from any level
-in the output range.
+All controls but RST_N are active high, so all lines at 0 V (RST_N at VDD_PIX) is the
+power-down state with no DC path. Every control is driven to its domain's supply, not to the
+sequencer's supply vddd: the sequencer's lines reach the channel through kit sky130_fd_sc_hd
+buffers on vddd and then kit buffers powered from VDD, or from VDD_PIX for SEL
+(`benches/common/drivers.sp`), and RST_N through the kit level shifter and the VDD_PIX-powered
+final stage `spice/raikol_rowdrv.sp`, whose release edge is slowed so the reset pfet's channel
+charge returns to VDD_PIX. With vddd anywhere in 1.62-1.98 V the channel works at either end of
+VDD's range, and with vddd at 0 V every line sits low. The ADC must sample OUTR and OUTS while
+READY is high; its sampling capacitor may start from any level in the output range.
+
+#### Control-line edges
+
+The edge limits in the table come from the lines that a sensor gives these controls. One side
+of a 6.5 um pixel array read from both ends has 960 columns at 13 um, so a row line crosses
+1,920 pixels, 12,480 um. SEL, RST_N and TX are met1 row lines 0.14 um wide at 0.28 um pitch in
+the pixel, driven from both ends, so the slowest point is the middle, behind half a row:
+
+- resistance: 0.125 ohm/sq x 6,240 um / 0.14 um = 5.57 kohm (typical; the kit's high corner
+  0.139 ohm/sq, and +17 % at 85 C from its 3.2e-3/K, give 7.3 kohm at ss_hot);
+- wire: 0.255 fF/um (area, fringe and 0.113 fF/um of sidewall to each neighbour at 0.14 um)
+  x 6.5 um = 1.66 fF a pixel;
+- gates a pixel: SEL a row select W 6 L 0.3 (1.8 um2, about 17 fF with its overlaps), RST_N a
+  reset pfet W 0.42 L 1 (about 4 fF), TX a transfer gate W 0.42 L 0.5 (about 2.2 fF);
+- half a row, 960 pixels: SEL 18 pF, RST_N 5.4 pF, TX 3.7 pF; a distributed RC line's open end
+  rises 10-90 % in 0.90 RC, so SEL 90 ns, RST_N 27 ns and TX 19 ns at typical from the line
+  alone.
+
+SHR and SHS cross the readout row along the same 12,480 um on met2 2 um wide, driven from one
+end: 0.125 ohm/sq x 12,480 / 2 = 780 ohm, and a column loads it with the two natives of a
+T-switch (W 2 L 0.9, thick oxide, about 11 fF together), its pull-up's gate circuit (about 3
+fF) and 13 um of wire (2 fF): 15.5 pF, 0.90 RC = 11 ns, and a kit buf_16's output adds about 5
+ns.
+
+The bench drivers (`benches/common/drivers.sp`) build each line as eight sections of the kit's
+metal resistor, the wire capacitance and the kit devices whose gates the section crosses, and
+put the channel at the far end. The `drivers` bench reads the edges there (`signoff sim
+signoff/raikol.toml drivers`, schematic, tt / ss_cold / ss_hot / ff_hot): SEL 145 / 186 / 248 /
+119 ns (a kit buf_8 on VDD_PIX at each end; the gate capacitance of the kit device in
+inversion is larger than the estimate), RST_N release 74 / 106 / 106 / 63 ns (raikol_rowdrv at
+each end), TX 29 / 37 / 50 / 23 ns (buf_8), SHR and SHS 24 / 31 / 32 / 21 ns (buf_16). The
+table's maxima sit just above the slowest corner, and rows review_edge_sel, review_edge_rst_n,
+review_edge_tx, review_edge_shr and review_edge_shs hold the bench's lines to them. Every bench
+that drives the channel through these drivers (readout, linearity, channel, supplies and the
+block and model decks) sees these edges.
 
 ### Key parameters
 

@@ -138,6 +138,27 @@ Each note gives what failed, its cause and the fix.
   Fix: the units come from an explicit pattern, and each node is strapped from it by the same
   code on its own, turned, canvas.
 
+## Control lines (second review)
+- With the benches' lines given the RC of a real row (SEL, RST_N, TX) and sample line (SHR,
+  SHS), the channel bench at tt stopped with "timestep too small" at the photodiode node. The
+  bench's light packet starts 5 ns after the sequencer's TX edge, and at the far column TX
+  was still low: the photodiode model drew its current out of a closed node and forward-biased
+  its junction. Fix: the packet starts 60 ns after TX rises, where the slowest TX edge (50 ns,
+  ss_hot) has opened the transfer gate, in every bench.
+- The same run read 145 uW (tt) of active power against 70: the bench's line drivers charge a
+  whole half row's and sample line's capacitance, which 960 columns share. Fix: the lines'
+  final stages draw through their own 0 V sources in the bench drivers, and the channel bench
+  counts 1/960 of them.
+- The first rowdrv for the half row (pfet W 7 L 1) released RST_N in 41.7 ns at ff_hot, at
+  the edge of review_reset_release's 40 ns. Fix: W 4, 63 to 106 ns over the corners.
+- With the slow sample-line edges, review_adc_settled read 1.19 mV at ss_cold and 1.59 mV at
+  tt, and review_first_row -1.08 mV at tt (limits 1 mV). A copy of the bench with the sample
+  lines driven straight by their buffers, and the row lines still slow, read 0.20 and -0.30
+  mV: the sample lines' edges cause it. Each T-switch's pull-up shared its gate with the
+  natives, so on a 24 ns hold edge it turned on while they still conducted.
+- The sequencer's bench flagged SEL falling with SHS on every wake drop in SAMPLE_S. A wake
+  drop ends the row at once; the check now applies while BIAS_EN stays high.
+
 ## Tools
 - The gm/ID generator stopped interpolating because gm/ID ripples in the last digit in deep
   subthreshold. Fix: keep only the points where gm/ID strictly falls.

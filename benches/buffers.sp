@@ -47,7 +47,7 @@ rcolumn column_source col sky130_fd_pr__res_generic_m2 w=0.3 l=3240
 
 xsink vdd 0 iref bias_en pre col nb nc raikol_sink
 xsh vdd 0 col shr shs vr vs raikol_sh
-xbuffers vdd 0 vr vs outr outs nb en raikol_buffers
+xbuffers vdd vdd_pix 0 vr vs outr outs nb en raikol_buffers
 
 * ADC sampling switches: kit transmission gates behind kit drivers
 xsample sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_2

@@ -13,6 +13,8 @@ SINK_UNITS = 2                          # reference units, and column units
 BUFFER_UNITS = 4                        # mirror units a buffer side
 FOLLOWER_W, FOLLOWER_L = 20.0, 0.9      # native followers
 FOLLOWER_FINGERS = 4                    # equal fingers a follower, in pairs
+DRAIN_CASCODE_W, DRAIN_CASCODE_L = 5.0, 0.9   # natives over both followers, gates on VDD_PIX
+DRAIN_CASCODE_FINGERS = 4
 ENABLE_W, ENABLE_L = 4.0, 0.15
 SWITCH_W, SWITCH_L = 2.0, 0.9           # T-switch natives, one finger each
 PULLUP_W, PULLUP_L = 0.42, 1.0
@@ -317,19 +319,30 @@ def sink():
 # --- raikol_buffers ----------------------------------------------------------------------------
 
 def follower_items():
-    """Pairs of fingers sharing a source, in the order ABBA ..., drains on VDD."""
-    items = ["VDD"]
+    """Pairs of fingers sharing a source, in the order ABBA ..., drains on the cascode's VD."""
+    items = ["VD"]
     for letter in abba(FOLLOWER_FINGERS):
         gate, source = ("VR", "OUTR") if letter == "A" else ("VS", "OUTS")
-        items += [gate, source, gate, "VDD"]
+        items += [gate, source, gate, "VD"]
+    return items
+
+
+def cascode_items():
+    """The drain cascode's fingers, drains on VDD at both ends, gates on VDD_PIX."""
+    items = ["VDD"]
+    for k in range(DRAIN_CASCODE_FINGERS):
+        items += ["VDD_PIX", "VD" if k % 2 == 0 else "VDD"]
     return items
 
 
 def buffers():
     cv = Canvas("raikol_buffers")
     finger = FOLLOWER_W / FOLLOWER_FINGERS
-    nets = ["VSS", "OUTR", "OUTS", "SINKR", "SINKS"]
-    followers, enables, mirror = stack_rows(cv, [
+    nets = ["VSS", "VD", "OUTR", "OUTS", "SINKR", "SINKS"]
+    cascode, followers, enables, mirror = stack_rows(cv, [
+        [("ptap", DRAIN_CASCODE_W, 0, "VSS"),
+         ("nvt", DRAIN_CASCODE_W, DRAIN_CASCODE_L, cascode_items()),
+         ("ptap", DRAIN_CASCODE_W, 0, "VSS")],
         [("ptap", finger, 0, "VSS"), dummy("nvt", finger, FOLLOWER_L),
          ("nvt", finger, FOLLOWER_L, follower_items()),
          dummy("nvt", finger, FOLLOWER_L), ("ptap", finger, 0, "VSS")],
@@ -340,10 +353,12 @@ def buffers():
         [("ptap", MIRROR_W, 0, "VSS"), dummy("nfet", MIRROR_W, MIRROR_L),
          ("nfet", MIRROR_W, MIRROR_L, interleave(BUFFER_UNITS, "SINKR", "SINKS", "VSS", "NB")),
          dummy("nfet", MIRROR_W, MIRROR_L), ("ptap", MIRROR_W, 0, "VSS")]],
-        order=["VR", "VSS", "VS", "OUTR", "VDD", "OUTS"])   # a supply between the two sides
-    rows = [followers, enables, mirror]
+        # VD between the two sides; VDD next to the cascode, VD between it and the hold nodes
+        order=["VR", "VSS", "VS", "OUTR", "VDD", "VD", "OUTS"])
+    rows = [cascode, followers, enables, mirror]
     straps(cv, rows, nets, ["VSS", "OUTR", "OUTS"])
-    for net, row in (("VDD", followers), ("VR", followers), ("VS", followers), ("EN", enables), ("NB", mirror)):
+    for net, row in (("VDD", cascode), ("VDD_PIX", cascode), ("VR", followers), ("VS", followers),
+                     ("EN", enables), ("NB", mirror)):
         cv.label(M2, net, row.span[net, row.track(net)][0] + 0.2, row.track(net))
     return cv
 

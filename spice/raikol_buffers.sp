@@ -1,10 +1,24 @@
 * Raikol output buffers
-.subckt raikol_buffers VDD VSS VR VS OUTR OUTS NB EN
+.subckt raikol_buffers VDD VDD_PIX VSS VR VS OUTR OUTS NB EN
 * ad, as, pd, ps as drawn in layout/raikol_core.py
+
+* drain cascode of both followers
+* A follower's gate-drain overlap ties its gate to its drain. With the drains on VDD, a 20 mV
+* VDD step after the reset sample had held moved VR 0.12 mV (tt), since VS still tracked, and
+* the followers' drain conductance at two output levels moved a lit frame's CDS 0.14 mV more
+* (design review R16, supply_step). Here the drains sit one native Vgs below VDD_PIX, which
+* drives only these gates, and VDD reaches them at 0.056-0.067 V/V (DC, 20 uA, four corners).
+* Native, W 20 / L 0.9 like the followers: drains at 1.30 V (ss_cold) to 1.74 V (ff_hot),
+* 0.6 V or more above the outputs' reset level. An lvt's body effect put them at 0.90 V at
+* ss_cold; a native at L 0.5 sits in triode at ff_hot.
+XMC1 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.975 pd=5.5 ps=10.79
+XMC2 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.25 pd=5.5 ps=5.5
+XMC3 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.25 pd=5.5 ps=5.5
+XMC4 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.975 pd=5.5 ps=10.79
 
 * reset follower
 * native: ~0.15 V shift at ss_cold, WL 18 um2 for ~1.4 mV sigma
-XMR1 VDD VR OUTR VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 ad=6.45 as=5 pd=32.58 ps=22
+XMR1 VD VR OUTR VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 ad=6.45 as=5 pd=32.58 ps=22
 * enable on the drain side: the mirror source stays at VSS like its reference
 XMR2 OUTR EN SINKR VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.58 as=1.58 pd=8.79 ps=8.79
 * 10 uA from NB: four units of the sink's mirror, twice its reference
@@ -15,7 +29,7 @@ XMR5 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=
 XMR6 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 
 * signal follower
-XMS1 VDD VS OUTS VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 ad=5 as=5 pd=22 ps=22
+XMS1 VD VS OUTS VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 ad=5 as=5 pd=22 ps=22
 XMS2 OUTS EN SINKS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.58 as=1.58 pd=8.79 ps=8.79
 XMS3 SINKS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5
 XMS4 SINKS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5

@@ -22,7 +22,7 @@ xdrivers vdd vdd_pix vddd 0 bias_in idle idle idle idle shr_in shs_in en_in
 
 xsink vdd 0 iref bias_en pre col nb nc raikol_sink
 xsh vdd 0 col shr shs vr vs raikol_sh
-xbuf vdd 0 vr vs outr outs nb en raikol_buffers
+xbuf vdd vdd_pix 0 vr vs outr outs nb en raikol_buffers
 xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 

@@ -167,13 +167,14 @@ The datasheet: `doc/datasheet.md`, with every key parameter at each corner and t
 | signal | direction | supply domain | description |
 |---|---|---|---|
 | VDD | supply | analog, 1.62-1.98 V | channel supply |
+| VDD_PIX | supply | pixel, equal to VDD | pixel drains, reset pfet n-well, final stages of SEL and RST_N, gates of the output followers' drain cascode; the system may filter it (`doc/datasheet.md`, "Pixel supply") |
 | VSS | supply | ground | ground and substrate |
 | IREF | input | VDD | bias reference current, 5 uA into the sink |
 | BIAS_EN | input | VDD | high: bias on; low: every bias branch off |
 | PRE | input | VDD | high: column precharge to VSS, a short pulse at wake |
-| RST_N | input | VDD | low: floating diffusion reset to VDD |
+| RST_N | input | VDD_PIX | low: floating diffusion reset to VDD_PIX |
 | TX | input | VDD | high: charge transfer from the photodiode |
-| SEL | input | VDD | high: row selected |
+| SEL | input | VDD_PIX | high: row selected |
 | SHR | input | VDD | high: reset sample tracks the column |
 | SHS | input | VDD | high: signal sample tracks the column |
 | EN | input | VDD | high: output buffers on |
@@ -181,12 +182,13 @@ The datasheet: `doc/datasheet.md`, with every key parameter at each corner and t
 | OUTR | output | VDD | buffered reset sample |
 | OUTS | output | VDD | buffered signal sample; the CDS output is OUTR - OUTS |
 
-All controls but RST_N are active high, so all lines at 0 V (RST_N at VDD) is the power-down
-state with no DC path. Every control is driven to VDD, not to the sequencer's supply vddd:
-the sequencer's lines reach the channel through kit sky130_fd_sc_hd buffers on vddd and then
-kit buffers powered from VDD (`benches/common/drivers.sp`), and RST_N through the kit level
-shifter and the VDD-powered final stage `spice/raikol_rowdrv.sp`, whose release edge is slowed
-so the reset pfet's channel charge returns to VDD. With vddd anywhere in 1.62-1.98 V the
+All controls but RST_N are active high, so all lines at 0 V (RST_N at VDD_PIX) is the
+power-down state with no DC path. Every control is driven to VDD or VDD_PIX, not to the
+sequencer's supply vddd: the sequencer's lines reach the channel through kit sky130_fd_sc_hd
+buffers on vddd and then kit buffers powered from VDD (SEL's from VDD_PIX,
+`benches/common/drivers.sp`), and RST_N through the kit level shifter and the VDD_PIX-powered
+final stage `spice/raikol_rowdrv.sp`, whose release edge is slowed so the reset pfet's channel
+charge returns to VDD_PIX. With vddd anywhere in 1.62-1.98 V the
 channel works at either end of VDD's range, and with vddd at 0 V every line sits low. The ADC
 must sample OUTR and OUTS while READY is high; its sampling capacitor may start from any level
 in the output range.
@@ -266,7 +268,7 @@ passive ranges, outside CI; its record is `doc/crossings.md`, failures too).
 | folder | contents |
 |---|---|
 | `spice/` | one leaf subcircuit a file, and the channel top |
-| `benches/` | ngspice decks: readout, linearity, channel, supplies, unpowered, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel; `model/` the model bench's block decks |
+| `benches/` | ngspice decks: readout, linearity, channel, supplies, unpowered, supply_step, power_order, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel; `model/` the model bench's block decks |
 | `rtl/`, `tb/` | the sequencer, its d_cosim wrapper, its self-checking bench around the model, its reset test and their script |
 | `model/` | the real-number model of the channel and its benches on the transistor decks' timing |
 | `flow/` | the sequencer's stock OpenROAD flow: configuration, SDC, script and report reader |

@@ -98,6 +98,31 @@ Each note gives what failed, its cause and the fix.
   level before the process that records the edge's time had run. Fix: the checker keeps the
   wake level together with the edge's time.
 
+## Supplies
+- With VDD_PIX quiet, a 20 mV VDD step between the two hold edges moved the CDS output by
+  0.19 mV in a dark frame and 0.35 mV in a lit one at tt (0.41 mV at ff_hot), against 0.1 mV
+  (supply_step). Taking one part at a time onto a quiet copy of VDD in the bench's deck (tt,
+  dark / lit): the output followers' drains 0.12 / 0.25 mV, the SHR and SHS final stages
+  0.06 / 0.09 mV, the bench reference's mirror 0.01 mV; the sink and the sample-and-hold's
+  own VDD nothing. The followers' gate-drain overlap carries the step into VR, which is held,
+  while VS still tracks (0.12 mV on 1.05 pF is about 6 fF); a lit frame adds the followers'
+  drain conductance at two output levels, which a step after both holds also showed
+  (0.14 mV). The SHS line's high level sets the hold-side native's channel charge at the
+  hold edge. Fix: a drain cascode over both followers in raikol_buffers, with its gates on
+  VDD_PIX: 0.11 to 0.14 mV, worse of dark and lit, at the four corners. With the SHR and SHS
+  final stages on VDD_PIX as well, in a copy of the deck, 0.026 to 0.031 mV; that change to
+  the bench drivers is still to be made.
+- The first drain cascode, lvt W 20 / L 0.5, left the followers' drains one body-affected lvt
+  Vgs below VDD_PIX: 0.90 V at ss_cold and 1.32 V at ff_hot, leaving the followers 0.38 and
+  0.30 V of Vds at the reset level, and the outputs 28 to 30 mV lower. A native at L 0.5 sat in triode at
+  ff_hot (drains within 16 mV of VDD, 0.91 V/V of VDD through). Fix: natives W 20 / L 0.9, the
+  followers' own device: drains 1.30 V (ss_cold) to 1.74 V (ff_hot), VDD through at
+  0.056 to 0.067 V/V in a DC probe.
+- With either supply at 0 V, a power-down window of 100 to 200 us, while the column line was
+  still falling from VDD, read 1.1 nA on VDD (VDD_PIX at 0 V, ff_hot) against 6.5 nA once the
+  column had settled. Fix: each pass runs 100 ms and averages the last 50 ms (the hot corners
+  settle; cold, the currents stay below 0.2 nA).
+
 ## Model
 - The first model settled 17 % faster than the transistors at tt (0.543 against 0.656 us). Its
   column capacitance came from the 1 MHz admittance at the column bottom with the follower on:

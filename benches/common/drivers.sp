@@ -70,9 +70,11 @@ xen en_low VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
 * with its share of the lines (1/960: each line serves 960 columns, or half a row of 1,920)
 vlines_vdd VDD vdd_lines 0
 vlines_pix VDD_PIX vdd_pix_lines 0
+* sample lines on the pixel supply: SHS's high level sets the channel charge that the signal
+* switch leaves on VS, so a VDD step between the two hold edges moved the CDS output
 * 16x: its ~0.1 kohm output adds little to the sample line's own 0.8 kohm
-xshr shr_low VSS VSS vdd_lines vdd_lines shr_near sky130_fd_sc_hd__buf_16
-xshs shs_low VSS VSS vdd_lines vdd_lines shs_near sky130_fd_sc_hd__buf_16
+xshr shr_low VSS VSS vdd_pix_lines vdd_pix_lines shr_near sky130_fd_sc_hd__buf_16
+xshs shs_low VSS VSS vdd_pix_lines vdd_pix_lines shs_near sky130_fd_sc_hd__buf_16
 * 8x: the half row's 5.6 kohm sets the edge
 xtx tx_low VSS VSS vdd_lines vdd_lines tx_near sky130_fd_sc_hd__buf_8
 * row select on the pixel supply: its triode drop follows SEL's high level

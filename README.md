@@ -177,7 +177,7 @@ The datasheet: `doc/datasheet.md`, with every key parameter at each corner and t
 | signal | direction | supply domain | description |
 |---|---|---|---|
 | VDD | supply | analog, 1.62-1.98 V | channel supply: sink, sample-and-hold, buffers |
-| VDD_PIX | supply | pixel, equal to VDD | pixel supply: reset and follower drains, the deselected rows, the reset pfet's n-well, the final stages of SEL and RST_N |
+| VDD_PIX | supply | pixel, equal to VDD | pixel supply: reset and follower drains, the deselected rows, the reset pfet's n-well, the final stages of SEL, RST_N, SHR and SHS, the gates of the output followers' drain cascode; the system may filter it (`doc/datasheet.md`, "Pixel supply") |
 | VSS | supply | ground | ground and substrate |
 | IREF | input | VDD | bias reference current, 5 uA into the sink |
 | BIAS_EN | input | VDD | high: bias on; low: every bias branch off |
@@ -185,8 +185,8 @@ The datasheet: `doc/datasheet.md`, with every key parameter at each corner and t
 | RST_N | input | VDD_PIX | low: floating diffusion reset to VDD_PIX; 10-90 % edge at most 120 ns, release at least 40 ns |
 | TX | input | VDD | high: charge transfer from the photodiode; 10-90 % edge at most 55 ns |
 | SEL | input | VDD_PIX | high: row selected; 10-90 % edge at most 260 ns |
-| SHR | input | VDD | high: reset sample tracks the column; 10-90 % edge at most 35 ns |
-| SHS | input | VDD | high: signal sample tracks the column; 10-90 % edge at most 35 ns |
+| SHR | input | VDD_PIX | high: reset sample tracks the column; 10-90 % edge at most 35 ns |
+| SHS | input | VDD_PIX | high: signal sample tracks the column; 10-90 % edge at most 35 ns |
 | EN | input | VDD | high: output buffers on |
 | PDN | analog | VDD_PIX | photodiode node of the pixel |
 | OUTR | output | VDD | buffered reset sample |
@@ -195,7 +195,7 @@ The datasheet: `doc/datasheet.md`, with every key parameter at each corner and t
 All controls but RST_N are active high, so all lines at 0 V (RST_N at VDD_PIX) is the
 power-down state with no DC path. Every control is driven to its domain's supply, not to the
 sequencer's supply vddd: the sequencer's lines reach the channel through kit sky130_fd_sc_hd
-buffers on vddd and then kit buffers powered from VDD, or from VDD_PIX for SEL
+buffers on vddd and then kit buffers powered from VDD, or from VDD_PIX for SEL, SHR and SHS
 (`benches/common/drivers.sp`), and RST_N through the kit level shifter and the VDD_PIX-powered
 final stage `spice/raikol_rowdrv.sp`, whose release edge is slowed so the reset pfet's channel
 charge returns to VDD_PIX. With vddd anywhere in 1.62-1.98 V the channel works at either end of
@@ -312,7 +312,7 @@ passive ranges, outside CI; its record is `doc/crossings.md`, failures too).
 | folder | contents |
 |---|---|
 | `spice/` | one leaf subcircuit a file, and the channel top |
-| `benches/` | ngspice decks: readout, linearity, channel, supplies, unpowered, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel; `model/` the model bench's block decks |
+| `benches/` | ngspice decks: readout, linearity, channel, supplies, unpowered, supply_step, power_order, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel; `model/` the model bench's block decks |
 | `rtl/`, `tb/` | the sequencer, its d_cosim wrapper, its self-checking bench around the model, its reset test and their script |
 | `model/` | the real-number model of the channel and its benches on the transistor decks' timing |
 | `flow/` | the sequencer's stock OpenROAD flow: configuration, SDC, script and report reader |

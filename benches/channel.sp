@@ -70,7 +70,7 @@ meas tran reference_fd_signal find v(xref.xpix.fd) at=7.43u
 let cds_reference = reference_r - reference_s
 let fd_reference = reference_fd_reset - reference_fd_signal
 
-* each row: hold edge, the ADC's reads at 20, 50 and 90 % of its 400 ns window, FD signal
+* each row: hold edge, the ADC's reads at 20, 50 and 90 % of its 400 ns READY window, FD signal
 meas tran t_wake_in when v(wake)=$&digital_half rise=1
 let hold = vector(5)
 let cds = vector(5)
@@ -81,9 +81,10 @@ let row = 0
 while row lt 5
   let edge = row + 1
   meas tran t_hold when v(shs)=$&half fall=$&edge
-  let t_early = t_hold + 80n
-  let t_middle = t_hold + 200n
-  let t_late = t_hold + 360n
+  meas tran t_ready when v(ready)=$&digital_half rise=$&edge
+  let t_early = t_ready + 80n
+  let t_middle = t_ready + 200n
+  let t_late = t_ready + 360n
   let t_before = t_hold - 20n
   * FD's reset level 5 ns before TX starts to rise at the far column
   let tx_edge = row + 2
@@ -117,7 +118,7 @@ let adc_error_mv = 1000 * max(error[2], error[4])
 
 * wake-up: wake input to the hold edge of the first lit row within 1 mV of the reference
 * When no lit row qualifies, the figure runs past the last row, to the next lit one.
-let wake_us = 1e6 * (hold[4] + 2 * 44 * 50n - t_wake_in)
+let wake_us = 1e6 * (hold[4] + 2 * 45 * 50n - t_wake_in)
 let row = 4
 while row ge 0
   if error[row] lt 1m

@@ -12,8 +12,8 @@ Raikol supply rejection: VDD and VDD_PIX steps between the two hold edges
 * and the supply steps back 50 ns after the read. Passes: no step (the reference), VDD with
 * VDD_PIX quiet, VDD_PIX with VDD quiet, and VDD after both holds (what reaches the CDS output
 * without passing through a sample). The drivers and the bench reference sit on the supplies
-* that benches/common/drivers.sp and the system give them: SEL and RST_N on VDD_PIX, the other
-* lines and IREF's mirror on VDD.
+* that benches/common/drivers.sp and the system give them: SEL, RST_N, SHR and SHS on VDD_PIX,
+* the other lines and IREF's mirror on VDD.
 .param light = 1.1
 .param vdd_step = 0
 .param pix_step = 0
@@ -62,8 +62,9 @@ rshs_in shs_src shs_in 1k
 xdrivers vdd vdd_pix vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
-* light, handed over inside frame B's transfer
-vlight light 0 PWL(0 0 3755n 0 3757n {light} 3775n {light} 3777n 0)
+* light, handed over inside frame B's transfer, 60 ns after TX rises, when the slowest TX edge
+* at the far column has opened the transfer gate
+vlight light 0 PWL(0 0 3810n 0 3812n {light} 3830n {light} 3832n 0)
 xphotodiode pdn 0 light raikol_bench_pd
 
 * ADC sampling loads, 1 pF each

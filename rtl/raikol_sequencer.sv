@@ -40,6 +40,7 @@ module raikol_sequencer #(
         GAP,
         TRANSFER,
         SAMPLE_S,
+        HOLD,
         READY,
         IDLE
     } state_t;
@@ -116,6 +117,10 @@ module raikol_sequencer #(
                     count_next = cycles(SAMPLE_S_CYCLES);
                 end
                 SAMPLE_S: begin
+                    state_next = HOLD;
+                    count_next = '0;
+                end
+                HOLD: begin
                     state_next = READY;
                     count_next = cycles(READY_CYCLES);
                 end
@@ -155,11 +160,11 @@ module raikol_sequencer #(
             pre     <= state_next == WAKE;
             rst_pix <= shutter || state_next == RESET;
             tx      <= shutter || state_next == TRANSFER;
-            // SEL stays high through READY's first cycle: the column holds while the T-switch
-            // pull-up closes behind the signal sample's hold edge (design review R15)
+            // HOLD, one cycle after SHS falls: SEL stays high while the slow SHS edge at the far
+            // column closes the signal switch, and READY waits, so the ADC's kick-back reaches
+            // the buffers only once both samples hold (design review R15)
             sel     <= state_next == RESET || state_next == SAMPLE_R || state_next == GAP ||
-                       state_next == TRANSFER || state_next == SAMPLE_S ||
-                       (state_next == READY && state == SAMPLE_S);
+                       state_next == TRANSFER || state_next == SAMPLE_S || state_next == HOLD;
             shr     <= state_next == RESET || state_next == SAMPLE_R;
             shs     <= state_next == TRANSFER || state_next == SAMPLE_S;
             ready   <= state_next == READY;

@@ -52,11 +52,12 @@ module raikol_sequencer_check #(
     localparam int S_GAP      = 6;
     localparam int S_TRANSFER = 7;
     localparam int S_SAMPLE_S = 8;
-    localparam int S_READY    = 9;
-    localparam int S_IDLE     = 10;
-    localparam int S_ILLEGAL  = 11;
-    localparam int S_UNKNOWN  = 12;
-    localparam int STATES     = 11;
+    localparam int S_HOLD     = 9;
+    localparam int S_READY    = 10;
+    localparam int S_IDLE     = 11;
+    localparam int S_ILLEGAL  = 12;
+    localparam int S_UNKNOWN  = 13;
+    localparam int STATES     = 12;
 
     localparam real EPS = 0.001;  // 1 ps, the time precision
 
@@ -78,6 +79,7 @@ module raikol_sequencer_check #(
             S_GAP:      return "GAP";
             S_TRANSFER: return "TRANSFER";
             S_SAMPLE_S: return "SAMPLE_S";
+            S_HOLD:     return "HOLD";
             S_READY:    return "READY";
             S_IDLE:     return "IDLE";
             S_ILLEGAL:  return "no state";
@@ -96,6 +98,7 @@ module raikol_sequencer_check #(
             S_GAP:      return 1;
             S_TRANSFER: return TRANSFER_CYCLES;
             S_SAMPLE_S: return SAMPLE_S_CYCLES;
+            S_HOLD:     return 1;
             S_READY:    return READY_CYCLES;
             S_IDLE:     return 1;
             default:    return 0;
@@ -113,7 +116,8 @@ module raikol_sequencer_check #(
             S_SAMPLE_R: return S_GAP;
             S_GAP:      return S_TRANSFER;
             S_TRANSFER: return S_SAMPLE_S;
-            S_SAMPLE_S: return S_READY;
+            S_SAMPLE_S: return S_HOLD;
+            S_HOLD:     return S_READY;
             S_READY:    return S_IDLE;
             S_IDLE:     return S_RESET;
             default:    return S_ILLEGAL;
@@ -130,10 +134,9 @@ module raikol_sequencer_check #(
             9'b1_0_1_1_0_0_0_1_0: return S_SHUTTER;
             9'b1_0_1_0_1_1_0_1_0: return S_RESET;
             9'b1_0_0_0_1_1_0_1_0: return S_SAMPLE_R;
-            9'b1_0_0_0_1_0_0_1_0: return S_GAP;
+            9'b1_0_0_0_1_0_0_1_0: return previous == S_SAMPLE_S || previous == S_HOLD ? S_HOLD : S_GAP;
             9'b1_0_0_1_1_0_1_1_0: return S_TRANSFER;
             9'b1_0_0_0_1_0_1_1_0: return S_SAMPLE_S;
-            9'b1_0_0_0_1_0_0_1_1: return previous == S_SAMPLE_S ? S_READY : S_ILLEGAL;
             9'b1_0_0_0_0_0_0_1_1: return S_READY;
             9'b1_0_0_0_0_0_0_1_0: begin
                 if (previous == S_WAKE || previous == S_SHUTTER || previous == S_BIAS)
@@ -298,8 +301,8 @@ module raikol_sequencer_check #(
     // - An idle cycle before each SHR and each TX: the cycle before SHR or TX rises has SHR,
     //   SHS, TX and READY all low (READY too: the ADC samples in READY, and its switch must
     //   have opened before SHR closes, design review R7).
-    // - SEL falls exactly one cycle after SHS: it is high in READY's first cycle and in no
-    //   other READY cycle. A wake drop ends the row at once and takes SEL down with SHS.
+    // - SEL falls exactly one cycle after SHS: it is high in HOLD and in no READY cycle. A
+    //   wake drop ends the row at once and takes SEL down with SHS.
     // - BIAS_EN and EN are high whenever PRE, RST_PIX, TX, SEL, SHR, SHS or READY is.
     task automatic check_order();
         logic  tx_rose, shr_rose;
@@ -326,8 +329,8 @@ module raikol_sequencer_check #(
                            previous_outputs[B_READY]));
         if (previous_outputs[B_SHS] && !shs && !sel && bias_en)
             fail("SEL fell with SHS, not one cycle after it");
-        if (ready && sel && !previous_outputs[B_SHS])
-            fail("SEL high in READY past its first cycle");
+        if (ready && sel)
+            fail("SEL high in READY");
         if ((pre || rst_pix || tx || sel || shr || shs || ready) && !(bias_en && en))
             fail("a control high while BIAS_EN or EN is low");
     endtask
@@ -378,7 +381,7 @@ module raikol_sequencer_tb;
     localparam int SAMPLE_S_CYCLES = 16;
     localparam int READY_CYCLES    = 8;
     localparam int ROW_CYCLES      = RESET_CYCLES + SAMPLE_R_CYCLES + 1 + TRANSFER_CYCLES +
-                                     SAMPLE_S_CYCLES + READY_CYCLES + 1;
+                                     SAMPLE_S_CYCLES + 1 + READY_CYCLES + 1;
 
     // Other counts for the second sequencer.
     localparam int ALT_PRE      = 2;
@@ -605,6 +608,8 @@ module raikol_sequencer_tb;
             first += TRANSFER_CYCLES;
             drop_in(first, SAMPLE_S_CYCLES);
             first += SAMPLE_S_CYCLES;
+            drop_in(first, 1);
+            first += 1;
             drop_in(first, READY_CYCLES);
             first += READY_CYCLES;
             drop_in(first, 1);

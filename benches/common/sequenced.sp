@@ -11,7 +11,7 @@
 .param t_start = {t_wake + 125n}
 .param t_shutter = {t_start + 3 * cycle}
 .param t_transfer = {t_start + 27 * cycle}
-.param t_frame = {44 * cycle}
+.param t_frame = {45 * cycle}
 
 * supplies, measured apart
 vsupply vdd 0 {vdd}

@@ -350,22 +350,38 @@ def buffers():
 
 # --- raikol_sh ---------------------------------------------------------------------------------
 
+# the pull-up's gate circuit
+GATE_L = 0.15                           # fast switches
+DETECT_W = 1.0                          # fast line detector, lvt
+LIMITER_L = 6.0                         # pfet that slows the pull-up's turn-on
+DELAY_W, DELAY_L = 3.0, 2.0             # MOS capacitor fingers on the delay node
+
+
 def switch():
-    """The reset T-switch, centred on x = 0 and standing on y = 0."""
+    """The reset T-switch and its pull-up's gate, centred on x = 0 and standing on y = 0."""
     cv = Canvas("raikol_sh_switch")
     natives = Row(cv, -5.0, [
         ("ptap", SWITCH_W, 0, "VSS"),
         ("nvt", SWITCH_W, SWITCH_L, ["COL", "SHR", "MIDR", "SHR", "VR"]),
-        ("ptap", SWITCH_W, 0, "VSS")], floor=0.0)
-    pullup = Row(cv, -2.0, [
+        ("ptap", SWITCH_W, 0, "VSS")], floor=0.0, order=["VR", "VSS", "COL", "MIDR"])
+    pfets = Row(cv, -7.0, [
         ("ntap", 1.0, 0, "VDD"),
-        ("pfet", PULLUP_W, PULLUP_L, ["MIDR", "SHR", "VDD"]),
+        ("pfet", PULLUP_W, 0, ["MIDR", ("PUR", PULLUP_L), "VDD", ("OFFR", GATE_L), "PUR", ("LOWR", GATE_L), "VDD"]),
+        ("pfet", PULLUP_W, 0, ["VDD", ("VSS", LIMITER_L), "LIMR", ("SHR", GATE_L), "OFFR"]),
+        ("pfet", PULLUP_W, 0, ["LIMR", ("SHR", GATE_L), "LOWR"]),
         ("ntap", 1.0, 0, "VDD")], floor=natives.y1 + 1.2)
-    x = max(natives.x1, pullup.x1) + 1.5
-    for net in ("MIDR", "SHR"):
-        strap(cv, x, [natives, pullup], net)
+    nfets = Row(cv, -7.0, [
+        ("ptap", DELAY_W, 0, "VSS"),
+        ("nfet", PULLUP_W, 0, ["OFFR", ("SHR", GATE_L), "VSS", ("LOWR", GATE_L), "STACKR", ("OFFR", 1.0), "PUR"]),
+        ("lvt", DETECT_W, GATE_L, ["VSS", "SHR", "LOWR"]),
+        ("nfet", DELAY_W, DELAY_L, ["VSS", "OFFR", "VSS", "OFFR", "VSS"]),
+        ("ptap", DELAY_W, 0, "VSS")], floor=pfets.y1 + 1.2)
+    rows = [natives, pfets, nfets]
+    x = max(row.x1 for row in rows) + 1.5
+    for net in ("MIDR", "SHR", "OFFR", "PUR", "LOWR"):
+        strap(cv, x, [row for row in rows if net in row.sd or net in row.gate], net)
         x += STRAP_PITCH
-    return cv, natives, pullup
+    return cv, natives, rows
 
 
 def mim_unit(cv, x0, y0, arm=0.5):
@@ -425,7 +441,7 @@ def sample_hold():
         for col in range(columns):
             mim_unit(top, xs[col], row * (MIM_SIDE + space))
 
-    sw, natives, pullup = switch()
+    sw, natives, switch_rows = switch()
     base = bus + 2.0
     hold = natives.reach("VR", 0.0)[0] + base
     for node, letter in (("VR", "A"), ("VS", "B")):
@@ -464,8 +480,8 @@ def sample_hold():
 
     # ties between the two switches: VSS from the plate's west edge, COL further out, VDD on the east
     def tracks(net, x):
-        found = [y + base for row in (natives, pullup) for y in row.reach(net, x - cx)]
-        for row in (natives, pullup):
+        found = [y + base for row in switch_rows for y in row.reach(net, x - cx)]
+        for row in switch_rows:
             row.reach(net, cx - x)   # the turned switch's side
         return found + [height - y for y in found]
     for x, net in ((-plate + 0.2, "VSS"), (-plate - 0.9, "COL"), (width + plate + 0.9, "VDD")):

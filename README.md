@@ -301,6 +301,11 @@ column at the four corners (schematic), recorded in `doc/failures.md`.
   and VDD = 1.98 V the row select capped the column and cds_gain fell to 0.497.
 - Each T-switch is two natives of W 2 / L 0.9; a hold-side native of W 4 leaked enough into a
   held level of 0.3 V at fast, 85 C and 1.62 V to move it 1.7 mV in the ADC window.
+- Each T-switch's pull-up has its own gate circuit on VDD instead of sharing the natives' gate.
+  SHR and SHS reach the far column with 10 to 20 ns edges, and a pull-up on the line itself
+  pushed current through natives that still conducted. The pull-up now turns on only after the
+  line has been low for a delay (40 to 90 ns after its 90 % point) and turns off as the line
+  rises past 0.50 to 0.62 V; `benches/sh.sp` measures the margin on both hold edges.
 - Each buffer sink is four mirror units (10 uA), so a switched 1 pF ADC capacitor that starts
   from the far extreme settles within 20 % of the 400 ns READY window.
 - A sixth leaf, `raikol_rowdrv`, is the VDD-powered final stage of RST_N. It is outside

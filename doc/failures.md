@@ -66,6 +66,20 @@ Each note gives what failed, its cause and the fix.
   VDD, about 4.5 nA at that level. It falls about tenfold for each 70 mV of held level. Fix:
   hold-side natives of W 2 instead of W 4 on both switches, 55 ns at that crossing; the track
   time constant at ss_hot grows from 6.7 to 9.0 ns and settling is unchanged (0.753 us).
+- With each pull-up's gate on the sample line, a slow line edge turned the pull-up on while
+  the natives still conducted: with a 20 ns edge (ff, 85 C, 1.98 V, held level 0.3 V,
+  schematic) the held sample jumped 26 mV at the hold edge. Fix: the pull-up's gate comes from
+  a local circuit on VDD that turns it on only after the line has been low for a delay (break
+  before make), -4.9 mV in the same case.
+- A first delay of an L 8 limiter into the next gate alone (about 15 fF) turned the pull-up
+  on 4.3 ns before the natives were off at ff, 85 C, 1.98 V, with a held level of 0.3 V and a
+  20 ns edge: there the natives conduct until the line is within 0.1 V of VSS. Fix: an L 6
+  limiter into 0.1 pF of MOS gate, 13 ns to spare in that case and 43 to 68 ns in the sh bench.
+- With the delay node driving the pull-up's gate through an inverter, the opening edge had to
+  discharge the 0.1 pF first, so the pull-up still turned off only near VDD - |Vtp| and pushed
+  45 to 83 fC into the opening natives (held level 0.3 V, 20 ns edge). Fix: the gate is the
+  NAND of the delay node and a fast lvt line detector, which turns the pull-up off at 0.50 to
+  0.62 V on the line: 17 to 34 fC.
 
 ## Control and benches
 - The RST_N final stage with a pfet of L 6 released in 200 to 350 ns. Fix: L 2, 45 to 115 ns.
@@ -133,6 +147,12 @@ Each note gives what failed, its cause and the fix.
   read 2.4 mV of CDS offset on the extracted core against 1.1 mV on the schematic. Fix: straps
   with no crossing, VSS met4 shields where a strap passes the other node's units, and the
   buffers' VSS gate track between their VR and VS tracks: 0.57 fF in all, 1.5 mV.
+- Once the pull-up turned on after the hold edge, its 1 V step on MIDR reached VR through
+  0.39 fF of wiring: the readout bench's dark drift rose from 0.33 to 0.72 mV at ff_hot (limit
+  1 mV). The MIDR track ran above VR's contact column and via stack. Fix: VR's track nearest
+  the natives, then VSS, COL and MIDR: 0.21 fF and 0.54 mV.
+- The delay node's MOS capacitor as two L 4 fingers made the switch's nfet row 15 um wide,
+  more than the 13 um column pitch. Fix: fingers of W 3, L 2.
 - With the VS half drawn as the VR half turned about the centre, a slip in the strapping
   appeared in both halves at once and left four units on each node, so LVS could not see it.
   Fix: the units come from an explicit pattern, and each node is strapped from it by the same

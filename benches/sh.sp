@@ -33,28 +33,9 @@ rbias_in bias_src bias_in 1k
 ren_in en_src en_in 1k
 rshr_in shr_src shr_in 1k
 rshs_in shs_src shs_in 1k
+* SHR and SHS reach this column through the sample lines of the bench drivers, at their far end
 xdrivers vdd vdd_pix vddd 0 bias_in idle idle idle idle shr_in shs_in en_in
-+ bias_en pre rst_n tx sel shr_driver shs_driver en raikol_bench_drivers
-
-* SHR and SHS cross one side of the array: a row driver into the line, this column at its far end
-.subckt raikol_bench_row_line NEAR FAR VSS
-* met2 2 um wide over 1,000 columns at the 13 um pitch: 13,000 um, 812 ohm
-* about 15 fF a column (two natives and the pull-up's detector, and wire): 15 pF
-R1 NEAR line1 sky130_fd_pr__res_generic_m2 w=2 l=2600
-C1 line1 VSS 3p
-R2 line1 line2 sky130_fd_pr__res_generic_m2 w=2 l=2600
-C2 line2 VSS 3p
-R3 line2 line3 sky130_fd_pr__res_generic_m2 w=2 l=2600
-C3 line3 VSS 3p
-R4 line3 line4 sky130_fd_pr__res_generic_m2 w=2 l=2600
-C4 line4 VSS 3p
-R5 line4 FAR sky130_fd_pr__res_generic_m2 w=2 l=2600
-C5 FAR VSS 3p
-.ends raikol_bench_row_line
-xshr_row shr_driver 0 0 vdd vdd shr_row sky130_fd_sc_hd__buf_16
-xshs_row shs_driver 0 0 vdd vdd shs_row sky130_fd_sc_hd__buf_16
-xshr_line shr_row shr 0 raikol_bench_row_line
-xshs_line shs_row shs 0 raikol_bench_row_line
++ bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 * column stand-in: pixel level through the line's 1.35 kohm of met2, to VSS at 1.2 us, then
 * the lowest signal level from 3.2 us

@@ -50,7 +50,7 @@ xload_signal_ref outs_ref 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 .control
 set num_threads=1
-tran 1n 13.8u 0 2n
+tran 1n 14.2u 0 2n
 let supply = v(vdd)[0]
 let half = supply / 2
 let tenth = supply / 10

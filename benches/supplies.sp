@@ -9,7 +9,7 @@ Raikol whole channel with the sequencer's supply at the other end of its range
 
 .control
 set num_threads=1
-tran 1n 12.8u 0 2n
+tran 1n 13.2u 0 2n
 let supply = v(vdd)[0]
 let half = supply / 2
 let tenth = supply / 10

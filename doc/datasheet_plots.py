@@ -374,13 +374,14 @@ def wake_records(wake_dir, rows):
     tx_on = first(edges["tx"][0], hold_r)
     tx_off = first(edges["tx"][1], tx_on + 20e-9)
     hold_s = first(edges["shs"][1], tx_off)
-    ready_on = first(edges["ready"][0], hold_s - 20e-9)
+    ready_on = first(edges["ready"][0], hold_s)
     ready_off = first(edges["ready"][1], ready_on + 20e-9)
     marks = [("RESET", reset_on, reset_off, cycles["RESET"]),
              ("SAMPLE_R", reset_off, hold_r, cycles["SAMPLE_R"]),
              ("GAP", hold_r, tx_on, 1),
              ("TRANSFER", tx_on, tx_off, cycles["TRANSFER"]),
              ("SAMPLE_S", tx_off, hold_s, cycles["SAMPLE_S"]),
+             ("HOLD", hold_s, ready_on, 1),
              ("READY", ready_on, ready_off, cycles["READY"]),
              ("IDLE", ready_off, end, 1)]
     states = []

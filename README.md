@@ -81,8 +81,8 @@ for transfer and signal sample, and the sequencer uses 14 and 20.
 ### Readout sequence
 
 The sequencer (`rtl/raikol_sequencer.sv`) runs on a 20 MHz clock. wake passes a two-flop
-synchroniser, and reset is asserted at once and released on the clock. A row takes 44 cycles
-(2.2 us):
+synchroniser, and reset is asserted at once and released on the clock. A row takes 45 cycles
+(2.25 us):
 
 | state | cycles | lines high | purpose |
 |---|---|---|---|
@@ -91,7 +91,8 @@ synchroniser, and reset is asserted at once and released on the clock. A row tak
 | GAP | 1 | SEL | TX never rises on SHR's hold edge |
 | TRANSFER | 4 | SEL, TX, SHS | charge transfer, signal sample tracks (the falling step) |
 | SAMPLE_S | 16 | SEL, SHS | signal sample settles |
-| READY | 8 | READY; SEL in the first cycle | the ADC samples OUTR and OUTS (READY_CYCLES); SEL falls one cycle after SHS, behind the T-switch's pull-up |
+| HOLD | 1 | SEL | the signal sample's slow hold edge completes at the far column before SEL falls and before the ADC connects (design review R15) |
+| READY | 8 | READY | the ADC samples OUTR and OUTS (READY_CYCLES) |
 | IDLE | 1 | none | the ADC has opened before SHR closes again |
 
 After wake the sequencer pulses PRE for 3 cycles, empties the photodiode (reset and transfer

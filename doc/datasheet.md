@@ -95,7 +95,7 @@ rises slowly on purpose (its release is slowed by `raikol_rowdrv`), so the diagr
 line from where it leaves its level. Source: the channel bench at tt in the signoff run of
 commit b66af40.
 
-One row, 44 cycles of 50 ns (2.2 us):
+One row, 45 cycles of 50 ns (2.25 us):
 
 | state | cycles | lines high | purpose |
 |---|---|---|---|
@@ -104,6 +104,7 @@ One row, 44 cycles of 50 ns (2.2 us):
 | GAP | 1 | SEL | TX never rises on SHR's hold edge |
 | TRANSFER | 4 (TRANSFER_CYCLES) | SEL, TX, SHS | charge transfer, signal sample tracks (the falling step) |
 | SAMPLE_S | 16 (SAMPLE_S_CYCLES) | SEL, SHS | signal sample settles |
+| HOLD | 1 | SEL | the signal sample's hold edge completes at the far column before SEL falls and the ADC connects |
 | READY | 8 (READY_CYCLES) | READY | the ADC samples OUTR and OUTS |
 | IDLE | 1 | none | the ADC has opened before SHR closes again |
 

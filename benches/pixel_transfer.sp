@@ -21,7 +21,9 @@ rreset control_high rst_n 1k
 rtransfer control_low tx 1k
 rbias control_high bias_en 1k
 rprecharge control_low pre 1k
-rsample_reset control_high shr 1k
+* the reset sample open, as while the signal is read: its anti-eclipse clamp would hold the
+* column at its floor, 0.2-0.3 V under the reset level
+rsample_reset control_low shr 1k
 rsample_signal control_high shs 1k
 renable control_high en 1k
 

@@ -39,7 +39,7 @@ xdrivers vdd vdd_pix vddd 0 bias_in idle idle idle idle shr_in shs_in en_in
 vcolumn column_source 0 PWL(0 {column_top} 1200n {column_top} 1202n 0) ac 1
 rcolumn column_source col sky130_fd_pr__res_generic_m2 w=0.3 l=3240
 
-xsink vdd 0 iref bias_en pre col nb nc raikol_sink
+xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
 xsh vdd 0 col shr shs vr vs raikol_sh
 xbuffers vdd 0 vr vs outr outs nb en raikol_buffers
 

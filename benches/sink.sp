@@ -5,10 +5,14 @@ Raikol current sink: output compliance
 .include benches/common/reference.sp
 
 * The column current against the column voltage, swept through the column's own metal
-* resistance. The sample-and-hold tracks on COL and the buffers run from NB, as in the channel.
+* resistance. The signal sample tracks on COL and the buffers run from NB, as in the channel;
+* the reset sample is open, so the anti-eclipse clamp is off, as it is whenever the column
+* carries a signal.
 
 * supplies
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 
 * bench reference
 vreference_on reference_on 0 {vdd}
@@ -19,7 +23,7 @@ vhigh control_high 0 {vdd}
 vlow control_low 0 0
 rbias control_high bias_en 1k
 rprecharge control_low pre 1k
-rsample_reset control_high shr 1k
+rsample_reset control_low shr 1k
 rsample_signal control_high shs 1k
 renable control_high en 1k
 
@@ -27,7 +31,7 @@ renable control_high en 1k
 vcolumn column_source 0 dc 0.9
 rcolumn column_source col sky130_fd_pr__res_generic_m2 w=0.3 l=3240
 
-xsink vdd 0 iref bias_en pre col nb nc raikol_sink
+xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
 xsh vdd 0 col shr shs vr vs raikol_sh
 xbuffers vdd 0 vr vs outr outs nb en raikol_buffers
 

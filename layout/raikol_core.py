@@ -10,6 +10,8 @@ import gdstk
 MIRROR_W, MIRROR_L = 3.0, 2.0           # sink and buffer-sink mirror unit
 CASCODE_W, CASCODE_L = 4.0, 1.0         # sink cascode unit
 SINK_UNITS = 2                          # reference units, and column units
+CLAMP_W, CLAMP_L = 3.2, 0.25             # anti-eclipse clamp finger: two pixel followers
+FLOOR_FINGERS = 32                      # floor diode fingers, W 0.42 / L 1
 BUFFER_UNITS = 4                        # mirror units a buffer side
 FOLLOWER_W, FOLLOWER_L = 20.0, 0.9      # native followers
 FOLLOWER_FINGERS = 4                    # equal fingers a follower, in pairs
@@ -285,31 +287,55 @@ def straps(cv, rows, nets, labelled):
 
 # --- raikol_sink -------------------------------------------------------------------------------
 
+def floor_diode(fingers):
+    """Fingers of the floor diode (W 0.42 / L 1), drains on the clamp's gate, sources on the tail."""
+    items = ["floor_tail"]
+    for k in range(fingers):
+        items += ["clamp_gate", "clamp_gate" if k % 2 == 0 else "floor_tail"]
+    return items
+
+
 def sink():
     cv = Canvas("raikol_sink")
-    nets = ["VSS", "NB", "NC", "COL", "reference_tail", "column_tail", "enable_n", "BIAS_EN", "cascode_feed"]
-    pfets, small, cascodes, mirror = stack_rows(cv, [
+    nets = ["VSS", "NB", "NC", "COL", "reference_tail", "column_tail", "enable_n", "BIAS_EN", "cascode_feed",
+            "VDD", "VDD_PIX", "clamp_gate", "clamp_drain", "floor_tail"]
+    half = FLOOR_FINGERS // 2
+    pfets, small, floor_a, floor_b, cascodes, mirror = stack_rows(cv, [
         [("ntap", 2.0, 0, "VDD"),
          ("pfet", 2.0, 2.0, ["cascode_feed", "cascode_feed", "VDD", "cascode_feed", "NC"]),
          ("pfet", 1.0, 0.5, ["enable_n", "BIAS_EN", "VDD"]),
          ("pfet", 0.42, 0.5, ["cascode_feed", "BIAS_EN", "VDD"]),
+         ("pfet", 0.5, 4.0, ["clamp_gate", "cascode_feed", "VDD"]),
          ("ntap", 2.0, 0, "VDD")],
         [("ptap", 4.0, 0, "VSS"),
          ("nfet", 0.42, 0.5, ["enable_n", "BIAS_EN", "VSS", "enable_n", "NB"]),
          ("nfet", 0.42, 0.5, ["NC", "enable_n", "VSS", ("PRE", 2.0), "COL"]),
+         ("nfet", 0.42, 0.5, ["clamp_gate", "enable_n", "VSS"]),
          ("nfet", 1.2, 2.0, ["cascode_feed", "NB", "VSS"]),
          ("nfet", 0.5, 4.0, ["NC", "NC", "VSS"]),
+         ("lvt", 0.42, 0.15, ["VDD", "SHR", "clamp_drain"]),     # beside the other lvt: one LVTN mark
          ("lvt", 4.0, 0.5, ["IREF", "BIAS_EN", "NB"]),
          ("ptap", 4.0, 0, "VSS")],
+        # floor reference: the reference device beside the first half of the diode's fingers
+        [("ptap", 0.42, 0, "VSS"),
+         ("nfet", 0.42, 1.0, ["VDD_PIX", "VDD_PIX"] + floor_diode(half)),
+         ("ptap", 0.42, 0, "VSS")],
+        [("ptap", 0.42, 0, "VSS"),
+         ("nfet", 0.42, 1.0, floor_diode(half)),
+         ("ptap", 0.42, 0, "VSS")],
         [("ptap", CASCODE_W, 0, "VSS"), dummy("nfet", CASCODE_W, CASCODE_L),
          *cascode_islands(SINK_UNITS, "NB", "reference_tail", "COL", "column_tail", "NC"),
-         dummy("nfet", CASCODE_W, CASCODE_L), ("ptap", CASCODE_W, 0, "VSS")],
+         dummy("nfet", CASCODE_W, CASCODE_L),
+         ("nfet", CLAMP_W, CLAMP_L, ["clamp_drain", "clamp_gate", "COL", "clamp_gate", "clamp_drain"]),
+         ("ptap", CASCODE_W, 0, "VSS")],
         [("ptap", MIRROR_W, 0, "VSS"), dummy("nfet", MIRROR_W, MIRROR_L),
          ("nfet", MIRROR_W, MIRROR_L, interleave(SINK_UNITS, "reference_tail", "column_tail", "VSS", "NB")),
-         dummy("nfet", MIRROR_W, MIRROR_L), ("ptap", MIRROR_W, 0, "VSS")]])
-    rows = [pfets, small, cascodes, mirror]
+         dummy("nfet", MIRROR_W, MIRROR_L),
+         ("nfet", MIRROR_W, MIRROR_L, ["floor_tail", "NB", "VSS"]),
+         ("ptap", MIRROR_W, 0, "VSS")]])
+    rows = [pfets, small, floor_a, floor_b, cascodes, mirror]
     straps(cv, rows, nets, ["VSS", "NB", "NC", "COL", "BIAS_EN"])
-    for net, row in (("VDD", pfets), ("IREF", small), ("PRE", small)):
+    for net, row in (("VDD", pfets), ("IREF", small), ("PRE", small), ("SHR", small), ("VDD_PIX", floor_a)):
         cv.label(M2, net, row.span[net, row.track(net)][0] + 0.2, row.track(net))
     return cv
 

@@ -8,7 +8,7 @@
 .subckt raikol_channel VDD VDD_PIX VSS IREF BIAS_EN PRE RST_N TX SEL SHR SHS EN PDN OUTR OUTS
 xpix VDD_PIX VSS PDN RST_N TX SEL PIX raikol_pixel
 xcol VDD_PIX VSS PIX COL raikol_column
-xsink VDD VSS IREF BIAS_EN PRE COL NB NC raikol_sink
+xsink VDD VDD_PIX VSS IREF BIAS_EN PRE SHR COL NB NC raikol_sink
 xsh VDD VSS COL SHR SHS VR VS raikol_sh
 xbuf VDD VSS VR VS OUTR OUTS NB EN raikol_buffers
 .ends raikol_channel

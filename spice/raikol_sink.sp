@@ -1,5 +1,5 @@
-* Column current sink, cascode bias and wake precharge
-.subckt raikol_sink VDD VSS IREF BIAS_EN PRE COL NB NC
+* Column current sink, cascode bias, wake precharge and anti-eclipse clamp
+.subckt raikol_sink VDD VDD_PIX VSS IREF BIAS_EN PRE SHR COL NB NC
 * ad, as, pd, ps as drawn in layout/raikol_core.py
 
 * enable complement
@@ -44,5 +44,41 @@ XMclamp_feed cascode_feed BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 a
 * wake precharge
 * weak, long: 3 pF from 1.5 V to 0.3 V in ~160 ns at ss_cold
 XMprecharge COL PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+
+* anti-eclipse clamp
+* While the reset sample tracks, the clamp holds COL at a floor below the lowest normal reset
+* level, so that a pixel whose floating diffusion spills before the reset sample still reads
+* bright. The clamp is four pixel followers (nfet_01v8, L 0.25) in parallel, so that its
+* gate-source voltage follows the follower's over process and temperature. Its gate sits a
+* margin below VDD_PIX, where a reset pixel's follower gate sits. The margin is the difference
+* of two gate-source voltages at one source node: a moderate-inversion overdrive and a
+* weak-inversion ratio of ~600 in current density, so it grows with temperature as the clamp's
+* subthreshold slope does. The floor sits 0.21 V below the nominal reset level at ss, -20 C,
+* 0.24 V at tt, 0.26-0.27 V at 85 C. The clamp draws 4-6 nA from a nominal pixel and 12-14 nA
+* from one whose reset level is 40 mV low (5 sigma of the pixel follower, the clamp and the
+* floor reference), under the 35 nA that moves the reset sample 0.5 mV at the column's
+* ~70 uS; and a clamped reset sample over a column at VSS still reads more than a full frame.
+
+* floor reference, gate and drain on VDD_PIX
+* W 0.42 / L 1 at ~2.4 uA: well above the diode's density; same W and L as its fingers, so
+* their thresholds cancel
+XMfloor_reference VDD_PIX VDD_PIX floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+* 32 fingers of W 0.42 / L 1 at ~0.125 uA: weak inversion; the clamp's gate sits one diode
+* above the tail. One instance of m 32 shares one mismatch draw: its spread errs high.
+XMfloor_diode clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 m=32 ad=0.105 as=0.105 pd=0.92 ps=0.92
+* the sink's mirror unit: 2.5 uA for both
+XMfloor_sink floor_tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=1.185 pd=6.79 ps=6.79
+* an eighth of the cascode feed's W 2 / L 2 pfet: ~0.125 uA into the diode
+XMfloor_feed clamp_gate cascode_feed VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.1975 as=0.1975 pd=1.79 ps=1.79
+* clamp, drain on VDD through the switch: four pixel followers as two fingers of W 3.2 /
+* L 0.25, in weak inversion at I_B, so that its current falls e-fold for about every U_T that
+* COL stands above the floor
+XMclamp1 clamp_drain clamp_gate COL VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.25 ad=1.264 as=0.8 pd=7.19 ps=3.7
+XMclamp2 clamp_drain clamp_gate COL VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.25 ad=1.264 as=0.8 pd=7.19 ps=3.7
+* on while SHR is high; minimum size, to load the sample line little. lvt: with I_B through
+* it at ss_cold it leaves the clamp 0.22 V of drain-source voltage (a regular one, 0.1 V)
+XMclamp_switch VDD SHR clamp_drain VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
+* power-down: clamp gate to VSS
+XMclamp_off clamp_gate enable_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 
 .ends raikol_sink

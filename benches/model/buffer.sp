@@ -4,12 +4,16 @@ Raikol model block run: the output follower's law, its sink and its load
 * free on its 1 pF ADC load, gives the output capacitance.
 
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vreference_on reference_on 0 {vdd}
 xreference vdd 0 reference_on iref raikol_bench_reference
 vbias bias_en 0 {vdd}
 venable en 0 {vdd}
 vprecharge pre 0 0
-xsink vdd 0 iref bias_en pre col nb nc raikol_sink
+* reset sample open: the anti-eclipse clamp is off
+vsample_reset shr 0 0
+xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
 vcolumn col 0 0.8
 xbuf vdd 0 vr vs outr outs nb en raikol_buffers
 xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2

@@ -3,9 +3,13 @@ Raikol model block run: the column sink's current against the column level
 * A second sweep with PRE high adds the wake precharge's pull-down.
 
 vsupply vdd 0 {vdd}
+* pixel supply, tied to VDD here; this source measures its share
+vpixel vdd_pix vdd 0
 vreference_on reference_on 0 {vdd}
 xreference vdd 0 reference_on iref raikol_bench_reference
 vbias bias_en 0 {vdd}
 vprecharge pre 0 0
-xsink vdd 0 iref bias_en pre col nb nc raikol_sink
+* reset sample open: the anti-eclipse clamp is off, as in the signal sample
+vsample_reset shr 0 0
+xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
 vcolumn col 0 0

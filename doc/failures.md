@@ -53,6 +53,48 @@ Each note gives what failed, its cause and the fix.
 - The buffer sinks first used a W 2 / L 4 placeholder that did not track the sink's mirror.
   Fix: two W 3 / L 2 units, the sink's own mirror unit.
 
+## Anti-eclipse clamp (design review R13, R25)
+- A clamp with its gate on VDD_PIX and its floor set by a narrow device (W 0.42, L 1.2 to 2)
+  tracked the follower over corners, but at its floor it ran in strong inversion: at the
+  nominal reset level, 0.17 to 0.26 V above the floor, it still sourced 0.6 to 1.0 uA (DC
+  probe, ss_cold). Fix: the clamp is wide, four
+  pixel followers in weak inversion at I_B, and its gate sits a margin below VDD_PIX.
+- The first floor reference, W 0.42 / L 3 in strong inversion against a diode of W 4 / L 3,
+  put the floor 0.232 V under the reset level at ss_cold, 0.276 V at ss_hot and 0.235 V at
+  ff_hot: the overdrive shrinks at ff (mobility), and the two widths' thresholds differ with
+  the corner. At ss_cold the black-sun frame with 100 nA read 1.5 mV under the frame without
+  overflow (against a 400 mV column step). Fix: the diode in fingers of the reference's own
+  W 0.42 / L 1, and most of the margin from a weak-inversion density ratio of ~600: 0.201,
+  0.261 and 0.273 V.
+- A regular nfet of W 0.42 / L 0.15 as the clamp's switch left the clamp 0.1 V of drain-source
+  voltage while it held I_B at ss_cold (the switch's threshold with its source at 0.6 V). Fix:
+  an lvt switch of the same size, 0.22 V.
+- With the bench's full frame a 400 mV column step (334 mV at the output), the black-sun frame
+  at ss_hot read 38.6 mV under it (floor 0.264 V under the reset level, before the lvt
+  switch): a column at VSS brings the signal output only to 0.15 V by the ADC's read, where
+  the buffer's sink leaves saturation, so a reset sample clamped that far down cannot make it
+  up. Against the full frame of design review R13 and of
+  the over-range bench, 400 mV on FD (280 mV at the output), it reads 19 mV above. Open: a
+  margin below 0.23 V at 85 C would meet the stricter frame, but a pixel 5 sigma low would
+  then draw more than 35 nA from the clamp.
+- The black-sun bench first ran under the sequencer (d_cosim): the co-simulator does not come
+  back after ngspice's reset, so every pass after the first ran without controls. Fix: the
+  bench drives the sequencer's order from PWL sources, as the readout bench does.
+- An ideal overflow source of 100 nA pulled FD below VSS until the transfer gate's junction
+  conducted, and the transient stopped (time step too small at the photodiode). Fix: the
+  overflow stops as FD nears a full photodiode's level, 0.1 V.
+- The clamp's current read from the VDD supply between the dark frame's reset and signal
+  samples came out 0.43 uA: the signal hold node started from the operating point near VSS,
+  and one output buffer's sink stood out of saturation through the reset sample. Fix: the
+  measured frame's reset sample against the dark frame's signal sample, each with both hold
+  nodes at dark levels; in schematic runs this read 0.6 to 2.2 nA above the clamp's own drain
+  current (3.8 to 5.5 nA).
+- The pixel transfer and sink benches held SHR high, so the clamp held the column at its floor
+  under the top of the signal range and sourced current into the sink's sweep. Fix: SHR low,
+  as while a signal is read. With SHR low the sink's compliance at ff_hot reads 0.227 V
+  instead of 0.210 V: the reset T-switch's pull-up feeds the column through its open native as
+  the column nears VSS, as it does in every signal sample.
+
 ## Sample-and-hold
 - An L 0.5 native leaks about 24 nA/um at ff_hot with its source at 0.5 V (about 100 mV/us on
   1 pF) and conducts 50 uA/um at Vgs = 0. Fix: L 0.9 on both natives of each T-switch.

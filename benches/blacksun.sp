@@ -9,9 +9,9 @@ Raikol black sun: a saturated frame with overflow off the floating diffusion
 * (16 more), the ADC's read 360 ns after the hold edge; SEL falls one cycle after SHS. The
 * transfer hands over a full packet, 400 mV on FD between the two samples (the 400 mV pixel of
 * the over-range bench and of design review R13), scaled from a trial pass as the readout bench
-* scales its light. A pixel in very strong light spills charge over its transfer gate onto FD from the
-* moment its reset ends: the bench draws that overflow off FD as a current, as the photodiode
-* model draws its signal charge. One pass for each overflow current (0, 1 nA, 10 nA, 100 nA,
+* scales its light. A pixel in very strong light spills charge over its transfer gate onto FD
+* from the moment its reset ends: the bench draws that overflow off FD as a current, as the
+* photodiode model draws its signal charge. One pass for each overflow current (0, 1 nA, 10 nA, 100 nA,
 * 1 uA), then one without overflow and with the clamp's gate held off by a bench resistor, for
 * the clamp's share of the reset sample.
 .param light = 1.1

@@ -241,8 +241,17 @@ Each note gives what failed, its cause and the fix.
 - With the slow sample-line edges, review_adc_settled read 1.19 mV at ss_cold and 1.59 mV at
   tt, and review_first_row -1.08 mV at tt (limits 1 mV). A copy of the bench with the sample
   lines driven straight by their buffers, and the row lines still slow, read 0.20 and -0.30
-  mV: the sample lines' edges cause it. Each T-switch's pull-up shared its gate with the
-  natives, so on a 24 ns hold edge it turned on while they still conducted.
+  mV: the sample lines' edges cause it. The break-before-make pull-up alone did not mend it
+  (1.25 mV at ss_hot on a copy). READY rose on the clock edge that starts SHS's fall, so the
+  ADC's 1 pF connected to OUTS while the far column's signal switch was still closing, and the
+  buffer's kick-back through its gate capacitance reached VS before it held. Fix: a HOLD
+  cycle after SAMPLE_S with SEL high and READY low; the channel bench then reads 0.32 / 0.26 /
+  0.65 / 0.39 mV (tt / ss_cold / ss_hot / ff_hot, signoff sim, extracted core).
+- The supply bench's VDD step read -0.12 mV at ss_hot with the slow sample lines (limit 0.1).
+  Moving parts of the channel onto a quiet copy of VDD in copies of the deck showed the path:
+  the sample-and-hold's VDD (-0.12 to 0.03 mV), not the sink or the drivers. The pull-up's
+  gate followed SHS, so a VDD step moved the moment it turned on against the natives' close.
+  With the break-before-make gate circuit the same run reads 0.031 mV.
 - The sequencer's bench flagged SEL falling with SHS on every wake drop in SAMPLE_S. A wake
   drop ends the row at once; the check now applies while BIAS_EN stays high.
 

@@ -186,7 +186,7 @@ The datasheet: `doc/datasheet.md`, with every key parameter at each corner and t
 | RST_N | input | VDD_PIX | low: floating diffusion reset to VDD_PIX; 10-90 % edge at most 120 ns, release at least 40 ns |
 | TX | input | VDD | high: charge transfer from the photodiode; 10-90 % edge at most 55 ns |
 | SEL | input | VDD_PIX | high: row selected; 10-90 % edge at most 260 ns |
-| SHR | input | VDD_PIX | high: reset sample tracks the column; 10-90 % edge at most 35 ns |
+| SHR | input | VDD_PIX | high: reset sample tracks the column, and the anti-eclipse clamp holds COL's floor; 10-90 % edge at most 35 ns |
 | SHS | input | VDD_PIX | high: signal sample tracks the column; 10-90 % edge at most 35 ns |
 | EN | input | VDD | high: output buffers on |
 | PDN | analog | VDD_PIX | photodiode node of the pixel |
@@ -232,7 +232,7 @@ put the channel at the far end. The `drivers` bench reads the edges there (`sign
 signoff/raikol.toml drivers`, schematic, tt / ss_cold / ss_hot / ff_hot): SEL 145 / 186 / 248 /
 119 ns (a kit buf_8 on VDD_PIX at each end; the gate capacitance of the kit device in
 inversion is larger than the estimate), RST_N release 74 / 106 / 106 / 63 ns (raikol_rowdrv at
-each end), TX 29 / 37 / 50 / 23 ns (buf_8), SHR and SHS 24 / 31 / 32 / 21 ns (buf_16). The
+each end), TX 29 / 37 / 50 / 23 ns (buf_8), SHR and SHS 24 / 31 / 32 / 21 ns (buf_16 on VDD_PIX). The
 table's maxima sit just above the slowest corner, and rows review_edge_sel, review_edge_rst_n,
 review_edge_tx, review_edge_shr and review_edge_shs hold the bench's lines to them. Every bench
 that drives the channel through these drivers (readout, linearity, channel, supplies and the
@@ -349,14 +349,14 @@ column at the four corners (schematic), recorded in `doc/failures.md`.
 - Each T-switch is two natives of W 2 / L 0.9; a hold-side native of W 4 leaked enough into a
   held level of 0.3 V at fast, 85 C and 1.62 V to move it 1.7 mV in the ADC window.
 - Each T-switch's pull-up has its own gate circuit on VDD instead of sharing the natives' gate.
-  SHR and SHS reach the far column with 10 to 20 ns edges, and a pull-up on the line itself
+  SHR and SHS reach the far column with 21 to 32 ns edges, and a pull-up on the line itself
   pushed current through natives that still conducted. The pull-up now turns on only after the
   line has been low for a delay (40 to 90 ns after its 90 % point) and turns off as the line
   rises past 0.50 to 0.62 V; `benches/sh.sp` measures the margin on both hold edges.
 - Each buffer sink is four mirror units (10 uA), so a switched 1 pF ADC capacitor that starts
   from the far extreme settles within 20 % of the 400 ns READY window.
-- A sixth leaf, `raikol_rowdrv`, is the VDD-powered final stage of RST_N. It is outside
-  `raikol_channel`, whose ports are those of the plan.
+- A sixth leaf, `raikol_rowdrv`, is the VDD_PIX-powered final stage of RST_N, one at each end
+  of a row. It is outside `raikol_channel`; the bench drivers give it its half row's line.
 - The sequencer empties the photodiode (reset and transfer together for 4 cycles) during the
   bias wait, so the first row starts from the same photodiode state as one after a dark row.
 - The photodiode is a bench charge model (`benches/common/photodiode.sp`): a small kit

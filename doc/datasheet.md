@@ -49,19 +49,19 @@ Channel (`raikol_channel`, with `raikol_rowdrv` as the final stage of RST_N):
 
 | signal | direction | supply domain | description |
 |---|---|---|---|
-| VDD | supply | analog, 1.62-1.98 V | channel supply |
-| VDD_PIX | supply | pixel, equal to VDD | pixel drains, reset pfet n-well, final stages of SEL and RST_N, gates of the output followers' drain cascode; see "Pixel supply" |
+| VDD | supply | analog, 1.62-1.98 V | channel supply: sink, sample-and-hold, buffers |
+| VDD_PIX | supply | pixel, equal to VDD | pixel drains, the deselected rows, reset pfet n-well, final stages of SEL, RST_N, SHR and SHS, gates of the output followers' drain cascode, the clamp's floor reference; see "Pixel supply" |
 | VSS | supply | ground | ground and substrate |
 | IREF | input | VDD | bias reference current, 5 uA into the sink |
 | BIAS_EN | input | VDD | high: bias on; low: every bias branch off |
 | PRE | input | VDD | high: column precharge to VSS, a short pulse at wake |
-| RST_N | input | VDD_PIX | low: floating diffusion reset to VDD_PIX |
-| TX | input | VDD | high: charge transfer from the photodiode |
-| SEL | input | VDD_PIX | high: row selected |
-| SHR | input | VDD | high: reset sample tracks the column |
-| SHS | input | VDD | high: signal sample tracks the column |
+| RST_N | input | VDD_PIX | low: floating diffusion reset to VDD_PIX; 10-90 % edge at most 120 ns, release at least 40 ns |
+| TX | input | VDD | high: charge transfer from the photodiode; 10-90 % edge at most 55 ns |
+| SEL | input | VDD_PIX | high: row selected; 10-90 % edge at most 260 ns |
+| SHR | input | VDD_PIX | high: reset sample tracks the column, and the anti-eclipse clamp holds COL's floor; 10-90 % edge at most 35 ns |
+| SHS | input | VDD_PIX | high: signal sample tracks the column; 10-90 % edge at most 35 ns |
 | EN | input | VDD | high: output buffers on |
-| PDN | analog | VDD | photodiode node of the pixel |
+| PDN | analog | VDD_PIX | photodiode node of the pixel |
 | OUTR | output | VDD | buffered reset sample |
 | OUTS | output | VDD | buffered signal sample; the CDS output is OUTR - OUTS |
 
@@ -73,13 +73,15 @@ Sequencer (`rtl/raikol_sequencer.sv`):
 | clk | input | vddd | 20 MHz clock (50 ns cycle) |
 | rst_n | input | vddd | low: reset, asserted at once and released on the clock; all outputs low |
 | wake | input | vddd | high: wake and read rows; low: power-down; passes a two-flop synchroniser |
-| bias_en, pre, tx, sel, shr, shs, en | output | vddd | to the channel's lines of the same names through kit buffers on vddd, then kit buffers on VDD (SEL's on VDD_PIX) |
+| bias_en, pre, tx, sel, shr, shs, en | output | vddd | to the channel's lines of the same names through kit buffers on vddd, then kit buffers on VDD (SEL's, SHR's and SHS's on VDD_PIX) |
 | rst_pix | output | vddd | high: pixel reset; reaches RST_N (low) through the kit level shifter and `raikol_rowdrv` |
 | ready | output | vddd | high: the ADC samples OUTR and OUTS |
 
 All channel controls but RST_N are active high, so all lines at 0 V (RST_N at VDD_PIX) is the
 power-down state, with no DC path. Every control reaches the channel at its supply whatever
-vddd is: VDD_PIX for SEL and RST_N, VDD for the others.
+vddd is: VDD_PIX for SEL, RST_N, SHR and SHS, VDD for the others. The edge limits come from
+the lines of one side of a 960-column array (README, "Control-line edges"): SEL, RST_N and
+TX are pixel row lines driven from both ends, SHR and SHS sample lines driven from one end.
 The ADC must sample OUTR and OUTS while READY is high; its sampling capacitor may start from any
 level in the output range.
 

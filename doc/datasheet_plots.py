@@ -576,7 +576,7 @@ def plot_sequence(record, png, run, source):
     axis.set_xlabel(f"clock cycles of {period * 1e9:.0f} ns from SEL rising", fontsize=8)
     axis.tick_params(labelsize=7)
     total = sum(state[3] for state in record["states"])
-    axis.set_title(f"One row, {total} cycles ({total * period * 1e6:.1f} us): row {record['row']} "
+    axis.set_title(f"One row, {total} cycles ({total * period * 1e6:.3g} us): row {record['row']} "
                    f"after wake at {WAKE_CORNER}, simulated; states and cycles as in the RTL",
                    fontsize=8)
     figure.tight_layout(rect=(0.06, 0.03, 1, 1))

@@ -2,10 +2,16 @@ Design review
 =============
 
 The plan was reviewed before design work began (R1 to R6), again against the first whole
-channel (R7 to R12), and a second reading of the plan added three cases (P1 to P3). Each row
+channel (R7 to R12), and a second reading of the plan added three cases (P1 to P3). A second
+review with probe runs added R13 to R16 and R19 to R21, and the review of the array plan R22
+to R26; the rows below take those that repair the single channel (R17, R18, R23 and R26 come
+with the array). Each row
 gives the failing case, its severity, the fix or the reason for none, and the bench or test
 that covers it with its result at the four sign-off corners (tt, ss_cold, ss_hot, ff_hot).
-Results come from ``signoff run signoff/raikol.toml`` unless another command is named, on
+Results come from ``signoff run signoff/raikol.toml`` unless another command is named: for R1
+to R12 and P1 to P3 the run of commit b66af40, before the second review's repairs (CI reruns
+their rows on every landing; the README's key-parameter table has their current figures), and
+for R13 onwards the run of @RUNZ@. They are on
 schematics with estimated wire loads for the pixel, column and drivers and on the extracted
 layout for the sink, sample-and-hold and buffers. Four figures separated by slashes are tt /
 ss_cold / ss_hot / ff_hot. Rows named in the bench column are rows of ``signoff/raikol.toml``
@@ -149,3 +155,97 @@ or of the block configurations, and they gate CI.
        frame of R10
      - ``channel`` (rows wakeup, review_first_row and review_adc_settled)
      - first-row error within 0.36 mV and the steady rows within 0.25 mV of the reference at every corner
+   * - R13. Black sun: a pixel in very strong light reads mid-grey or dark
+     - ss_cold: an overflow of 10 nA to 1 uA off FD from the end of reset left the reset sample
+       on a falling column; CDS 129 to 343 mV against 282 mV for a 400 mV pixel
+     - high
+     - an anti-eclipse clamp in ``raikol_sink``: four copies of the pixel follower from VDD
+       through an lvt switch that SHR closes, their gate a margin below VDD_PIX from a floor
+       reference on VDD_PIX biased from the sink's mirror; off during the signal sample and in
+       power-down
+     - ``blacksun`` (rows review_black_sun, review_clamp_reset): a saturated frame, 400 mV on FD,
+       with 0, 1 nA, 10 nA, 100 nA and 1 uA off FD from the end of reset, in the sequencer's
+       order with the row-line edges; every other row with the clamp in, the 40-run set of
+       ``readout`` included
+     - CDS without overflow 285.8 / 279.3 / 277.2 / 290.9 mV; with 1 nA to 1 uA at least 65.0 / 53.0 / 23.2 / 79.0 mV more (review_black_sun), the lowest at 100 nA to 1 uA at ss_hot; above 10 nA the CDS falls again by up to 61 mV (ss_hot) but stays above the frame without overflow, so the review's "never falls" is not met and is not a row; floor 236 / 202 / 266 / 270 mV below the reset level; clamp current in a normal reset sample 6.6 / 7.5 / 20.4 / 7.8 nA, its share of the held reset output -0.028 / -0.037 / -0.13 / -0.010 mV (review_clamp_reset); the 40-run set: settle 0.678 to 0.785 us, offset sigma 3.06 mV
+   * - R14. The linearity bench races TX and SHS against the reset sample's hold edge
+     - ss_cold: INL 1.29 mV from the held reset output falling 12.6 mV over the frames
+     - medium
+     - the linearity frames in the sequencer's order and counts: RESET 4, SAMPLE_R 10, the idle
+       GAP cycle, TRANSFER 4, SAMPLE_S 16, HOLD 1, READY 8, IDLE 1; the outputs read at 90 % of
+       READY
+     - ``linearity`` (rows linearity, review_unequal_linearity; the held reset output's spread
+       printed as reset_spread_mv); ``model`` (row model_linearity)
+     - INL 0.30 / 0.57 / 0.26 / 0.21 mV, gain 0.715 / 0.699 / 0.695 / 0.727; held reset output spread over the frames 0.066 / 0.057 / 0.057 / 0.046 mV; model_linearity: see R14's note in ``signoff/pending``
+   * - R15. CDS accuracy depends on the sample lines' edges
+     - ss_hot, SHR and SHS slowed to tau 10 ns: the ADC-settled row 1.73 mV; SEL fell with SHS,
+       and each pull-up shared its gate with the natives
+     - high
+     - SEL falls one cycle after SHS (a HOLD cycle, in which READY also waits, so the ADC's
+       kick-back reaches the buffers only once both samples hold); each T-switch's pull-up has
+       its own gate circuit (a NAND of a fast lvt detector of the line and a slow delay node)
+       and turns on only after the natives are off
+     - ``channel`` with every line through its row-line load (rows review_adc_spread,
+       review_adc_settled, review_first_row, wakeup); ``sh`` (row review_break_before_make);
+       ``sequencer`` (SEL falls exactly one cycle after SHS)
+     - ADC-settled 0.32 / 0.26 / 0.65 / 0.39 mV, first row -0.09 / -0.09 / -0.53 / -0.07 mV, spread in the window 0.002 / 0.001 / 0.017 / 0.001 mV, wake-up 2.485 / 2.486 / 2.488 / 2.484 us; break before make 47.7 / 68.7 / 68.5 / 42.9 ns on the extracted sample-and-hold; sequencer_bench 0 failures
+   * - R16. A supply step between the two samples moves the CDS output
+     - ss_cold, dark frame, +20 mV on VDD between the hold edges: -1.21 mV
+     - high
+     - VDD_PIX for the pixel's drains, the deselected rows and the reset pfet's n-well; the
+       final stages of SEL, RST_N, SHR and SHS on VDD_PIX; a drain cascode on VDD_PIX over the
+       output followers; the pull-up's own gate circuit (R15)
+     - ``supply_step`` (row review_vdd_step, VDD_PIX's rejection printed)
+     - VDD step 0.029 / 0.029 / 0.031 / 0.031 mV (at most 0.1); VDD_PIX rejection -0.070 / -0.059 / -0.068 / -0.083 V/V (dark frame, the worse), its ripple budget in ``doc/datasheet.md``; the same VDD step after both holds 0.009 / 0.007 / 0.005 / 0.009 mV
+   * - R19. The circuit fault meant to move the model is caught on a transistor figure
+     - the mirror-unit fault halves I_B, but only the column bench's tau names it
+     - medium
+     - row review_model_bias on the model's fitted I_B (at least 4 uA) and a second fault entry,
+       fault_circuit_model_bias, for the same patch
+     - ``model`` (row review_model_bias); faults fault_circuit_model and fault_circuit_model_bias
+     - @R19@
+   * - R20. The synchronised inputs are timed as synchronous
+     - the flow padded wake's first synchroniser flop to 0.107 ns of hold slack
+     - low
+     - wake and rst_n a false path in ``flow/raikol_sequencer.sdc``; clock uncertainty 0.3 ns
+       setup, 0.2 ns hold; the README states that the kit's fast library is at 1.95 V while
+       vddd reaches 1.98 V
+     - ``flow`` (rows setup and hold slack, route violations)
+     - setup slack 23.25 ns, hold slack 0.151 ns (0.107 before), no routing violation
+   * - R21. The settling reader reports an edge that never settles as nearly settled
+     - a 400 mV rise with tau 1 us in a 1.5 us window read as settled in 1.478 us
+     - low
+     - a step whose output moves by more than the tolerance over the last tenth of its window
+       fails with a message
+     - ``tests/test_settling.py`` with ``tests/cases/settling/still_moving.txt`` (that case);
+       ``readout`` at every corner through the same reader
+     - the case fails: "still moves 14.00 mV over the last 150 ns of its 1.500 us window, more
+       than the 1 mV tolerance: not settled before the next edge"; settle through the same reader 0.711 / 0.733 / 0.796 / 0.700 us
+   * - R22. A pixel supply alone leaves the row select on VDD
+     - +20 mV on VDD with a quiet VDD_PIX moved COL 0.41 mV through SEL's high level
+     - high
+     - SEL's and RST_N's final stages on VDD_PIX (and SHR's and SHS's, R16); power-down and
+       power-up checked with either supply off
+     - ``supply_step`` (row review_vdd_step); ``unpowered`` (rows review_unpowered,
+       review_unpowered_vdd, review_unpowered_vdd_pix); ``power_order`` (row
+       review_power_up_order)
+     - VDD step as R16; power-down with VDD at 0 V, VDD_PIX draws 0.28 / 0.16 / 4.4 / 9.3 nA, with VDD_PIX at 0 V VDD draws 0.18 / 0.08 / 4.5 / 22.4 nA (at most 100); the largest forward bias between the domains in either power-up order 0.028 / 0.023 / 0.025 / 0.042 V (at most 0.3); ramped down, nodes in one domain discharge through their own well's junction up to 0.58 V (no row)
+   * - R24. SEL and RST_N are pixel row lines, far slower than the sample lines
+     - SEL ~0.33 us from one end of a 12.5 mm met1 row, ~80 ns from both
+     - high
+     - each line's maximum edge in the interface table, from its row line and driver (README,
+       "Control-line edges"); SEL, RST_N and TX driven from both ends; the bench drivers build
+       each line from the kit's metal resistor and the gates it crosses, the channel at the far
+       end
+     - ``drivers`` (rows review_edge_sel, review_edge_rst_n, review_edge_tx, review_edge_shr,
+       review_edge_shs, review_reset_release); readout, linearity, channel, supplies,
+       supply_step, blacksun and the block and model decks all drive their lines through it
+     - far-end 10-90 % edges: SEL 145 / 186 / 248 / 119 ns (at most 260), RST_N 74 / 106 / 106 / 63 ns (release 40 to 120), TX 29 / 37 / 50 / 23 ns (at most 55), SHR and SHS 24 / 31 / 32 / 21 ns (at most 35); every channel row holds with them (R15)
+   * - R25. The clamp's floor sits too close to the reset level and on the wrong supply
+     - a floor 40 mV under the nominal reset level draws ~0.85 uA from a nominal pixel at ss_cold
+     - high
+     - the floor referred to VDD_PIX, its margin growing with temperature: about 0.2 V below the
+       reset level cold, 0.27 V hot
+     - ``blacksun`` (row review_clamp_reset, the clamp's share of a normal reset sample at most
+       0.5 mV; its current printed as clamp_na); ``readout`` offset with the 40-run set
+     - floor 236 / 202 / 266 / 270 mV below the normal reset level (about 0.17 V cold and 0.25 V hot asked); the clamp's share of a normal reset sample -0.028 / -0.037 / -0.13 / -0.010 mV; CDS offset sigma 3.06 mV over the 40-run set at ss_cold

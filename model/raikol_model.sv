@@ -94,7 +94,7 @@ module raikol_model (
     real kick_up        = 0.01596;
     real kick_dn        = -0.01629;
     real kick_scale     = 1;
-    real transfer_delay = 5.0;  // ns: the bench's charge pulse (photodiode model)
+    real transfer_delay = 60.0;  // ns: the bench's charge pulse (photodiode model), 60 ns after TX
     real transfer_ramp  = 22.0;  // ns
     real col_init       = 0.0;
     real hold_init      = 0.0;

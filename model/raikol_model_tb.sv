@@ -4,7 +4,7 @@
 //             the floating diffusion by +signal=V; writes +out=FILE from 3.0 us as a table
 //             'time outs tx rst_n col' (s, V) for raikol.settling, the markers only inside
 //             the measured frame as the deck writes them.
-// +mode=ramp  benches/linearity.sp's 2 us frames: a settling frame, a trial frame at
+// +mode=ramp  benches/linearity.sp's 2.25 us frames: a settling frame, a trial frame at
 //             +signal=V that scales the charge so that the last frame's floating-diffusion drop
 //             is 405 mV, a settling frame, then 64 frames whose charge steps evenly from 0 to
 //             that full scale; writes +out=FILE as 'frame signal output' rows (the floating diffusion's drop between the two samples, and the
@@ -39,19 +39,22 @@ module raikol_model_tb;
         join
     endtask
 
-    // one 2 us frame of benches/linearity.sp, from its start
+    // one 2.25 us frame of benches/linearity.sp, from its start: the sequencer's order, with
+    // the idle cycle before TX and SHS and the HOLD cycle before SEL falls; the outputs read
+    // at 90 % of READY
     task automatic linearity_frame(input real level, output real fd_drop, output real cds);
         real fd_reset_sample, fd_signal_sample;
         signal_v = level;
         fork
             begin #1 rst_pix = 1; #200 rst_pix = 0; end
+            begin #1 sel = 1; #1800 sel = 0; end
             begin #1 shr = 1; #700 shr = 0; end
-            begin #701 tx = 1; #200 tx = 0; end
-            begin #701 shs = 1; #1000 shs = 0; end
-            begin #680 fd_reset_sample = dut.v_fd; #1000 fd_signal_sample = dut.v_fd;
-                  #70 cds = out_r - out_s; end
+            begin #751 tx = 1; #200 tx = 0; end
+            begin #751 shs = 1; #1000 shs = 0; end
+            begin #680 fd_reset_sample = dut.v_fd; #1050 fd_signal_sample = dut.v_fd;
+                  #430 cds = out_r - out_s; end
         join
-        #250;
+        #90;
         fd_drop = fd_reset_sample - fd_signal_sample;
     endtask
 

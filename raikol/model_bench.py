@@ -242,6 +242,15 @@ def kicks(corner, folder):
 
 # ---- transistor decks -------------------------------------------------------------------------
 
+def light_start(name):
+    """Start of the light packet in a bench deck's 'vlight light 0 PWL(0 0 T ...' line (s)."""
+    text = open(ROOT / "benches" / f"{name}.sp", encoding="ascii").read()
+    found = re.search(r"^vlight light 0 PWL\(0 0 (\d+(?:\.\d+)?)n ", text, re.MULTILINE)
+    if not found:
+        raise BenchError(f"benches/{name}.sp: no 'vlight light 0 PWL(0 0 Tn ...' line")
+    return float(found.group(1)) * 1e-9
+
+
 def transistor_deck(name, extra, corner, folder):
     lines = open(ROOT / "benches" / f"{name}.sp", encoding="ascii").read().splitlines()
     title, body = lines[0], [line for line in lines[1:] if not line.lower().startswith(".include")
@@ -397,21 +406,26 @@ def main():
         "buf_ib": buffer_sink["ib"], "buf_lambda": buffer_sink["lambda"],
         "buf_knee": buffer_sink["knee"], "out_c": out_c,
         "fd_reset": kick["fd_reset"], "kick_up": kick["kick_up"], "kick_dn": kick["kick_dn"],
-        "kick_scale": 1, "transfer_delay": 5.0, "transfer_ramp": 22.0,
+        "kick_scale": 1, "transfer_delay": 60.0, "transfer_ramp": 22.0,
         "col_init": 0.0, "hold_init": 0.0, "out_init": 0.0, "fd_init": kick["fd_reset"],
     }
+    # 2. transistors
+    # the readout deck's measured transfer: TX's mid-level crossing at the channel (the
+    # settling reader's marker; the deck keeps tx only inside the measured frame) and the
+    # light packet's start, from the deck's own PWL
+    readout = transistor_deck("readout", [
+        "meas tran fd_step_before find v(xchan.xpix.fd) at=3.24u",
+        'echo "fd_step_before = $&fd_step_before"', 'echo "fd_step_after = $&fd_late"',
+        "let tx_half = v(vdd)[0] / 2", "meas tran t_tx_mark when v(tx)=$&tx_half rise=1",
+        'echo "t_tx_mark = $&t_tx_mark"'],
+        corner, folder / "readout")
+    params["transfer_delay"] = (light_start("readout") - echoed(readout, "t_tx_mark")) * 1e9
     note = (f"model parameters from the block runs of raikol/model_bench.py at {corner['name']} "
             f"(generated)")
     write_params(folder / "model.params", params, note)
     write_params(folder / "model_no_kick.params", {**params, "kick_scale": 0}, note + ", no kicks")
     write_params(folder / "model_exponential.params", {**params, "kick_scale": 0, "law": 1},
                  note + ", no kicks, exponential law")
-
-    # 2. transistors
-    readout = transistor_deck("readout", [
-        "meas tran fd_step_before find v(xchan.xpix.fd) at=3.24u",
-        'echo "fd_step_before = $&fd_step_before"', 'echo "fd_step_after = $&fd_late"'],
-        corner, folder / "readout")
     fd_drop = echoed(readout, "fd_step_before") - echoed(readout, "fd_step_after")
     column_step = echoed(readout, "column_step_mv") * 1e-3
     tran = settle_fall(folder / "readout" / "readout.txt")

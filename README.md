@@ -57,21 +57,23 @@ column). `make estimate` prints the table, of which the 5 uA rows are:
 
 | corner | gm (uS) | tau (ns) | I_B/gm (mV) | fall, hard turn (us) | fall, exponential law (us) | rise (us) | simulated fall / rise (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 76 | 54.7 | 66.2 | 0.505 | 0.572 | 0.340 | 0.656 / 0.415 |
-| ss_cold | 81 | 54.3 | 61.4 | 0.523 | 0.594 | 0.342 | 0.682 / 0.420 |
-| ss_hot | 67 | 64.4 | 74.9 | 0.557 | 0.630 | 0.395 | 0.749 / 0.470 |
-| ff_hot | 69 | 56.0 | 72.2 | 0.494 | 0.559 | 0.345 | 0.642 / 0.413 |
+| tt | 76 | 54.7 | 66.2 | 0.505 | 0.572 | 0.340 | 0.711 / 0.422 |
+| ss_cold | 81 | 54.3 | 61.4 | 0.523 | 0.594 | 0.342 | 0.733 / 0.426 |
+| ss_hot | 67 | 64.4 | 74.9 | 0.557 | 0.630 | 0.395 | 0.796 / 0.471 |
+| ff_hot | 69 | 56.0 | 72.2 | 0.494 | 0.559 | 0.345 | 0.700 / 0.423 |
 
 The simulated figures are the readout bench's `settle_fall_us` and `settle_rise_us` in `signoff
-run signoff/raikol.toml` (extracted core, schematic pixel and column). The falls run 13 to 19 %
-longer than the exponential-law estimate. The
-transistor step is timed from the rising edge of TX and carries the transfer pulse and the
-transfer gate's kicks, which the estimate leaves out. The model bench (below) splits this gap:
+run signoff/raikol.toml` at commit @RUNZ@ (extracted core, schematic pixel and column). The
+transistor step is timed from the rising edge of TX at the channel and carries the transfer
+pulse, which the bench starts 60 ns after TX rises (when the slowest TX edge at the far column
+has opened the transfer gate), and the transfer gate's kicks, which the estimate leaves out; the
+falls run 24 to 26 % longer than the exponential-law estimate, some 55 ns of which is that
+wait. Before the row-line edges the falls ran 13 to 19 % longer (the run of commit b66af40). The model bench (below) splits this gap:
 most of it is the capacitance. The column bench reads g and C from the 1 MHz admittance at
 the sink with the follower on, and there the line's 1.76 kohm in series with the follower's
 conductance hides part of the far end's capacitance: with the follower off the same node holds
 4.1 pF at tt, not 3.1, besides the 1.05 pF hold capacitor. With that C the estimator's
-exponential-law fall is 0.672 us at tt against 0.656 us simulated. We chose I_B = 5 uA: at 4 uA
+exponential-law fall is 0.672 us at tt against 0.656 us simulated in the run of b66af40 (0.711 us now, with the 60 ns wait for the light packet). We chose I_B = 5 uA: at 4 uA
 the slowest estimated fall
 grows by about a quarter, and 5 uA keeps active power at 70 % of its limit. The sample windows
 are the slowest simulated figure plus 30 %: `python -m raikol.estimator --measured-fall-us
@@ -169,6 +171,32 @@ pole and the switch's delay it), the transfer kicks +3 / +2 / +2 / +4 ns, and -2
 takes as instant, is not compared. The model runs the sequencer bench at its defaults, which are
 the tt block runs.
 
+### Repairs from the second review
+
+A second review with probe runs (`doc/design_review.rst`, R13 to R16, R19 to R22, R24, R25)
+found cases that a sensor meets and no row covered. The repairs, with the rows that now hold
+them (figures from `signoff run signoff/raikol.toml` at commit @RUNZ@, tt / ss_cold / ss_hot / ff_hot):
+
+- Black sun. Light strong enough to spill charge onto FD before the reset sample left the
+  reset sample on a falling column, so a sun read dark. `raikol_sink` now holds an
+  anti-eclipse clamp: four copies of the pixel follower that source current into COL from VDD
+  through an lvt switch closed by SHR, their gate a margin below VDD_PIX from a floor reference
+  on VDD_PIX biased from the sink's mirror. The margin grows with temperature, as R25's
+  exp(-M / n U_T) rule asks. It is off during the signal sample and in power-down. The
+  `blacksun` bench runs a full frame (400 mV on FD) with 0, 1 nA, 10 nA, 100 nA and 1 uA drawn
+  off FD from the end of reset: with each current the CDS output reads at least 65.0 / 53.0 / 23.2 / 79.0 mV above the same frame without overflow (row review_black_sun), and the floor sits 236 / 202 / 266 / 270 mV below the normal reset level. In a normal reset sample the clamp carries 6.6 / 7.5 / 20.4 / 7.8 nA and moves the held reset output -0.028 / -0.037 / -0.13 / -0.010 mV (row review_clamp_reset, at most 0.5 mV). Above 10 nA the reading falls again, by up to 61 mV at ss_hot, but stays above the frame without overflow.
+- Control-line edges and the hold edge. Every control line now reaches the channel through
+  the RC of its real line (below, "Control-line edges"). A HOLD cycle after the signal sample
+  keeps SEL high and READY low while SHS's slow edge closes the far column's switch, and each
+  T-switch's pull-up turns on only after its natives are off: the steady rows' ADC reads lie within 0.32 / 0.26 / 0.65 / 0.39 mV of a long-window reference and the first row within -0.09 / -0.09 / -0.53 / -0.07 mV (rows review_adc_settled and review_first_row, at most 1 mV), and the pull-up turns on 47.7 / 68.7 / 68.5 / 42.9 ns after the natives are off (row review_break_before_make). The row grows to 45 cycles (2.25 us); wake-up is unchanged at 2.48 to 2.49 us, since HOLD follows the first signal sample's hold edge.
+- Pixel supply. The pixel's drains, the deselected rows, the reset pfet's n-well and the final
+  stages of SEL, RST_N, SHR and SHS run from VDD_PIX, and a drain cascode on VDD_PIX over the
+  output followers keeps VDD's step off the held VR. A 20 mV step on VDD between the hold edges with VDD_PIX quiet moves the CDS output 0.029 / 0.029 / 0.031 / 0.031 mV (row review_vdd_step, at most 0.1 mV); VDD_PIX's own rejection is -0.070 / -0.059 / -0.068 / -0.083 V/V (dark frame), and `doc/datasheet.md` ("Pixel supply") gives the ripple budget it implies. With either supply at 0 V in power-down the live one draws at most 22.4 nA (ff_hot), and neither power-up order forward-biases a junction between the domains by more than 0.042 V.
+- Linearity timing. The linearity frames take the sequencer's order and counts, with the
+  idle cycle and HOLD: INL 0.30 / 0.57 / 0.26 / 0.21 mV, where the race had given up to 1.29 mV, and the held reset output spreads 0.066 / 0.057 / 0.057 / 0.046 mV over the frames.
+- The model's fault, the flow and the settling reader: see "The real-number model", the
+  sequencer's paragraph under "Key parameters", and design review R21.
+
 ## What
 
 The datasheet: `doc/datasheet.md`, with every key parameter at each corner and the plots.
@@ -240,51 +268,66 @@ block and model decks) sees these edges.
 
 ### Key parameters
 
-From `signoff run signoff/raikol.toml` at commit b66af40, at the four sign-off corners tt (1.8
-V, 27 C), ss_cold
-(1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the core (sink,
-sample-and-hold, buffers) simulated from its extracted layout and the pixel, column and drivers
-from schematics with estimated wire loads. signoff labels these rows "on the schematic"
-because part of the channel is a schematic. Every figure here comes from transistors; the
-model's rows are in the section above, the sequencer's and the flow's below, and
-`doc/datasheet.md` holds them all in one table.
+From `signoff run signoff/raikol.toml` in `.ci/run` on a clean clone at commit @RUNZ@, at the
+four sign-off corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and
+ff_hot (1.98 V, 85 C), with the core (sink, sample-and-hold, buffers) simulated from its
+extracted layout and the pixel, column and drivers (with the row and sample lines of
+"Control-line edges") from schematics with estimated wire loads. signoff labels these rows "on
+the schematic" because part of the channel is a schematic. Every figure here comes from
+transistors; the model's rows are in the section above, the sequencer's and the flow's below,
+and `doc/datasheet.md` holds them all in one table.
 
 | parameter | min | typ | max | unit | limit |
 |---|---|---|---|---|---|
-| settling, worse edge, 400 mV column step to 1 mV | 0.642 | 0.656 | 0.749 | us | at most 1.5 |
-| settling, 40-run mismatch set at ss_cold | 0.643 | | 0.738 | us | at most 1.5 |
-| CDS offset sigma, 40-run mismatch set at ss_cold | | 2.74 | | mV | at most 4 |
-| INL over a 400 mV floating-diffusion swing | 0.42 | 0.88 | 1.29 | mV | at most 8 |
-| CDS gain | 0.700 | 0.719 | 0.729 | V/V | 0.5 to 1.0 |
-| wake-up, wake input to the first settled sample | 2.477 | 2.477 | 2.478 | us | at most 3 |
-| first row after wake against a long-window reference | -0.36 | -0.29 | -0.19 | mV | -1 to 1 (own row) |
-| ADC reads at 20, 50 and 90 % of its window, spread | | 0.002 | 0.014 | mV | at most 1 (own row) |
-| active power at tt, bench reference included | | 69.9 | | uW | at most 100 |
-| power-down current at ff_hot, analog supply | | 4.99 | | nA | at most 100 |
-| power-down current with vddd at 0 V | 0.09 | 0.17 | 6.24 | nA | at most 100 (own row) |
-| output noise, an estimate from .noise | 251 | 278 | 309 | uV rms | at most 400 (stretch) |
-| column time constant at the sink, 5 uA | 55.0 | 55.4 | 65.2 | ns | at most 80 (own row) |
-| RST_N release edge, 10 to 90 % | 42.6 | 63.1 | 110.0 | ns | 40 to 120 (own row) |
+| settling, worse edge, 400 mV column step to 1 mV, from TX rising | 0.700 | 0.711 | 0.796 | us | at most 1.5 |
+| settling, 40-run mismatch set at ss_cold | 0.678 | | 0.785 | us | at most 1.5 |
+| CDS offset sigma, 40-run mismatch set at ss_cold | | 3.06 | | mV | at most 4 |
+| INL over a 400 mV floating-diffusion swing | 0.21 | 0.30 | 0.57 | mV | at most 8 |
+| held reset output's spread over the linearity frames | 0.046 | 0.066 | 0.066 | mV | printed (R14) |
+| CDS gain | 0.695 | 0.714 | 0.724 | V/V | 0.5 to 1.0 |
+| wake-up, wake input to the first settled sample | 2.484 | 2.485 | 2.488 | us | at most 3 |
+| first row after wake against a long-window reference | -0.53 | -0.09 | -0.07 | mV | -1 to 1 (own row) |
+| steady rows' ADC reads against the long-window reference | 0.26 | 0.32 | 0.65 | mV | at most 1 (own row) |
+| ADC reads at 20, 50 and 90 % of its window, spread | 0.001 | 0.002 | 0.017 | mV | at most 1 (own row) |
+| active power at tt, bench reference and 1/960 of the line drivers included | | 74.9 | | uW | at most 100 |
+| power-down current at ff_hot, analog supply | | 24.6 | | nA | at most 100 |
+| power-down current with vddd at 0 V | 0.26 | 0.47 | 26.4 | nA | at most 100 (own row) |
+| power-down current on the live supply, the other at 0 V | 0.08 | 0.28 | 22.4 | nA | at most 100 (own rows) |
+| CDS shift, 20 mV VDD step between the hold edges, VDD_PIX quiet | 0.029 | 0.029 | 0.031 | mV | at most 0.1 (own row) |
+| VDD_PIX rejection between the hold edges (dark frame) | -0.083 | -0.070 | -0.059 | V/V | printed |
+| black sun: CDS with 1 nA to 1 uA of overflow above the frame without | 23.2 | 65.0 | 79.0 | mV | at least 0 (own row) |
+| clamp's share of a normal reset sample | -0.13 | -0.028 | -0.010 | mV | -0.5 to 0.5 (own row) |
+| output noise, an estimate from .noise | 252 | 280 | 310 | uV rms | at most 400 (stretch) |
+| column time constant at the sink, 5 uA | 55.5 | 56.0 | 65.9 | ns | at most 80 (own row) |
+| RST_N release edge at the middle of the row, 10 to 90 % | 63.0 | 74.5 | 106.2 | ns | 40 to 120 (own row) |
+| T-switch break before make (pull-up on after the natives are off) | 42.9 | 47.7 | 68.7 | ns | at least 1 (own row) |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. Each
 drawn block also has a configuration of its own, `signoff/raikol_sink.toml`,
 `signoff/raikol_sh.toml` and `signoff/raikol_buffers.toml`, with DRC, LVS and one row on the
-block alone:
+block alone (same commit; the sink grew by the clamp and its floor, the sample-and-hold by the
+pull-ups' gate circuits, the buffers by the drain cascode):
 
 | block | area (um2) | row | worst over the four corners (extracted) | limit |
 |---|---|---|---|---|
-| raikol_sink | 978 | output compliance | 0.212 V (ss_hot) | at most 0.3 V |
-| raikol_sh | 2,896 | held reset sample droop with COL at VSS, 2 us | 0.41 mV (ff_hot) | at most 1 mV |
-| raikol_buffers | 867 | ADC kick-back settled to 1 mV | 58.8 ns (ss_hot) | at most 80 ns |
+| raikol_sink | 2,064 | output compliance (reset switch open, as in a signal sample) | 0.227 V (ff_hot) | at most 0.3 V |
+| raikol_sh | 4,621 | held reset sample droop with COL at VSS, 2 us | 0.26 mV (ff_hot) | at most 1 mV |
+| raikol_buffers | 1,195 | ADC kick-back settled to 1 mV | 59.5 ns (ss_hot) | at most 80 ns |
 
 Layout plots: `doc/layout_raikol_sink.png`, `doc/layout_raikol_sh.png`,
 `doc/layout_raikol_buffers.png` (made by `layout/plot_core.py`).
 
-The sequencer, in the same run (commit b66af40): the `sequencer` bench reports 0 failures and 0
-unknown outputs
-after reset; the stock OpenROAD flow on sky130hd (`flow/`, CORNERS = slow fast, a 5 % derate,
-20 MHz with the I/O budgets in `flow/raikol_sequencer.sdc`) reports 23.55 ns of setup slack,
-0.11 ns of hold slack and no routing violation (173 cells).
+The sequencer, in the same run (commit @RUNZ@): the `sequencer` bench reports 0 failures and
+0 unknown outputs after reset; the stock OpenROAD flow on sky130hd (`flow/`, CORNERS = slow
+fast, a 5 % derate, 20 MHz with the I/O budgets in `flow/raikol_sequencer.sdc`) reports
+23.25 ns of setup slack, 0.151 ns of hold slack and no routing violation. wake and rst_n are
+asynchronous inputs, a false path in the SDC: each reaches only its synchroniser's first flops
+(design review R20); the SDC states a clock uncertainty of 0.3 ns for setup (0.1 ns of the
+sensor clock's jitter and 0.2 ns of skew to the row logic) and 0.2 ns for hold. The kit's fast
+library for this flow is sky130_fd_sc_hd__ff_n40C_1v95, at 1.95 V, while vddd reaches 1.98 V:
+the fast corner's hold figure is read 30 mV below the supply's top, where cells are a little
+slower, so the real hold margin at 1.98 V is slightly smaller than the one reported; no kit
+library at 1.98 V exists to close that gap.
 
 ## Use
 

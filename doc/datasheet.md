@@ -179,14 +179,15 @@ corners) are in the README.
 ## Pixel supply
 
 VDD_PIX feeds the pixel's reset and follower drains, the deselected rows' drains, the reset
-pfet's n-well, the final stages of SEL and RST_N, and the gates of the drain cascode over the
-two output followers, which draw no current. It equals VDD at every corner; the system may
-filter it apart from VDD, since the floating diffusion follows it (through the reset pfet's
-drain junction in its n-well and the follower's gate-drain overlap) and VDD reaches the CDS
-output far less.
+pfet's n-well, the final stages of SEL, RST_N, SHR and SHS, the gates of the drain cascode over
+the two output followers, and the anti-eclipse clamp's floor reference; the gates and the
+floor reference draw no current from it but the floor's bias. It equals VDD at every corner;
+the system may filter it apart from VDD, since the floating diffusion follows it (through the
+reset pfet's drain junction in its n-well and the follower's gate-drain overlap) and VDD
+reaches the CDS output far less.
 
-Rejection, from the `supply_step` bench: the extracted core, with the pixel, column and
-drivers as schematics, one `signoff sim` run at each corner (not yet a whole signoff run). One
+Rejection, from the `supply_step` bench in the signoff run named at the top (the extracted
+core, with the pixel, column and drivers as schematics, the lines at their far-end edges). One
 supply steps up 20 mV over 5 ns between the reset sample's and the signal sample's hold edges,
 in a dark frame and in a lit frame (a 342 to 491 mV column step), with the other supply quiet;
 the figure is the change of the CDS output (OUTR - OUTS on its 1 pF loads) against a pass
@@ -194,48 +195,44 @@ without a step, per volt of step.
 
 | corner | VDD_PIX, dark frame | VDD_PIX, lit frame | VDD, worse frame | unit |
 |---|---|---|---|---|
-| tt | -0.074 | -0.041 | 0.0056 | V/V |
-| ss_cold | -0.063 | -0.036 | 0.0063 | V/V |
-| ss_hot | -0.072 | -0.037 | 0.0069 | V/V |
-| ff_hot | -0.088 | -0.047 | 0.0060 | V/V |
+| tt | -0.070 | -0.037 | 0.0015 | V/V |
+| ss_cold | -0.059 | -0.032 | 0.0015 | V/V |
+| ss_hot | -0.068 | -0.034 | 0.0015 | V/V |
+| ff_hot | -0.083 | -0.043 | 0.0016 | V/V |
 
 A rise of VDD_PIX lowers the CDS output: the signal sample follows the floating diffusion's
-share of the step, which the reset sample held before it. The same VDD step after both holds
-moves the output at most 0.011 mV.
+share of the step, which the reset sample held before it. VDD's 20 mV step moves the output
+0.029 to 0.031 mV (row review_vdd_step, at most 0.1 mV), and the same step after both holds at
+most 0.009 mV.
 
 Ripple budget. A ripple on VDD_PIX that differs between the two hold edges adds the same
 offset to every column of a row: banding, visible well below the random noise of single
 pixels. It is allowed a tenth of the 400 uV rms output-noise limit, 40 uV rms, at the worst
-rejection above (0.088 V/V, ff_hot, dark frame, `supply_step`). The hold edges are 21 cycles
-(1.05 us) apart in the sequencer's row, so a tone of rms amplitude V at frequency f reaches
-the output as 2 x 0.088 x sin(pi f 1.05 us) x V rms over the rows:
+rejection above (0.083 V/V, ff_hot, dark frame). The hold edges are 21 cycles (1.05 us) apart
+in the sequencer's row, so a tone of rms amplitude V at frequency f reaches the output as
+2 x 0.083 x sin(pi f 1.05 us) x V rms over the rows:
 
 | VDD_PIX ripple | allowed, rms |
 |---|---|
-| tone near 476 kHz (or its odd multiples), the worst | 0.23 mV |
-| broadband, independent at the two hold edges | 0.32 mV |
-| tone at 100 kHz | 0.70 mV |
-| tone at 10 kHz | 6.9 mV |
-
-VDD's rejection with VDD_PIX quiet is 0.0056 to 0.0069 V/V (0.11 to 0.14 mV for 20 mV),
-against the design review's 0.1 mV. What remains is the sample lines' high level: the SHR and
-SHS final stages still run from VDD in the bench drivers, and the signal switch's channel
-charge at its hold edge follows SHS. With those two stages on VDD_PIX, a copy of the bench
-reads 0.0013 to 0.0016 V/V at the four corners, and VDD_PIX's rejection -0.061 to -0.083 V/V.
+| tone near 476 kHz (or its odd multiples), the worst | 0.24 mV |
+| broadband, independent at the two hold edges | 0.34 mV |
+| tone at 100 kHz | 0.74 mV |
+| tone at 10 kHz | 7.3 mV |
 
 Power-down and supply order (the `unpowered` and `power_order` benches, the same netlists, every
 control input at 0 V, vddd at 0 V or on):
 
-- With VDD at 0 V, VDD_PIX draws 0.03 to 6.0 nA; with VDD_PIX at 0 V, VDD draws 0.06 to
-  6.5 nA (ss_cold to ff_hot, averaged over the last 50 ms of 100 ms). The largest forward
-  bias of a junction between the domains at the end of those 100 ms is 0.32 V (tt): the
+- With VDD at 0 V, VDD_PIX draws 0.16 to 9.3 nA; with VDD_PIX at 0 V, VDD draws 0.08 to
+  22.4 nA (ss_cold to ff_hot, averaged over the last 50 ms of 100 ms; rows
+  review_unpowered_vdd_pix and review_unpowered_vdd, at most 100 nA). The largest forward bias
+  of a junction between the domains at the end of those 100 ms is 0.32 V (tt): the
   sample-and-hold pull-ups' drains in VDD's n-well with VDD at 0 V, while the column still
-  discharges from VDD_PIX's level through them, about 20 pA into VDD.
+  discharges from VDD_PIX's level through them, tens of pA into VDD.
 - Ramping VDD and VDD_PIX up over 1 us each, 2 us apart, in either order, forward-biases no
-  junction between the domains by more than 0.042 V (ff_hot; at most 0.3 V allowed). Ramped
-  down as fast, nodes held on their own capacitance (RST_N on its row-line load, the floating
-  diffusion) discharge through their own well's junction, up to 0.76 V (ss_cold), whichever
-  supply falls first.
+  junction between the domains by more than 0.028 / 0.023 / 0.025 / 0.042 V (tt / ss_cold /
+  ss_hot / ff_hot; row review_power_up_order, at most 0.3 V). Ramped down as fast, nodes held
+  on their own capacitance (RST_N on its row-line load, the floating diffusion) discharge
+  through their own well's junction, up to 0.58 V (ss_cold), whichever supply falls first.
 
 ## The real-number model
 

@@ -255,6 +255,21 @@ Each note gives what failed, its cause and the fix.
 - The sequencer's bench flagged SEL falling with SHS on every wake drop in SAMPLE_S. A wake
   drop ends the row at once; the check now applies while BIAS_EN stays high.
 
+## Model (second review)
+- With the linearity bench in the sequencer's order (R14) the transistors' INL fell to 0.21 to
+  0.57 mV (0.26 at ss_hot, 0.72 before), and model_linearity missed at ss_hot: 0.727 mV
+  against 0.5 (signoff run of commit 09ce67d). The model's INL stayed near 1.0 mV: its CDS
+  slope falls from 0.706 to 0.680 over the swing, the transistors' only from 0.698 to 0.690.
+  Three attempts, each a `signoff sim signoff/raikol.toml model --corner ss_hot` run:
+  1. the model's ramp frames in the sequencer's order (idle cycle, HOLD, read in READY) and
+     its transfer 60 ns after TX, as the benches' light packet: 0.743 mV, and the settling
+     agreement fell to 8.5 % (the model's TX marker has no line delay);
+  2. the transfer delay taken from the transistor deck, the light's start less TX's
+     mid-level crossing at the channel: 0.737 mV, agreement 5.9 %; kept;
+  3. the follower's EKV law fitted over 0.1 to 3 I_B instead of 0.01 to 5 I_B (rms 2.5 %
+     against 8.1 %): 0.779 mV, so the law's fit is not the cause; not kept.
+  The row stays in `signoff/pending` with its best figure, 0.737 mV.
+
 ## Tools
 - The gm/ID generator stopped interpolating because gm/ID ripples in the last digit in deep
   subthreshold. Fix: keep only the points where gm/ID strictly falls.

@@ -11,7 +11,7 @@ that covers it with its result at the four sign-off corners (tt, ss_cold, ss_hot
 Results come from ``signoff run signoff/raikol.toml`` unless another command is named: for R1
 to R12 and P1 to P3 the run of commit b66af40, before the second review's repairs (CI reruns
 their rows on every landing; the README's key-parameter table has their current figures), and
-for R13 onwards the run of @RUNZ@. They are on
+for R13 onwards the run of 3dcefb8. They are on
 schematics with estimated wire loads for the pixel, column and drivers and on the extracted
 layout for the sink, sample-and-hold and buffers. Four figures separated by slashes are tt /
 ss_cold / ss_hot / ff_hot. Rows named in the bench column are rows of ``signoff/raikol.toml``

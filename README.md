@@ -63,7 +63,7 @@ column). `make estimate` prints the table, of which the 5 uA rows are:
 | ff_hot | 69 | 56.0 | 72.2 | 0.494 | 0.559 | 0.345 | 0.700 / 0.423 |
 
 The simulated figures are the readout bench's `settle_fall_us` and `settle_rise_us` in `signoff
-run signoff/raikol.toml` at commit @RUNZ@ (extracted core, schematic pixel and column). The
+run signoff/raikol.toml` at commit 3dcefb8 (extracted core, schematic pixel and column). The
 transistor step is timed from the rising edge of TX at the channel and carries the transfer
 pulse, which the bench starts 60 ns after TX rises (when the slowest TX edge at the far column
 has opened the transfer gate), and the transfer gate's kicks, which the estimate leaves out; the
@@ -154,8 +154,9 @@ schematic pixel, column and drivers), tt / ss_cold / ss_hot / ff_hot:
 
 The fit's solver changed from a hand-written Levenberg-Marquardt loop to scipy's
 `least_squares` (trust region reflective, pinned in `requirements.txt`), from the same starts.
-On the same block runs (`signoff sim signoff/raikol.toml model --corner tt`, the extracted core
-and the benches' row-line edges, once with each solver) the figures agree to the fifth digit:
+On the same block runs (`signoff sim signoff/raikol.toml model --corner tt` at commit 8551014,
+before the model's ramp took the sequencer's order; the extracted core and the benches'
+row-line edges; once with each solver) the figures agree to the fifth digit:
 settle_error_pct 4.1371 before and 4.1370 after, inl_difference_mv 0.34714 both, the follower
 law's rms error 10.24 % both, and the fitted I_B 4.983 uA both. Row review_model_bias holds
 that fitted I_B to at least 4 uA, the bias that the estimator rejects; the planted fault
@@ -175,7 +176,7 @@ the tt block runs.
 
 A second review with probe runs (`doc/design_review.rst`, R13 to R16, R19 to R22, R24, R25)
 found cases that a sensor meets and no row covered. The repairs, with the rows that now hold
-them (figures from `signoff run signoff/raikol.toml` at commit @RUNZ@, tt / ss_cold / ss_hot / ff_hot):
+them (figures from `signoff run signoff/raikol.toml` at commit 3dcefb8, tt / ss_cold / ss_hot / ff_hot):
 
 - Black sun. Light strong enough to spill charge onto FD before the reset sample left the
   reset sample on a falling column, so a sun read dark. `raikol_sink` now holds an
@@ -268,7 +269,7 @@ block and model decks) sees these edges.
 
 ### Key parameters
 
-From `signoff run signoff/raikol.toml` in `.ci/run` on a clean clone at commit @RUNZ@, at the
+From `signoff run signoff/raikol.toml` in `.ci/run` on a clean clone at commit 3dcefb8, at the
 four sign-off corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and
 ff_hot (1.98 V, 85 C), with the core (sink, sample-and-hold, buffers) simulated from its
 extracted layout and the pixel, column and drivers (with the row and sample lines of
@@ -302,7 +303,8 @@ and `doc/datasheet.md` holds them all in one table.
 | RST_N release edge at the middle of the row, 10 to 90 % | 63.0 | 74.5 | 106.2 | ns | 40 to 120 (own row) |
 | T-switch break before make (pull-up on after the natives are off) | 42.9 | 47.7 | 68.7 | ns | at least 1 (own row) |
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. Each
+Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints; it
+holds one, model_linearity at ss_hot (the model's section above). Each
 drawn block also has a configuration of its own, `signoff/raikol_sink.toml`,
 `signoff/raikol_sh.toml` and `signoff/raikol_buffers.toml`, with DRC, LVS and one row on the
 block alone (same commit; the sink grew by the clamp and its floor, the sample-and-hold by the
@@ -317,7 +319,7 @@ pull-ups' gate circuits, the buffers by the drain cascode):
 Layout plots: `doc/layout_raikol_sink.png`, `doc/layout_raikol_sh.png`,
 `doc/layout_raikol_buffers.png` (made by `layout/plot_core.py`).
 
-The sequencer, in the same run (commit @RUNZ@): the `sequencer` bench reports 0 failures and
+The sequencer, in the same run (commit 3dcefb8): the `sequencer` bench reports 0 failures and
 0 unknown outputs after reset; the stock OpenROAD flow on sky130hd (`flow/`, CORNERS = slow
 fast, a 5 % derate, 20 MHz with the I/O budgets in `flow/raikol_sequencer.sdc`) reports
 23.25 ns of setup slack, 0.151 ns of hold slack and no routing violation. wake and rst_n are
@@ -389,6 +391,14 @@ column at the four corners (schematic), recorded in `doc/failures.md`.
   well above the 0.5 pF first budgeted for them.
 - Every control line, not only RST_N, reaches the channel at VDD. With SEL at vddd = 1.62 V
   and VDD = 1.98 V the row select capped the column and cds_gain fell to 0.497.
+- The row has a HOLD cycle after the signal sample (45 cycles, 2.25 us): SEL falls one cycle
+  after SHS and READY waits for it, because the sample lines' slow edges at the far column
+  close the signal switch some 15 to 30 ns after the clock edge.
+- The sample lines' final stages run from VDD_PIX as SEL's and RST_N's do, and the output
+  followers' drains sit under a drain cascode whose gates are on VDD_PIX: with either on VDD,
+  a VDD step between the hold edges moved the CDS output more than 0.1 mV.
+- The anti-eclipse clamp and its floor reference sit in `raikol_sink`; the array's shared bias
+  block takes the floor reference later.
 - Each T-switch is two natives of W 2 / L 0.9; a hold-side native of W 4 leaked enough into a
   held level of 0.3 V at fast, 85 C and 1.62 V to move it 1.7 mV in the ADC window.
 - Each T-switch's pull-up has its own gate circuit on VDD instead of sharing the natives' gate.

@@ -176,25 +176,42 @@ the tt block runs.
 
 A second review with probe runs (`doc/design_review.rst`, R13 to R16, R19 to R22, R24, R25)
 found cases that a sensor meets and no row covered. The repairs, with the rows that now hold
-them (figures from `signoff run signoff/raikol.toml` at commit 3dcefb8, tt / ss_cold / ss_hot / ff_hot):
+them (figures from `signoff run signoff/raikol.toml` at commit 3dcefb8, tt / ss_cold / ss_hot /
+ff_hot):
 
-- Black sun. Light strong enough to spill charge onto FD before the reset sample left the
-  reset sample on a falling column, so a sun read dark. `raikol_sink` now holds an
-  anti-eclipse clamp: four copies of the pixel follower that source current into COL from VDD
-  through an lvt switch closed by SHR, their gate a margin below VDD_PIX from a floor reference
-  on VDD_PIX biased from the sink's mirror. The margin grows with temperature, as R25's
-  exp(-M / n U_T) rule asks. It is off during the signal sample and in power-down. The
-  `blacksun` bench runs a full frame (400 mV on FD) with 0, 1 nA, 10 nA, 100 nA and 1 uA drawn
-  off FD from the end of reset: with each current the CDS output reads at least 65.0 / 53.0 / 23.2 / 79.0 mV above the same frame without overflow (row review_black_sun), and the floor sits 236 / 202 / 266 / 270 mV below the normal reset level. In a normal reset sample the clamp carries 6.6 / 7.5 / 20.4 / 7.8 nA and moves the held reset output -0.028 / -0.037 / -0.13 / -0.010 mV (row review_clamp_reset, at most 0.5 mV). Above 10 nA the reading falls again, by up to 61 mV at ss_hot, but stays above the frame without overflow.
-- Control-line edges and the hold edge. Every control line now reaches the channel through
-  the RC of its real line (below, "Control-line edges"). A HOLD cycle after the signal sample
-  keeps SEL high and READY low while SHS's slow edge closes the far column's switch, and each
-  T-switch's pull-up turns on only after its natives are off: the steady rows' ADC reads lie within 0.32 / 0.26 / 0.65 / 0.39 mV of a long-window reference and the first row within -0.09 / -0.09 / -0.53 / -0.07 mV (rows review_adc_settled and review_first_row, at most 1 mV), and the pull-up turns on 47.7 / 68.7 / 68.5 / 42.9 ns after the natives are off (row review_break_before_make). The row grows to 45 cycles (2.25 us); wake-up is unchanged at 2.48 to 2.49 us, since HOLD follows the first signal sample's hold edge.
+- Black sun. Light strong enough to spill charge onto FD before the reset sample left the reset
+  sample on a falling column, so a sun read dark. `raikol_sink` now holds an anti-eclipse clamp:
+  four copies of the pixel follower that source current into COL from VDD through an lvt switch
+  closed by SHR, their gate a margin below VDD_PIX from a floor reference on VDD_PIX biased from
+  the sink's mirror. The margin grows with temperature, as R25's exp(-M / n U_T) rule asks. It
+  is off during the signal sample and in power-down. The `blacksun` bench runs a full frame (400
+  mV on FD) with 0, 1 nA, 10 nA, 100 nA and 1 uA drawn off FD from the end of reset: with each
+  current the CDS output reads at least 65.0 / 53.0 / 23.2 / 79.0 mV above the same frame
+  without overflow (row review_black_sun), and the floor sits 236 / 202 / 266 / 270 mV below the
+  normal reset level. In a normal reset sample the clamp carries 6.6 / 7.5 / 20.4 / 7.8 nA and
+  moves the held reset output -0.028 / -0.037 / -0.13 / -0.010 mV (row review_clamp_reset, at
+  most 0.5 mV). Above 10 nA the reading falls again, by up to 61 mV at ss_hot, but stays above
+  the frame without overflow.
+- Control-line edges and the hold edge. Every control line now reaches the channel through the
+  RC of its real line (below, "Control-line edges"). A HOLD cycle after the signal sample keeps
+  SEL high and READY low while SHS's slow edge closes the far column's switch, and each
+  T-switch's pull-up turns on only after its natives are off: the steady rows' ADC reads lie
+  within 0.32 / 0.26 / 0.65 / 0.39 mV of a long-window reference and the first row within -0.09
+  / -0.09 / -0.53 / -0.07 mV (rows review_adc_settled and review_first_row, at most 1 mV), and
+  the pull-up turns on 47.7 / 68.7 / 68.5 / 42.9 ns after the natives are off (row
+  review_break_before_make). The row grows to 45 cycles (2.25 us); wake-up is unchanged at 2.48
+  to 2.49 us, since HOLD follows the first signal sample's hold edge.
 - Pixel supply. The pixel's drains, the deselected rows, the reset pfet's n-well and the final
   stages of SEL, RST_N, SHR and SHS run from VDD_PIX, and a drain cascode on VDD_PIX over the
-  output followers keeps VDD's step off the held VR. A 20 mV step on VDD between the hold edges with VDD_PIX quiet moves the CDS output 0.029 / 0.029 / 0.031 / 0.031 mV (row review_vdd_step, at most 0.1 mV); VDD_PIX's own rejection is -0.070 / -0.059 / -0.068 / -0.083 V/V (dark frame), and `doc/datasheet.md` ("Pixel supply") gives the ripple budget it implies. With either supply at 0 V in power-down the live one draws at most 22.4 nA (ff_hot), and neither power-up order forward-biases a junction between the domains by more than 0.042 V.
-- Linearity timing. The linearity frames take the sequencer's order and counts, with the
-  idle cycle and HOLD: INL 0.30 / 0.57 / 0.26 / 0.21 mV, where the race had given up to 1.29 mV, and the held reset output spreads 0.066 / 0.057 / 0.057 / 0.046 mV over the frames.
+  output followers keeps VDD's step off the held VR. A 20 mV step on VDD between the hold edges
+  with VDD_PIX quiet moves the CDS output 0.029 / 0.029 / 0.031 / 0.031 mV (row review_vdd_step,
+  at most 0.1 mV); VDD_PIX's own rejection is -0.070 / -0.059 / -0.068 / -0.083 V/V (dark
+  frame), and `doc/datasheet.md` ("Pixel supply") gives the ripple budget it implies. With
+  either supply at 0 V in power-down the live one draws at most 22.4 nA (ff_hot), and neither
+  power-up order forward-biases a junction between the domains by more than 0.042 V.
+- Linearity timing. The linearity frames take the sequencer's order and counts, with the idle
+  cycle and HOLD: INL 0.30 / 0.57 / 0.26 / 0.21 mV, where the race had given up to 1.29 mV, and
+  the held reset output spreads 0.066 / 0.057 / 0.057 / 0.046 mV over the frames.
 - The model's fault, the flow and the settling reader: see "The real-number model", the
   sequencer's paragraph under "Key parameters", and design review R21.
 

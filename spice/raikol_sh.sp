@@ -17,7 +17,7 @@ XMR2 MIDR SHR VR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.5 as=0.79 pd=2.5
 XMR3 MIDR PUR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 
 * pull-up gate, break before make
-* The sample line reaches the far column with a 10-20 ns edge, and a native conducts until its
+* The sample line reaches the far column with a 20-35 ns edge, and a native conducts until its
 * gate is within about 0.1 V of VSS (held level 0.3 V, ff, 85 C). PUR is NAND(LOWR, OFFR): the
 * pull-up turns on once OFFR, charged through the limiter after the line falls, nears VDD (40-90 ns
 * after the line's 90 % point), and turns off as soon as the line rises past the lvt detector's

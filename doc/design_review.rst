@@ -203,7 +203,7 @@ or of the block configurations, and they gate CI.
      - row review_model_bias on the model's fitted I_B (at least 4 uA) and a second fault entry,
        fault_circuit_model_bias, for the same patch
      - ``model`` (row review_model_bias); faults fault_circuit_model and fault_circuit_model_bias
-     - @R19@
+     - fitted I_B 4.98 / 4.96 / 4.97 / 5.00 uA (at least 4); both faults caught in the signoff run's fault check (4 of 4 faults of ``signoff/raikol.toml``)
    * - R20. The synchronised inputs are timed as synchronous
      - the flow padded wake's first synchroniser flop to 0.107 ns of hold slack
      - low

@@ -140,17 +140,25 @@ The fitted law's own gm at I_B is about 6 % low (tt), so R_s is set so that the 
 conductance at the signal level is the swept one; it comes out near 1.2 kohm where the row
 select and line drop 2.2 kohm.
 
-From `signoff run signoff/raikol.toml` at commit b66af40 (the model against the extracted core,
+From `signoff run signoff/raikol.toml` at commit 3dcefb8 (the model against the extracted core,
 schematic pixel, column and drivers), tt / ss_cold / ss_hot / ff_hot:
 
 | figure | tt | ss_cold | ss_hot | ff_hot | unit | limit |
 |---|---|---|---|---|---|---|
-| falling settle, transistors, from TX rising | 0.656 | 0.682 | 0.749 | 0.642 | us | |
-| falling settle, model, same timing | 0.677 | 0.708 | 0.793 | 0.653 | us | |
-| settle_error_pct | 3.2 | 4.0 | 5.9 | 1.8 | % | at most 10 |
-| INL, transistors, 12 frames | 0.88 | 1.29 | 0.72 | 0.42 | mV | |
-| INL, model, 64 levels | 0.75 | 0.92 | 0.83 | 0.66 | mV | |
-| INL difference | 0.13 | 0.37 | 0.10 | 0.24 | mV | at most 0.5 (own row) |
+| falling settle, transistors, from TX rising | 0.711 | 0.733 | 0.796 | 0.700 | us | |
+| falling settle, model, same timing | 0.729 | 0.760 | 0.843 | 0.709 | us | |
+| settle_error_pct | 2.5 | 3.6 | 5.9 | 1.3 | % | at most 10 |
+| INL, transistors, 10 frames | 0.30 | 0.57 | 0.26 | 0.21 | mV | |
+| INL, model, 64 levels | 0.75 | 0.96 | 1.00 | 0.66 | mV | |
+| INL difference | 0.45 | 0.39 | 0.74 | 0.46 | mV | at most 0.5 (own row; pending) |
+| fitted I_B | 4.98 | 4.96 | 4.97 | 5.00 | uA | at least 4 (own row) |
+
+The model's transfer starts where the transistors' does: the model bench takes the delay from
+the readout deck, the light packet's start less TX's mid-level crossing at the channel. Its
+ramp frames run the linearity deck's order (the idle cycle, HOLD, the outputs read at 90 % of
+READY). Since the linearity bench took the sequencer's order (design review R14) the
+transistors' INL is smaller than the model's, and model_linearity misses at ss_hot; it stands
+in `signoff/pending` with its best figure and `doc/failures.md` records the three attempts.
 
 The fit's solver changed from a hand-written Levenberg-Marquardt loop to scipy's
 `least_squares` (trust region reflective, pinned in `requirements.txt`), from the same starts.
@@ -164,11 +172,11 @@ sink_mirror_unit_dropped (one column mirror unit removed) is caught on a transis
 (budget_column_tau) and on this row.
 
 The estimator's gap splits so (the model with its law swapped for the estimator's exponential
-law, without the kicks, and read at the column and at the output): the law -18 / -18 / -25 /
--17 ns (the EKV law closes in faster than an exponential matched to the same conductance), the
-downstream poles -4 / -4 / -4 / -3 ns (the buffer's gain of 0.85 shrinks the error more than its
-pole and the switch's delay it), the transfer kicks +3 / +2 / +2 / +4 ns, and -21 / -27 / -44 /
--11 ns remain between the model and the transistors. The model's rising step, whose reset it
+law, without the kicks, and read at the column and at the output): the law -18 / -19 / -25 / -18
+ns (the EKV law closes in faster than an exponential matched to the same conductance), the
+downstream poles -4 / -6 / -7 / -3 ns (the buffer's gain of 0.85 shrinks the error more than its
+pole and the switch's delay it), the transfer kicks +9 / +7 / +6 / +12 ns, and -18 / -27 / -47 / -9
+ns remain between the model and the transistors. The model's rising step, whose reset it
 takes as instant, is not compared. The model runs the sequencer bench at its defaults, which are
 the tt block runs.
 

@@ -39,7 +39,7 @@ XMload VSS B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 m=120 ad=0.1218 as=0.1
 
 * met2 sample line, one eighth of a side: 1,560 um, 120 columns
 * per column: the sample switch's two natives (W 2 L 0.9) and its pull-up gate circuit (taken
-* as one W 0.42 L 1 pfet gate), 13 um of wire at ~0.15 fF/um (area, fringe, a neighbour line)
+* as one W 0.42 L 1 gate), 13 um of wire at ~0.15 fF/um (area, fringe, a neighbour line)
 .subckt raikol_bench_sample_section A B VSS
 R1 A B sky130_fd_pr__res_generic_m2 w=2 l=1560
 Cwire B VSS 234f

@@ -11,7 +11,7 @@ CORE_GDS := $(CORE:%=build/gds/%.gds)
 CORE_PNG := $(CORE:%=doc/layout_%.png)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl sequencer layout layout-plots datasheet test pytest signoff readout estimate gmid cases crossings flow clean
+.PHONY: all venv rtl sequencer layout layout-plots datasheet test pytest signoff readout readout-mismatch blacksun-mismatch estimate gmid cases crossings flow clean
 
 all: venv rtl layout
 
@@ -63,9 +63,17 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# main bench at the typical corner
+# main bench at the typical corner, without the mismatch set
 readout: all
-	signoff sim signoff/raikol.toml readout --corner tt
+	signoff sim signoff/raikol.toml readout --corner tt --samples 0
+
+# the readout's 40-run mismatch set at ss_cold (settling and offset sigma)
+readout-mismatch: all
+	signoff sim -j $(SIGNOFF_JOBS) signoff/raikol.toml readout --corner ss_cold --samples 40
+
+# the black-sun frame at 100 nA over a 40-run mismatch set at ss_hot, outside CI
+blacksun-mismatch: all
+	signoff run -j $(SIGNOFF_JOBS) mismatch/raikol_blacksun.toml
 
 estimate: venv
 	$(PYTHON) -m raikol.estimator

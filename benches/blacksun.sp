@@ -1,4 +1,4 @@
-Raikol black sun: a saturated frame with overflow off the floating diffusion
+Raikol black sun: a saturated frame with overflow onto the floating diffusion
 .include spice/raikol_channel.sp
 .include benches/common/drivers.sp
 .include benches/common/reference.sp
@@ -9,13 +9,16 @@ Raikol black sun: a saturated frame with overflow off the floating diffusion
 * (16 more), the ADC's read 360 ns after the hold edge; SEL falls one cycle after SHS. The
 * transfer hands over a full packet, 400 mV on FD between the two samples (the 400 mV pixel of
 * the over-range bench and of design review R13), scaled from a trial pass as the readout bench
-* scales its light. A pixel in very strong light spills charge over its transfer gate onto FD
-* from the moment its reset ends: the bench draws that overflow off FD as a current, as the
-* photodiode model draws its signal charge. One pass for each overflow current (0, 1 nA, 10 nA, 100 nA,
-* 1 uA), then one without overflow and with the clamp's gate held off by a bench resistor, for
-* the clamp's share of the reset sample.
+* scales its light. The photodiode carries the pixel's own junction. In very strong light it
+* fills and spills: the bench fills it after the dark frame and then draws the sun's
+* photocurrent out of it, and what the full photodiode cannot hold spills over the closed
+* transfer gate onto FD from the moment the reset ends. One pass for each photocurrent, then one
+* without and with the clamp's gate held off by a bench resistor, for the clamp's share of the
+* reset sample. A list in the control variable blacksun_currents (set in .spiceinit) replaces
+* the sweep, as the mismatch set does.
 .param light = 1.1
 .param overflow = 0
+.param fill = 0
 .param r_clamp_off = 1e12
 
 * supplies
@@ -58,12 +61,16 @@ xdrivers vdd vdd_pix vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_
 * light: the measured frame's packet, handed over inside its transfer, 60 ns after TX rises, when
 * the slowest TX edge at the far column has opened the transfer gate
 vlight light 0 PWL(0 0 3310n 0 3312n {light} 3330n {light} 3332n 0)
-xphotodiode pdn 0 light raikol_bench_pd
+xphotodiode pdn 0 light raikol_bench_pd_pixel
 
-* overflow off FD, from the end of the measured frame's reset on. It stops as FD nears the
-* full photodiode's level, taken as 0.1 V: the charge spills while FD lies above it.
-voverflow overflow_on 0 PWL(0 0 2700n 0 2702n 1)
-boverflow xchan.xpix.fd 0 I = {overflow} * v(overflow_on) * 0.5 * (1 + tanh((v(xchan.xpix.fd) - 0.1) / 0.03))
+* sun: 1 uA for 1 us after the dark frame's transfer fills the photodiode to its full level,
+* taken as 0.1 V, and the photocurrent runs on from then. Once the photodiode is full its
+* photocurrent spills onto FD, until FD is as full.
+vsun_fill sun_fill 0 PWL(0 0 1300n 0 1302n 1 2300n 1 2302n 0)
+vsun_on sun_on 0 PWL(0 0 1300n 0 1302n 1)
+bsun pdn 0 I = ({fill} * v(sun_fill) + {overflow} * v(sun_on)) * 0.5 * (1 + tanh((v(pdn) - 0.1) / 0.03))
+bspill xchan.xpix.fd 0 I = ({fill} * v(sun_fill) + {overflow} * v(sun_on))
++ * 0.5 * (1 - tanh((v(pdn) - 0.1) / 0.03)) * 0.5 * (1 + tanh((v(xchan.xpix.fd) - 0.1) / 0.03))
 
 * ADC sampling loads, 1 pF each
 xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
@@ -75,7 +82,7 @@ xchan vdd vdd_pix 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raiko
 rclamp_off xchan.xsink.clamp_gate 0 {r_clamp_off}
 
 .save v(vdd) v(shr) v(shs) v(outr) v(outs) v(xchan.col) v(xchan.xpix.fd) v(xchan.xsink.clamp_gate)
-.save i(vsupply) i(vpixel)
+.save i(vsupply) i(vpixel) v(pdn)
 .options method=gear
 
 .control
@@ -95,14 +102,36 @@ let light_scaled = 1.1 * 0.4 / (trial_reset - trial_signal)
 set light_scaled = $&light_scaled
 alterparam light = $light_scaled
 
-* one pass for each overflow current, the first without; the last pass holds the clamp's gate
-* off, without overflow
+* one pass for each photocurrent, the first without; a last pass without, the clamp's gate held
+* off
+if $?blacksun_currents
+  set currents = ( $blacksun_currents )
+else
+  set currents = ( 0 1n 3n 10n 30n 100n 300n 1u )
+end
+set count = 0
+foreach current $currents
+  let next = $count + 1
+  set count = $&next
+end
+set cds_list = ( )
+set column_list = ( )
+set hold_list = ( )
 set pass = 0
-foreach current 0 1n 10n 100n 1u off
-  if $pass lt 5
+foreach current $currents off
+  if $pass lt $count
     alterparam overflow = $current
+    let sun = $current
+    let sun_na = 1e9 * sun
+    set sun_na = $&sun_na
+    if sun gt 0
+      alterparam fill = 1u
+    else
+      alterparam fill = 0
+    end
   else
     alterparam overflow = 0
+    alterparam fill = 0
     alterparam r_clamp_off = 1k
   end
   reset
@@ -114,12 +143,19 @@ foreach current 0 1n 10n 100n 1u off
   meas tran read_reset find v(outr) at=$&t_read
   meas tran read_signal find v(outs) at=$&t_read
   meas tran column_level find v(xchan.col) at=$&t_reset_level
-  let cds = read_reset - read_signal
-  set cds_$pass = $&cds
-  set held_$pass = $&read_reset
-  set column_$pass = $&column_level
-  set hold_$pass = $&t_hold
+  set hold_list = ( $hold_list $&t_hold )
+  if $pass lt $count
+    let cds_now = read_reset - read_signal
+    let cds_print = 1000 * cds_now
+    echo "sun_na_$pass = $sun_na"
+    echo "cds_mv_$pass = $&cds_print"
+    set cds_list = ( $cds_list $&cds_now )
+    set column_list = ( $column_list $&column_level )
+  else
+    set held_off = $&read_reset
+  end
   if $pass eq 0
+    set held_0 = $&read_reset
     * the saturated frame's steps between the samples, on FD and on the column
     let t_signal_level = t_hold - 20n
     meas tran fd_reset find v(xchan.xpix.fd) at=$&t_reset_level
@@ -150,57 +186,38 @@ foreach current 0 1n 10n 100n 1u off
   set pass = $&next
 end
 
-let cds = vector(5)
-let cds[0] = $cds_0
-let cds[1] = $cds_1
-let cds[2] = $cds_2
-let cds[3] = $cds_3
-let cds[4] = $cds_4
-let hold = vector(6)
-let hold[0] = $hold_0
-let hold[1] = $hold_1
-let hold[2] = $hold_2
-let hold[3] = $hold_3
-let hold[4] = $hold_4
-let hold[5] = $hold_5
+compose cds values $cds_list
+compose column values $column_list
+compose hold values $hold_list
 * every pass reads the same row: a failed measure would keep its old value
 let hold_spread_ns = 1e9 * (maximum(hold) - minimum(hold))
 
-let cds_0na_mv = 1000 * cds[0]
-let cds_1na_mv = 1000 * cds[1]
-let cds_10na_mv = 1000 * cds[2]
-let cds_100na_mv = 1000 * cds[3]
-let cds_1ua_mv = 1000 * cds[4]
-let over = vector(4)
-let steps = vector(4)
-let k = 0
-while k lt 4
-  let over[k] = cds[k + 1] - cds[0]
-  let steps[k] = cds[k + 1] - cds[k]
+* the least gain of a sunlit frame over the same frame without the sun, and the least step
+* from one photocurrent to the next in the list (printed: the CDS may fall again as the sun
+* grows, as long as it stays above the frame without)
+let over = vector($count - 1)
+let steps = vector($count - 1)
+let k = 1
+while k lt $count
+  let over[k - 1] = cds[k] - cds[0]
+  let steps[k - 1] = cds[k] - cds[k - 1]
   let k = k + 1
 end
-* the least gain of an overflow frame over the same frame without overflow
 let cds_margin_mv = 1000 * minimum(over)
-* the least step as the overflow grows tenfold (not negative: the CDS never falls)
 let cds_step_mv = 1000 * minimum(steps)
-* the floor: the column that the clamp holds at the end of the reset sample with 1 uA of
-* overflow, and its margin below the normal reset level
-let reset_column_v = $column_0
-let floor_v = $column_4
+* the floor: the column that the clamp holds at the end of the reset sample under the
+* largest photocurrent, and its margin below the normal reset level
+let reset_column_v = column[0]
+let floor_v = column[$count - 1]
 let floor_margin_mv = 1000 * (reset_column_v - floor_v)
 let clamp_gate_v = $clamp_gate_v
 let clamp_na = $clamp_na
-let clamp_reset_shift_mv = 1000 * ($held_0 - $held_5)
+let clamp_reset_shift_mv = 1000 * ($held_0 - $held_off)
 
 echo "light_scaled = $light_scaled"
 echo "hold_spread_ns = $&hold_spread_ns"
 echo "fd_step_mv = $fd_step_mv"
 echo "column_step_mv = $column_step_mv"
-echo "cds_0na_mv = $&cds_0na_mv"
-echo "cds_1na_mv = $&cds_1na_mv"
-echo "cds_10na_mv = $&cds_10na_mv"
-echo "cds_100na_mv = $&cds_100na_mv"
-echo "cds_1ua_mv = $&cds_1ua_mv"
 echo "cds_margin_mv = $&cds_margin_mv"
 echo "cds_step_mv = $&cds_step_mv"
 echo "reset_column_v = $&reset_column_v"

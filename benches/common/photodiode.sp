@@ -12,3 +12,12 @@ XD1 VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
 * photo charge
 GLIGHT PD VSS LIGHT VSS 250n
 .ends raikol_bench_pd
+
+* The pixel's own photodiode junction, 27.75 um2 of n diffusion (about 23 fF), for benches
+* whose photodiode fills and spills. A pixel keeps the p-well implant out of its photodiode,
+* hence the kit's native-region junction; the p-well junction of this area also stalls the
+* transient once the node nears 0 V with 100 nA through it.
+.subckt raikol_bench_pd_pixel PD VSS LIGHT
+XD1 VSS PD sky130_fd_pr__diode_pw2nd_05v5_nvt area=27.75 perim=21.1
+GLIGHT PD VSS LIGHT VSS 250n
+.ends raikol_bench_pd_pixel

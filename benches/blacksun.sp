@@ -87,9 +87,11 @@ rclamp_off xchan.xsink.clamp_gate 0 {r_clamp_off}
 
 .control
 set num_threads=1
+* 2 ns maximum step: against 1 ns the margins moved 0.05 mV and the clamp's share 0.002 mV
+* (ss_hot)
 
 * trial pass at the light above, then the light scaled to 400 mV on FD between the samples
-tran 1n 4.7u 0 1n
+tran 2n 4.7u 0 2n
 let half = v(vdd)[0] / 2
 set half = $&half
 meas tran trial_open when v(shr)=$half fall=2
@@ -135,7 +137,7 @@ foreach current $currents off
     alterparam r_clamp_off = 1k
   end
   reset
-  tran 1n 4.7u 0 1n
+  tran 2n 4.7u 0 2n
   meas tran t_open when v(shr)=$half fall=2
   meas tran t_hold when v(shs)=$half fall=2
   let t_read = t_hold + 360n

@@ -7,6 +7,7 @@ Raikol linearity: CDS output against the floating-diffusion signal
 * Twelve frames of 2.25 us: two that settle the photodiode and the bias, then floating-diffusion
 * signals of 0, 25, 50 and 100 to 400 mV in 50 mV steps. frames.txt goes to raikol.linearity.
 .param light_full = 0.97
+.param trial = 0
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -44,7 +45,7 @@ xdrivers vdd vdd_pix vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_
 * the far column has opened the transfer gate
 vlight light 0 PWL(0 0
 + 5.410u 0 5.412u {0.0000*light_full} 5.430u {0.0000*light_full} 5.432u 0
-+ 7.660u 0 7.662u {0.0595*light_full} 7.680u {0.0595*light_full} 7.682u 0
++ 7.660u 0 7.662u {(0.0595+0.8929*trial)*light_full} 7.680u {(0.0595+0.8929*trial)*light_full} 7.682u 0
 + 9.910u 0 9.912u {0.1190*light_full} 9.930u {0.1190*light_full} 9.932u 0
 + 12.160u 0 12.162u {0.2381*light_full} 12.180u {0.2381*light_full} 12.182u 0
 + 14.410u 0 14.412u {0.3571*light_full} 14.430u {0.3571*light_full} 14.432u 0
@@ -66,13 +67,16 @@ xchan vdd vdd_pix 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raiko
 
 .control
 set num_threads=1
-* first pass at the trial light of the .param, then again scaled so the last frame's
-* floating-diffusion signal is 405 mV
-tran 1n 27.1u 0 2n
-meas tran trial_reset find v(xchan.xpix.fd) at=25.53u
-meas tran trial_signal find v(xchan.xpix.fd) at=26.58u
+* a short first pass whose third frame takes the last frame's light, then the whole record with
+* the light scaled so the last frame's floating-diffusion signal is 405 mV
+alterparam trial = 1
+reset
+tran 1n 8.7u 0 2n
+meas tran trial_reset find v(xchan.xpix.fd) at=7.53u
+meas tran trial_signal find v(xchan.xpix.fd) at=8.58u
 let light_scaled = 0.97 * 0.405 / (trial_reset - trial_signal)
 alterparam light_full = $&light_scaled
+alterparam trial = 0
 reset
 tran 1n 27.1u 0 2n
 echo "frame signal output" > frames.txt

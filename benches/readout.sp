@@ -63,16 +63,18 @@ xchan vdd vdd_pix 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raiko
 
 .control
 set num_threads=1
-* first pass at the trial light of the .param, then again scaled to a 400 mV column step
-* The measured pass keeps a fixed 0.5 ns maximum step: the dark offset moved 0.3 mV between
-* 1 ns and 0.2 ns steps while TX rose on the reset sample's hold edge.
-tran 1n 9.2u 0 2n
+* first pass at the trial light of the .param, to the settled signal level, then again scaled to
+* a 400 mV column step
+* The measured pass keeps a fixed 1 ns maximum step. With the idle cycle before TX the dark
+* offset moved 0.005 mV and the settling 0.4 ns between 1 ns and 0.25 ns steps (ss_cold); before
+* it, while TX rose on the reset sample's hold edge, the offset moved 0.3 mV.
+tran 1n 4.8u 0 2n
 meas tran trial_reset find v(xchan.col) at=3.15u
-meas tran trial_signal find v(xchan.col) at=6.15u
+meas tran trial_signal find v(xchan.col) at=4.75u
 let light_scaled = 1.1 * 0.4 / (trial_reset - trial_signal)
 alterparam light = $&light_scaled
 reset
-tran 0.5n 9.2u 0 0.5n
+tran 1n 7.8u 0 1n
 
 * dark frame
 meas tran dark_r find v(outr) at=2.15u

@@ -46,7 +46,7 @@ vcolumn column_source 0 PWL(0 {column_top} 1100n {column_top} 1102n {column_bott
 rcolumn column_source col sky130_fd_pr__res_generic_m2 w=0.3 l=3240
 
 xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
-xsh vdd 0 col shr shs vr vs raikol_sh
+xsh vdd_pix 0 col shr shs vr vs raikol_sh
 xbuffers vdd vdd_pix 0 vr vs outr outs nb en raikol_buffers
 
 * ADC sampling switches: kit transmission gates behind kit drivers

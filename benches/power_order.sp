@@ -12,11 +12,13 @@ Raikol supply order: VDD and VDD_PIX ramped up and down in either order, in powe
 * A junction between the domains is a p+ diffusion in an n-well of one supply on a net that
 * the other can reach, or an n+ diffusion on such a net over the substrate. Forward bias is
 * v(p+) - v(n-well), or -v(n+) for the substrate at VSS. Watched:
-*   VDD n-well:     the sample-and-hold pull-ups (MIDR, MIDS: the natives tie them to COL,
-*                   which the pixel pulls from VDD_PIX), and the sink's pfets and the VDD-side
-*                   kit buffers, whose inputs come from vddd
+*   VDD n-well:     the sink's pfets (the clamp gate's feed, which the floor reference
+*                   reaches from VDD_PIX) and the VDD-side kit buffers, whose inputs come
+*                   from vddd
 *   VDD_PIX n-well: the pixel's reset pfet (FD, which TX couples from VDD), the reset final
-*                   stage and the row-select buffer (RST_N, SEL), the level shifter's output
+*                   stage and the row-select buffer (RST_N, SEL), the level shifter's output,
+*                   and the sample-and-hold pull-ups (MIDR, MIDS: the natives tie them to COL
+*                   and the hold nodes)
 *   substrate:      every n+ node of the column path, the hold nodes and the outputs
 * 0.3 V forward at 85 C passes ~1e-10 A/um2 through a kit n+/p junction (~e^(0.3/0.031)
 * above its saturation current), below any cell's leakage and far from a parasitic bipolar's
@@ -57,7 +59,7 @@ xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 .save v(vdd) v(vdd_pix) v(xchan.xsh.midr) v(xchan.xsh.mids)
-.save v(xchan.xsink.cascode_feed) v(xchan.xsink.enable_n) v(bias_en) v(pre) v(tx) v(shr) v(shs) v(en)
+.save v(xchan.xsink.cascode_feed) v(xchan.xsink.clamp_gate) v(xchan.xsink.enable_n) v(bias_en) v(pre) v(tx) v(shr) v(shs) v(en)
 .save v(xchan.xpix.fd) v(rst_n) v(sel) v(xdrivers.rst_high)
 .save v(xchan.col) v(xchan.pix) v(xchan.xpix.follower) v(xchan.xcol.idle) v(pdn) v(xchan.vr)
 .save v(xchan.vs) v(outr) v(outs) v(xchan.xbuf.vd) v(xchan.nb) v(xchan.nc)
@@ -86,7 +88,7 @@ while pass lt 4
   let up = time lt 7.5u
   let down = time ge 7.5u
   * p+ in a VDD n-well, p+ in a VDD_PIX n-well, n+ over the substrate
-  foreach junction v(xchan.xsh.midr)-v(vdd) v(xchan.xsh.mids)-v(vdd) v(xchan.xsink.cascode_feed)-v(vdd) v(xchan.xsink.enable_n)-v(vdd) v(bias_en)-v(vdd) v(pre)-v(vdd) v(tx)-v(vdd) v(shr)-v(vdd) v(shs)-v(vdd) v(en)-v(vdd) v(xchan.xpix.fd)-v(vdd_pix) v(rst_n)-v(vdd_pix) v(sel)-v(vdd_pix) v(xdrivers.rst_high)-v(vdd_pix) -v(xchan.col) -v(xchan.pix) -v(xchan.xpix.follower) -v(xchan.xcol.idle) -v(pdn) -v(xchan.xpix.fd) -v(xchan.vr) -v(xchan.vs) -v(xchan.xsh.midr) -v(xchan.xsh.mids) -v(outr) -v(outs) -v(xchan.xbuf.vd) -v(xchan.nb) -v(xchan.nc)
+  foreach junction v(xchan.xsink.cascode_feed)-v(vdd) v(xchan.xsink.clamp_gate)-v(vdd) v(xchan.xsink.enable_n)-v(vdd) v(bias_en)-v(vdd) v(pre)-v(vdd) v(tx)-v(vdd) v(shr)-v(vdd) v(shs)-v(vdd) v(en)-v(vdd) v(xchan.xsh.midr)-v(vdd_pix) v(xchan.xsh.mids)-v(vdd_pix) v(xchan.xpix.fd)-v(vdd_pix) v(rst_n)-v(vdd_pix) v(sel)-v(vdd_pix) v(xdrivers.rst_high)-v(vdd_pix) -v(xchan.col) -v(xchan.pix) -v(xchan.xpix.follower) -v(xchan.xcol.idle) -v(pdn) -v(xchan.xpix.fd) -v(xchan.vr) -v(xchan.vs) -v(xchan.xsh.midr) -v(xchan.xsh.mids) -v(outr) -v(outs) -v(xchan.xbuf.vd) -v(xchan.nb) -v(xchan.nc)
     let bias = $junction
     let peak_up = vecmax(bias * up - 10 * down)
     let peak_down = vecmax(bias * down - 10 * up)

@@ -43,7 +43,7 @@ vcolumn column_source 0 PWL(0 {column_top} 1200n {column_top} 1202n 0 3200n 0 32
 rcolumn column_source col sky130_fd_pr__res_generic_m2 w=0.3 l=3240
 
 xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
-xsh vdd 0 col shr shs vr vs raikol_sh
+xsh vdd_pix 0 col shr shs vr vs raikol_sh
 xbuffers vdd vdd_pix 0 vr vs outr outs nb en raikol_buffers
 
 * ADC sampling loads, 1 pF each
@@ -61,9 +61,9 @@ vprobe_signal probe_signal 0 {column_top - 0.4}
 vprobe_signal_drain probe_signal_drain probe_signal 0.1
 xprobe_native_signal probe_signal_drain probe_gate probe_signal 0 sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.5 as=0.79 pd=2.5 ps=4.79
 vprobe_pullup_reset probe_pullup_reset 0 {column_top}
-xprobe_pullup_reset probe_pullup_reset probe_gate vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+xprobe_pullup_reset probe_pullup_reset probe_gate vdd_pix vdd_pix sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 vprobe_pullup_signal probe_pullup_signal 0 {column_top - 0.4}
-xprobe_pullup_signal probe_pullup_signal probe_gate vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+xprobe_pullup_signal probe_pullup_signal probe_gate vdd_pix vdd_pix sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 
 .save v(vdd) v(probe_reset) v(probe_signal) v(col) v(vr) v(vs) v(shr) v(shs) v(xsh.midr) v(xsh.mids) v(xsh.pur) v(xsh.pus)
 .save i(vprobe_reset_drain) i(vprobe_signal_drain) i(vprobe_pullup_reset) i(vprobe_pullup_signal)

@@ -406,11 +406,11 @@ def switch():
         ("nvt", SWITCH_W, SWITCH_L, ["COL", "SHR", "MIDR", "SHR", "VR"]),
         ("ptap", SWITCH_W, 0, "VSS")], floor=0.0, order=["VR", "VSS", "COL", "MIDR"])
     pfets = Row(cv, -7.0, [
-        ("ntap", 1.0, 0, "VDD"),
-        ("pfet", PULLUP_W, 0, ["MIDR", ("PUR", PULLUP_L), "VDD", ("OFFR", GATE_L), "PUR", ("LOWR", GATE_L), "VDD"]),
-        ("pfet", PULLUP_W, 0, ["VDD", ("VSS", LIMITER_L), "LIMR", ("SHR", GATE_L), "OFFR"]),
+        ("ntap", 1.0, 0, "VDD_PIX"),
+        ("pfet", PULLUP_W, 0, ["MIDR", ("PUR", PULLUP_L), "VDD_PIX", ("OFFR", GATE_L), "PUR", ("LOWR", GATE_L), "VDD_PIX"]),
+        ("pfet", PULLUP_W, 0, ["VDD_PIX", ("VSS", LIMITER_L), "LIMR", ("SHR", GATE_L), "OFFR"]),
         ("pfet", PULLUP_W, 0, ["LIMR", ("SHR", GATE_L), "LOWR"]),
-        ("ntap", 1.0, 0, "VDD")], floor=natives.y1 + 1.2)
+        ("ntap", 1.0, 0, "VDD_PIX")], floor=natives.y1 + 1.2)
     nfets = Row(cv, -7.0, [
         ("ptap", DELAY_W, 0, "VSS"),
         ("nfet", PULLUP_W, 0, ["OFFR", ("SHR", GATE_L), "VSS", ("LOWR", GATE_L), "STACKR", ("OFFR", 1.0), "PUR"]),
@@ -519,20 +519,20 @@ def sample_hold():
     top.cell.add(gdstk.Reference(sw.cell, (cx, base)))
     top.cell.add(gdstk.Reference(sw.cell, (cx, height - base), rotation=math.pi))
 
-    # ties between the two switches: VSS from the plate's west edge, COL further out, VDD on the east
+    # ties between the two switches: VSS from the plate's west edge, COL further out, VDD_PIX on the east
     def tracks(net, x):
         found = [y + base for row in switch_rows for y in row.reach(net, x - cx)]
         for row in switch_rows:
             row.reach(net, cx - x)   # the turned switch's side
         return found + [height - y for y in found]
-    for x, net in ((-plate + 0.2, "VSS"), (-plate - 0.9, "COL"), (width + plate + 0.9, "VDD")):
+    for x, net in ((-plate + 0.2, "VSS"), (-plate - 0.9, "COL"), (width + plate + 0.9, "VDD_PIX")):
         ys = tracks(net, x)
         for y in ys:
             top.stack(x, y, M2, M3)
         top.wire(M3, x, min(ys), x, max(ys), STRAP_W)
     top.label(M3, "VSS", -plate / 2, -plate / 2)
     top.label(M3, "COL", -plate - 0.9, cy)
-    top.label(M3, "VDD", width + plate + 0.9, cy)
+    top.label(M3, "VDD_PIX", width + plate + 0.9, cy)
     control = cx + natives.span["SHR", natives.gate["SHR"]][0] + 0.2, natives.gate["SHR"] + base
     top.label(M2, "SHR", *control)
     top.label(M2, "SHS", width - control[0], height - control[1])

@@ -9,6 +9,6 @@
 xpix VDD_PIX VSS PDN RST_N TX SEL PIX raikol_pixel
 xcol VDD_PIX VSS PIX COL raikol_column
 xsink VDD VDD_PIX VSS IREF BIAS_EN PRE SHR COL NB NC raikol_sink
-xsh VDD VSS COL SHR SHS VR VS raikol_sh
+xsh VDD_PIX VSS COL SHR SHS VR VS raikol_sh
 xbuf VDD VDD_PIX VSS VR VS OUTR OUTS NB EN raikol_buffers
 .ends raikol_channel

@@ -1,11 +1,15 @@
 * Raikol sample-and-hold
-.subckt raikol_sh VDD VSS COL SHR SHS VR VS
+.subckt raikol_sh VDD_PIX VSS COL SHR SHS VR VS
 * ad, as, pd, ps as drawn in layout/raikol_core.py
 
 * An open native still conducts with its gate at 0 V once COL nears VSS (ff, 85 C).
-* Each switch is a T of two natives whose middle node is pulled to VDD while open, so the
-* native beside the hold node sees a source at VDD or at its own held level and stays off.
+* Each switch is a T of two natives whose middle node is pulled to VDD_PIX while open, so the
+* native beside the hold node sees a source at VDD_PIX or at its own held level and stays off.
 * A column floor clamp would have to sit within 0.1 V of the lowest signal level instead.
+
+* The pull-ups and their gate circuits run from VDD_PIX, the sample lines' own supply. On VDD,
+* with VDD off and a row selected, the column reached MIDR through the open natives and
+* forward-biased each pull-up's drain into VDD's n-well (9 uA at tt).
 
 * reset sample switch
 * L 0.9: at L 0.5 an off native leaks ~25 nA/um at 0.5 V, ff, 85 C
@@ -14,7 +18,7 @@ XMR1 COL SHR MIDR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.79 as=0.5 pd=4.
 * W 2, not 4: its leak into a held level of 0.3 V (ff, 85 C, 1.62 V) moved VS 1.7 mV in 400 ns
 XMR2 MIDR SHR VR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.5 as=0.79 pd=2.5 ps=4.79
 * pull-up while open, 6-18 uA at 0.5 V
-XMR3 MIDR PUR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+XMR3 MIDR PUR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 
 * pull-up gate, break before make
 * The sample line reaches the far column with a 20-35 ns edge, and a native conducts until its
@@ -25,37 +29,37 @@ XMR3 MIDR PUR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1
 * discharges the delay node while the line is high; minimum size, least line load
 XMR4 OFFR SHR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 * limiter, 1.0-2.9 uA
-XMR5 LIMR VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.105 as=0.1659 pd=0.92 ps=1.63
+XMR5 LIMR VSS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.105 as=0.1659 pd=0.92 ps=1.63
 * limiter onto the delay node while the line is low
-XMR6 OFFR SHR LIMR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+XMR6 OFFR SHR LIMR VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 * NAND: pfets of minimum length turn the pull-up off fast, the L 1 stack turns it on slowly
-XMR7 PUR OFFR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMR7 PUR OFFR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
 XMR8 PUR OFFR STACKR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 * delay node, 0.1 pF of gate
 XMR9 VSS OFFR VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 XMR10 VSS OFFR VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 XMR11 STACKR LOWR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
-XMR12 PUR LOWR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.1659 pd=0.92 ps=1.63
+XMR12 PUR LOWR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.1659 pd=0.92 ps=1.63
 * fast line detector: lvt for the lowest threshold of the 1.8 V devices, 1.3 fF on the line
 XMR13 LOWR SHR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.395 as=0.395 pd=2.79 ps=2.79
 * its load, from the limiter
-XMR14 LOWR SHR LIMR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
+XMR14 LOWR SHR LIMR VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 
 * signal sample switch
 XMS1 COL SHS MIDS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.79 as=0.5 pd=4.79 ps=2.5
 XMS2 MIDS SHS VS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.5 as=0.79 pd=2.5 ps=4.79
-XMS3 MIDS PUS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+XMS3 MIDS PUS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 XMS4 OFFS SHS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
-XMS5 LIMS VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.105 as=0.1659 pd=0.92 ps=1.63
-XMS6 OFFS SHS LIMS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
-XMS7 PUS OFFS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMS5 LIMS VSS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.105 as=0.1659 pd=0.92 ps=1.63
+XMS6 OFFS SHS LIMS VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+XMS7 PUS OFFS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
 XMS8 PUS OFFS STACKS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 XMS9 VSS OFFS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 XMS10 VSS OFFS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 XMS11 STACKS LOWS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
-XMS12 PUS LOWS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.1659 pd=0.92 ps=1.63
+XMS12 PUS LOWS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.1659 pd=0.92 ps=1.63
 XMS13 LOWS SHS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.395 as=0.395 pd=2.79 ps=2.79
-XMS14 LOWS SHS LIMS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
+XMS14 LOWS SHS LIMS VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 
 * hold capacitors, 4 x 0.25 pF units each, drawn ABBA over BAAB in this order
 * 11 x 11 um: 2 fF/um2 x 121 + 0.19 fF/um x 44 = 0.250 pF

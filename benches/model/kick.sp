@@ -29,4 +29,4 @@ xphotodiode pdn 0 light raikol_bench_pd
 xpix vdd_pix 0 pdn rst_n tx sel pix raikol_pixel
 xcol vdd_pix 0 pix bot raikol_column
 xsink vdd vdd_pix 0 iref bias_en pre shr bot nb nc raikol_sink
-xsh vdd 0 bot shr shs vr vs raikol_sh
+xsh vdd_pix 0 bot shr shs vr vs raikol_sh

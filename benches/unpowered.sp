@@ -13,6 +13,9 @@ Raikol power-down with the sequencer's supply off, and with either analog supply
 * (design review R22). The column line drifts to its leakage balance over milliseconds (0.2 to
 * 0.4 V at ff_hot), so each pass runs 100 ms and averages its last 50 ms; the average from 25
 * to 50 ms agreed to 0.01 nA at ff_hot.
+* With VDD_PIX at 0 V the column's starting charge returns to VDD_PIX's n-well through the
+* natives and the pull-ups' drains (MIDR 0.31 V above it at tt, picoamperes): a node of VDD_PIX's
+* own domain, which pd_forward_v prints.
 .param vdd_on = 1
 .param pix_on = 1
 .param digital_on = 0

@@ -17,9 +17,10 @@ Raikol with one analog supply at 0 V while the sequencer runs a row
 * whose current falls as C n U_T / t (~0.13 pC / t at 4 pF): 50 us leaves ~4 nA of it,
 * while a forward junction draws microamperes at once. States of 500 us gave the same worst
 * state and forward bias and 4 nA less current at ff_hot.
-* Junctions between the domains, as in power_order: p+ in VDD's n-well (the sink's pfets, the
-* VDD-side kit buffers), p+ in VDD_PIX's n-well (FD, the VDD_PIX line drivers, the sample-and-
-* hold pull-ups on MIDR and MIDS), n+ over the substrate.
+* Junctions between the domains, as in power_order: p+ in VDD's n-well (the sink's pfets, among
+* them the clamp gate's feed, which the floor reference reaches from VDD_PIX; the VDD-side kit
+* buffers), p+ in VDD_PIX's n-well (FD, the VDD_PIX line drivers, the sample-and-hold pull-ups
+* on MIDR and MIDS), n+ over the substrate.
 .param vdd_on = 0
 .param pix_on = 1
 .param state_time = 50u

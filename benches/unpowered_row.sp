@@ -55,10 +55,9 @@ xdrivers vdd vdd_pix vddd 0 bias_in pre_in rst_in tx_in sel_in shr_in shs_in en_
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
 vlight light 0 0
-xphotodiode pdn 0 light raikol_bench_pd
-* the photodiode's own junction, 27.75 um2 of n diffusion (raikol_pixel's area sum): without it
-* PD is a 0.25 fF node, and TX's fall with VDD_PIX at 0 V stops the transient at ff_hot
-xphotodiode_area 0 pdn sky130_fd_pr__diode_pw2nd_05v5 area=27.75 perim=21.5
+* the pixel's own photodiode junction: with the bench's 0.25 fF node, TX's fall with VDD_PIX
+* at 0 V stops the transient at ff_hot
+xphotodiode pdn 0 light raikol_bench_pd_pixel
 * the system's reference follows BIAS_EN on the live VDD only
 vreference_on reference_on 0 PWL(0 0 {ts(1)} 0 {ts(1) + edge} {vdd * vdd_on} {ts(10)} {vdd * vdd_on}
 + {ts(10) + edge} 0)

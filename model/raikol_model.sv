@@ -8,15 +8,19 @@
 //                       while it floats, it follows the column by fd_alpha (the follower's
 //                       gate-source capacitance over the diffusion's)
 //   pixel follower      I_SF = 2 n beta U_T^2 ln^2(1 + exp((V_P(v_fd) - v_x) / 2 U_T)),
-//                       v_x = v_col + I_SF R_s   (EKV law; R_s: row select and line)
+//                       v_x = v_col + I_SF R_s(v_col)   (EKV law)
+//                       R_s(v) = R_0 + 1 / (G_sel (V_on - v))   (the line, and the row
+//                       select in triode, whose conductance falls as the column rises)
 //                       V_P(v_g) = v_g - V_T0 - gamma (sqrt(v_g - V_T0 + r^2) - r),
 //                       r = sqrt(phi) + gamma / 2, n = 1 + gamma / (2 sqrt(V_P + phi))
-//   column sink         I_B(v) = I_B0 (1 + lambda (v - v_ref)) (1 - exp(-v / v_knee))
+//   column sink         I_B(v) = I_B0 (1 + lambda x + lambda2 x^2) (1 - exp(-v / v_knee)),
+//                       x = v - v_ref
 //   column              C_col(v) dv_col/dt = I_SF - I_B - I_pre - I_sw,s - I_sw,r
 //                       C_col(v) = c0 + c1 (v - v_ref)
 //   sample switches     I_sw = G_sw(v_lo) (v_col - v_hold),  G_sw(v) = g0 + g1 (v - v_ref),
 //                       v_lo the lower of its two ends
-//   hold nodes          C_h dv_hold/dt = I_sw; on opening, v_hold += p0 + p1 (v_hold - v_ref)
+//   hold nodes          C_h dv_hold/dt = I_sw; on opening,
+//                       v_hold += p0 + p1 (v_hold - v_ref) + p2 (v_hold - v_ref)^2
 //   output followers    C_out dv_out/dt = I_F(v_hold, v_out) - I_BUF(v_out), I_F the same
 //                       law with its own fit and no series resistance, I_BUF the sink's form
 //
@@ -50,56 +54,63 @@ module raikol_model (
     localparam real DT_MIN = 0.1;        // ns
     localparam real DT_MAX = 1.0;        // ns
     localparam real DV_STEP = 0.5e-3;    // V: the most a node moves in one step
-    localparam int  PARAMETER_COUNT = 47;
+    localparam real HEADROOM = 0.05;     // V: R_s is held at its value this far below V_on
+    localparam int  PARAMETER_COUNT = 53;
 
     // parameters: defaults from the model bench at tt
     real vdd            = 1.8;
     real ut             = 0.0258649;  // kT/q at the corner's temperature
-    real pix_beta       = 0.00113978;
-    real pix_vt0        = 0.615025;
-    real pix_gamma      = 0.362613;
-    real pix_phi        = 0.42253;
-    real pix_rs         = 1240.9;
+    real pix_beta       = 0.000995313;
+    real pix_vt0        = 0.607223;
+    real pix_gamma      = 0.355868;
+    real pix_phi        = 0.362959;
+    real pix_r0         = 681.697;
+    real pix_gsel       = 0.00702981;
+    real pix_von        = 1.06652;
     real law            = 0;
-    real pix_ise        = 1.26485e-10;
-    real pix_a          = 0.843512;
-    real pix_ue         = 0.0584222;
-    real sink_ib        = 4.98687e-06;
-    real sink_lambda    = 0.00371931;
-    real sink_knee      = 0.0593266;
+    real pix_ise        = 1.44214e-10;
+    real pix_a          = 0.83966;
+    real pix_ue         = 0.0589063;
+    real sink_ib        = 4.98739e-06;
+    real sink_lambda    = 0.00368749;
+    real sink_lambda2   = -0.000740602;
+    real sink_knee      = 0.0439947;
     real pre_g          = 2.59321e-05;
     real v_ref          = 0.7;
-    real col_c0         = 3.99595e-12;
-    real col_c1         = -7.44679e-13;
-    real fd_alpha       = 0.121089;
-    real sw_g0_s        = 0.000198508;
+    real col_c0         = 4.02819e-12;
+    real col_c1         = -7.83125e-13;
+    real fd_alpha       = 0.121102;
+    real sw_g0_s        = 0.000198506;
     real sw_g1_s        = -0.00019124;
-    real sw_g0_r        = 0.000198508;
+    real sw_g0_r        = 0.000198506;
     real sw_g1_r        = -0.00019124;
-    real hold_c_s       = 1.04686e-12;
-    real hold_c_r       = 1.04684e-12;
-    real ped_p0_s       = -0.00538694;
-    real ped_p1_s       = 0.00449765;
-    real ped_p0_r       = -0.00538704;
-    real ped_p1_r       = 0.00449778;
-    real buf_beta       = 0.00582923;
-    real buf_vt0        = -0.0685429;
-    real buf_gamma      = 0.576681;
-    real buf_phi        = 2.0;
-    real buf_ib         = 1.0726e-05;
-    real buf_lambda     = 0.0551455;
-    real buf_knee       = 0.0669603;
-    real out_c          = 1.07182e-12;
-    real fd_reset       = 1.79308;
-    real kick_up        = 0.01596;
-    real kick_dn        = -0.01629;
+    real hold_c_s       = 1.04812e-12;
+    real hold_c_r       = 1.04803e-12;
+    real ped_p0_s       = -0.00510669;
+    real ped_p1_s       = 0.0023388;
+    real ped_p2_s       = 0.00393571;
+    real ped_p0_r       = -0.00510692;
+    real ped_p1_r       = 0.0023385;
+    real ped_p2_r       = 0.003935;
+    real buf_beta       = 0.0047801;
+    real buf_vt0        = -0.0717122;
+    real buf_gamma      = 0.898123;
+    real buf_phi        = 4.95242;
+    real buf_ib         = 1.07647e-05;
+    real buf_lambda     = 0.0695294;
+    real buf_lambda2    = -0.0582003;
+    real buf_knee       = 0.0424661;
+    real out_c          = 1.07583e-12;
+    real fd_reset       = 1.79135;
+    real kick_up        = 0.01351;
+    real kick_dn        = -0.01578;
     real kick_scale     = 1;
     real transfer_delay = 60.0;  // ns: the bench's charge pulse (photodiode model), 60 ns after TX
     real transfer_ramp  = 22.0;  // ns
     real col_init       = 0.0;
     real hold_init      = 0.0;
     real out_init       = 0.0;
-    real fd_init        = 1.79308;
+    real fd_init        = 1.79135;
 
     // state
     real v_fd, v_col, v_r, v_s, v_outr, v_outs;
@@ -120,13 +131,16 @@ module raikol_model (
         else if (name == "pix_vt0")         pix_vt0 = value;
         else if (name == "pix_gamma")       pix_gamma = value;
         else if (name == "pix_phi")         pix_phi = value;
-        else if (name == "pix_rs")          pix_rs = value;
+        else if (name == "pix_r0")          pix_r0 = value;
+        else if (name == "pix_gsel")        pix_gsel = value;
+        else if (name == "pix_von")         pix_von = value;
         else if (name == "law")             law = value;
         else if (name == "pix_ise")         pix_ise = value;
         else if (name == "pix_a")           pix_a = value;
         else if (name == "pix_ue")          pix_ue = value;
         else if (name == "sink_ib")         sink_ib = value;
         else if (name == "sink_lambda")     sink_lambda = value;
+        else if (name == "sink_lambda2")    sink_lambda2 = value;
         else if (name == "sink_knee")       sink_knee = value;
         else if (name == "pre_g")           pre_g = value;
         else if (name == "v_ref")           v_ref = value;
@@ -141,14 +155,17 @@ module raikol_model (
         else if (name == "hold_c_r")        hold_c_r = value;
         else if (name == "ped_p0_s")        ped_p0_s = value;
         else if (name == "ped_p1_s")        ped_p1_s = value;
+        else if (name == "ped_p2_s")        ped_p2_s = value;
         else if (name == "ped_p0_r")        ped_p0_r = value;
         else if (name == "ped_p1_r")        ped_p1_r = value;
+        else if (name == "ped_p2_r")        ped_p2_r = value;
         else if (name == "buf_beta")        buf_beta = value;
         else if (name == "buf_vt0")         buf_vt0 = value;
         else if (name == "buf_gamma")       buf_gamma = value;
         else if (name == "buf_phi")         buf_phi = value;
         else if (name == "buf_ib")          buf_ib = value;
         else if (name == "buf_lambda")      buf_lambda = value;
+        else if (name == "buf_lambda2")     buf_lambda2 = value;
         else if (name == "buf_knee")        buf_knee = value;
         else if (name == "out_c")           out_c = value;
         else if (name == "fd_reset")        fd_reset = value;
@@ -210,29 +227,42 @@ module raikol_model (
         slope = -2.0 * n * beta * ut * spread * logistic(half);
     endtask
 
+    // row select and line
+    function real series(input real v);
+        real headroom;
+        headroom = pix_von - v;
+        if (headroom < HEADROOM) headroom = HEADROOM;
+        series = pix_r0 + 1.0 / (pix_gsel * headroom);
+    endfunction
+
     // pixel follower into the column, solved with its series resistance (Newton)
     task follower(input real vg, input real v, input real start, output real current);
-        real residual, slope, law_current;
+        real residual, slope, law_current, rs;
         if (law != 0) begin
             // capped at ten times the sink current, far above the falling edge it describes
             current = (pix_a * vg - v) / pix_ue;
             current = pix_ise * $exp(current > 50.0 ? 50.0 : current);
             if (current > 10.0 * sink_ib) current = 10.0 * sink_ib;
         end else begin
+            rs = series(v);
             current = start > 0.0 ? start : 0.0;
             for (int k = 0; k < 6; k++) begin
-                ekv(pix_beta, pix_vt0, pix_gamma, pix_phi, vg, v + current * pix_rs, law_current,
+                ekv(pix_beta, pix_vt0, pix_gamma, pix_phi, vg, v + current * rs, law_current,
                     slope);
                 residual = current - law_current;
-                current = current - residual / (1.0 - pix_rs * slope);
+                current = current - residual / (1.0 - rs * slope);
                 if (current < 0.0) current = 0.0;
                 if (residual < 1.0e-12 && residual > -1.0e-12) break;
             end
         end
     endtask
 
-    function real sink(input real ib, input real lambda, input real knee, input real v);
-        sink = (v <= 0.0) ? 0.0 : ib * (1.0 + lambda * (v - v_ref)) * (1.0 - $exp(-v / knee));
+    function real sink(input real ib, input real lambda, input real lambda2, input real knee,
+                       input real v);
+        real x;
+        x = v - v_ref;
+        sink = (v <= 0.0) ? 0.0
+                          : ib * (1.0 + lambda * x + lambda2 * x * x) * (1.0 - $exp(-v / knee));
     endfunction
 
     function real switch_g(input real g0, input real g1, input real a, input real b);
@@ -253,7 +283,7 @@ module raikol_model (
             follower(v_fd, col, i_sf, i_sf);
             i_col = i_sf;
         end
-        if (bias_en) i_col = i_col - sink(sink_ib, sink_lambda, sink_knee, col);
+        if (bias_en) i_col = i_col - sink(sink_ib, sink_lambda, sink_lambda2, sink_knee, col);
         if (pre) i_col = i_col - pre_g * (col > 0.0 ? col : 0.0);
         i_r = shr ? switch_g(sw_g0_r, sw_g1_r, col, r) * (col - r) : 0.0;
         i_s = shs ? switch_g(sw_g0_s, sw_g1_s, col, s) * (col - s) : 0.0;
@@ -264,8 +294,8 @@ module raikol_model (
         ekv(buf_beta, buf_vt0, buf_gamma, buf_phi, r, outr, d_outr, slope);
         ekv(buf_beta, buf_vt0, buf_gamma, buf_phi, s, outs, d_outs, slope);
         if (en) begin
-            d_outr = d_outr - sink(buf_ib, buf_lambda, buf_knee, outr);
-            d_outs = d_outs - sink(buf_ib, buf_lambda, buf_knee, outs);
+            d_outr = d_outr - sink(buf_ib, buf_lambda, buf_lambda2, buf_knee, outr);
+            d_outs = d_outs - sink(buf_ib, buf_lambda, buf_lambda2, buf_knee, outs);
         end
         d_outr = d_outr / out_c;
         d_outs = d_outs / out_c;
@@ -348,8 +378,10 @@ module raikol_model (
 
     always @(negedge tx) v_fd = v_fd + kick_scale * kick_dn;
 
-    always @(negedge shs) v_s = v_s + ped_p0_s + ped_p1_s * (v_s - v_ref);
+    always @(negedge shs)
+        v_s = v_s + ped_p0_s + ped_p1_s * (v_s - v_ref) + ped_p2_s * (v_s - v_ref) ** 2;
 
-    always @(negedge shr) v_r = v_r + ped_p0_r + ped_p1_r * (v_r - v_ref);
+    always @(negedge shr)
+        v_r = v_r + ped_p0_r + ped_p1_r * (v_r - v_ref) + ped_p2_r * (v_r - v_ref) ** 2;
 
 endmodule

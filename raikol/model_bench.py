@@ -1,18 +1,4 @@
-"""The model bench: block runs, the model's parameters, and the model against the transistors.
-
-signoff runs this once at each corner, with the channel's blocks (the drawn ones extracted) in
-$SIGNOFF_NETLIST and the corner's models in $SIGNOFF_HEADER.  It
-  1. runs the block decks of benches/model/ (pixel follower law, column sink, column C and g,
-     sample switch and hold, output follower, floating-diffusion kicks) and fits the model's
-     parameters to them (raikol.model_fit), written to model.params;
-  2. runs benches/readout.sp and benches/linearity.sp on the same netlists, as their own
-     benches do, for the transistors' falling step and 12-frame INL;
-  3. runs the model (model/raikol_model.sv in Icarus) on the readout's timing with the same
-     floating-diffusion step, and on 64-level ramp records on the linearity deck's frames;
-  4. prints settle_error_pct (the model's falling settle against the transistors', both from
-     the TX rising edge), the split of the estimator's gap, and both INLs.
-It exits non-zero when a simulation, a fit or a reading fails.
-"""
+"""The model bench: the model's parameters from block runs, and the model against the transistors."""
 
 import math
 import os
@@ -22,13 +8,21 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
 
 from raikol import estimator, linearity, settling
-from raikol.model_fit import FitError, ekv, fit_ekv, fit_line, fit_sink, read_table
+from raikol.model_fit import (FitError, crossing, ekv, fit_ekv, fit_line, fit_parabola,
+                              fit_series, fit_sink, read_table, series_resistance,
+                              sink_current)
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "model"
 BOLTZMANN_OVER_Q = 8.617333e-5
+V_REF = 0.7
+
+# FD levels of the DC transfer fits: the reset level to a 450 mV signal
+SWING_TOP, SWING_BOTTOM = 0.02, 0.45
 
 
 class BenchError(Exception):
@@ -99,10 +93,12 @@ def control(lines):
 # ---- block runs and fits -------------------------------------------------------------------
 
 def fd_levels(vdd):
-    return [vdd - 0.05 * k for k in range(16)]
+    return [vdd - 0.025 * k for k in range(32)]
 
 
-def pixel_law(corner, folder, ut, low, high):
+def pixel_law(corner, folder, ut, sink, fd_reset):
+    """The follower law, its series resistance and the column's DC transfer at the sink's
+    current, from BOT swept at each FD level."""
     vdd = corner["vdd"]
     lines = []
     for index, level in enumerate(fd_levels(vdd)):
@@ -112,12 +108,43 @@ def pixel_law(corner, folder, ut, low, high):
     run_deck("law_pixel", deck_text(title, body, control(lines), corner), folder)
     tables = {level: read_table(folder / f"law_pixel_{index}.txt", 3)
               for index, level in enumerate(fd_levels(vdd))}
+    transfer = pixel_transfer(tables, sink["sweep"])
+    swing = ((transfer["fd"] <= fd_reset + SWING_TOP)
+             & (transfer["fd"] >= fd_reset - SWING_BOTTOM))
+    if swing.sum() < 8:
+        raise BenchError(f"only {int(swing.sum())} FD levels within the swing")
     gates = np.concatenate([np.full(table[0].size, level) for level, table in tables.items()])
     currents = np.concatenate([table[1] for table in tables.values()])
     sources = np.concatenate([table[2] for table in tables.values()])
-    law, rms = fit_ekv(gates, sources, currents, ut, low, high)
+    # the transfer at the fitted sink's current, so that law and sink together give the
+    # transistors' column levels
+    bias = np.array([sink_model(sink, level) for level in transfer["column"][swing]])
+    law, rms = fit_ekv(gates, sources, currents, ut, 0.01 * sink["ib"], 5.0 * sink["ib"],
+                       transfer=(transfer["fd"][swing], transfer["source"][swing], bias))
+    series, series_rms = fit_series(transfer["column"][swing],
+                                    transfer["source"][swing] - transfer["column"][swing], bias)
     sweeps = {level: table[:2] for level, table in tables.items()}
-    return law, rms, sweeps
+    return {"law": law, "rms": rms, "series": series, "series_rms": series_rms,
+            "sweeps": sweeps, "transfer": transfer}
+
+
+def pixel_transfer(tables, sink_sweep):
+    """At each FD level: the column and follower source levels where the follower carries the
+    swept sink's current, and that current."""
+    sink_voltage, sink_current = sink_sweep
+    rows = []
+    for level, (bottom, current, source) in sorted(tables.items()):
+        excess = current - np.interp(bottom, sink_voltage, sink_current)
+        try:
+            column = crossing(bottom, excess)
+        except FitError:
+            continue
+        rows.append((level, column, float(np.interp(column, bottom, source)),
+                     float(np.interp(column, bottom, current))))
+    if len(rows) < 4:
+        raise BenchError(f"the follower carries the sink's current at only {len(rows)} FD levels")
+    table = np.array(rows).T
+    return dict(zip(("fd", "column", "source", "current"), table))
 
 
 def swept_conductance(sweeps, fd, current):
@@ -133,16 +160,33 @@ def swept_conductance(sweeps, fd, current):
     return 0.04 * current / (low - high), level
 
 
-def matched_series(law, ut, sweeps, fd, current):
-    """Series resistance that gives the law the swept conductance at the signal level: the
-    row select's and the line's resistance, in series with the follower's 1/gm."""
-    source = law_source(law, ut, fd, current)
-    gm = (law_at(law, ut, fd, source - 1e-4) - law_at(law, ut, fd, source + 1e-4)) / 2e-4
+def law_conductance(law, series, ut, fd, bottom):
+    return (law_current(law, series, ut, fd, bottom - 1e-4)
+            - law_current(law, series, ut, fd, bottom + 1e-4)) / 2e-4
+
+
+def matched_series(law, series, ut, sweeps, fd, current):
+    """The series resistance with R_0 moved so that the law has the swept conductance at the
+    signal level; G_sel and V_on keep the swept drop's slope over the swing."""
     conductance, _ = swept_conductance(sweeps, fd, current)
-    series = 1.0 / conductance - 1.0 / gm
-    if not series > 0.0:
-        raise BenchError(f"the law's own conductance {gm:.3e} S is below the swept {conductance:.3e} S")
-    return series
+
+    def excess(r0):
+        moved = {**series, "r0": r0}
+        return law_conductance(law, moved, ut, fd, law_level(law, moved, ut, fd, current)) \
+            - conductance
+
+    low = 1.0 - float(series_resistance({**series, "r0": 0.0},
+                                        law_level(law, series, ut, fd, current)))
+    high = low + 1e5
+    if not excess(low) > 0.0:
+        raise BenchError(f"the law's own conductance is below the swept {conductance:.3e} S")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0.0:
+            low = middle
+        else:
+            high = middle
+    return {**series, "r0": 0.5 * (low + high)}
 
 
 def sink_law(corner, folder, v_ref):
@@ -157,6 +201,7 @@ def sink_law(corner, folder, v_ref):
     fit = fit_sink(voltage, -current, v_ref, (0.35, vdd - 0.5))
     at = np.argmin(abs(voltage - 1.0))
     fit["pre_g"] = float((current[at] - current_pre[at]) / voltage[at])
+    fit["sweep"] = (voltage, -current)
     return fit
 
 
@@ -199,7 +244,9 @@ def sample_hold(corner, folder, levels):
     return table
 
 
-def output_follower(corner, folder, ut, levels):
+def output_follower(corner, folder, ut, levels, span):
+    """The output follower's law, fitted to its sweeps and to its DC transfer at its sink's
+    current over span (hold levels), its sink, its load, and the transfer itself."""
     vdd = corner["vdd"]
     lines = []
     for index, level in enumerate([0.0] + levels):
@@ -208,8 +255,14 @@ def output_follower(corner, folder, ut, levels):
     lines += ["alter vhold_reset dc = 0.8", "ac lin 1 1meg 1meg", "let y = 1 / v(outr)",
               "let c = imag(y) / (2 * pi * 1meg)", 'echo "out_c = $&c"']
     title, body = block_body("buffer")
-    body = body + "\nvout outs 0 0\niprobe_out 0 outr dc 0 ac 1\n"
-    output = run_deck("buffer", deck_text(title, body, control(lines), corner), folder)
+    output = run_deck("buffer", deck_text(title, body + "\nvout outs 0 0\n"
+                                          "iprobe_out 0 outr dc 0 ac 1\n",
+                                          control(lines), corner), folder)
+    # the transfer with both outputs free on their sinks, as in a frame; the followers share
+    # their drain cascode, so a held output would starve the other follower's drain
+    run_deck("buffer_transfer", deck_text(title, body, control([
+        f"dc vhold_signal 0.2 {vdd - 0.2:.4f} 0.005", "wrdata buffer_transfer.txt v(outs)"]),
+        corner), folder)
     voltage, sink_current = read_table(folder / "buffer_0.txt", 2)
     sink_current = -sink_current
     sink = fit_sink(voltage, sink_current, 0.7, (0.35, vdd - 0.5))
@@ -221,9 +274,15 @@ def output_follower(corner, folder, ut, levels):
         gates += [level] * v.size
         sources += list(v)
         currents += list(current + sink_current)
+    hold, out = read_table(folder / "buffer_transfer.txt", 2)
+    swing = (hold >= span[0]) & (hold <= span[1])
+    if swing.sum() < 8:
+        raise BenchError(f"the buffer's transfer has only {int(swing.sum())} points in the swing")
     law, rms = fit_ekv(np.array(gates), np.array(sources), np.array(currents), ut,
-                       0.02 * sink["ib"], 5.0 * sink["ib"])
-    return law, rms, sink, echoed(output, "out_c")
+                       0.02 * sink["ib"], 5.0 * sink["ib"],
+                       transfer=(hold[swing], out[swing],
+                                 np.array([sink_model(sink, level) for level in out[swing]])))
+    return law, rms, sink, echoed(output, "out_c"), (hold, out)
 
 
 def kicks(corner, folder):
@@ -298,13 +357,15 @@ def law_at(law, ut, fd, source):
 
 
 def law_current(law, series, ut, fd, bottom):
-    """Follower current into the column bottom, with its series resistance (bisection)."""
+    """Follower current into the column bottom, through its series resistance (bisection)."""
+    resistance = float(series_resistance(series, bottom))
+
     def current_at(source):
         return law_at(law, ut, fd, source)
     low, high = 0.0, current_at(bottom)
     for _ in range(80):
         middle = 0.5 * (low + high)
-        if middle - current_at(bottom + middle * series) > 0.0:
+        if middle - current_at(bottom + middle * resistance) > 0.0:
             high = middle
         else:
             low = middle
@@ -325,7 +386,11 @@ def law_source(law, ut, fd, current):
 
 def law_level(law, series, ut, fd, current):
     """Column-bottom level at which the follower carries current."""
-    return law_source(law, ut, fd, current) - current * series
+    source = law_source(law, ut, fd, current)
+    level = source - current * float(series_resistance(series, source))
+    for _ in range(6):
+        level = source - current * float(series_resistance(series, level))
+    return level
 
 
 def corner_from_environment():
@@ -342,38 +407,119 @@ def corner_from_environment():
         raise BenchError(f"signoff's environment lacks {missing}") from None
 
 
-def main():
-    corner = corner_from_environment()
-    folder = corner["folder"]
-    blocks = folder / "blocks"
-    vdd = corner["vdd"]
-    ut = BOLTZMANN_OVER_Q * (corner["temp"] + 273.15)
+def sink_model(sink, v):
+    return float(sink_current(sink, v))
 
-    # 1. block runs and fits
-    v_ref = 0.7
-    sink = sink_law(corner, blocks, v_ref)
-    law, law_rms, sweeps = pixel_law(corner, blocks, ut, 0.01 * sink["ib"], 5.0 * sink["ib"])
+
+def column_bias(corner, blocks, ut):
+    """The sink, the diffusion's reset level and kicks, the follower law and its series
+    resistance, and the column's operating point at the signal level."""
+    sink = sink_law(corner, blocks, V_REF)
     kick = kicks(corner, blocks)
+    pixel = pixel_law(corner, blocks, ut, sink, kick["fd_reset"])
+    law = pixel["law"]
 
-    # the column at the signal level, 400 mV below its reset level. The series resistance is
-    # set so that the law's conductance there is the swept one: the fitted law's own gm at I_B
-    # is about 6 % low (tt), so R_s comes out near 1.2 kohm where the row select and the line
-    # drop 2.2 kohm; left at 2.2 kohm, the model's exponential tail ran some 10 % long
+    # the column at the signal level, 400 mV below its reset level. R_0 is set so that the
+    # law's conductance there is the swept one: the fitted law's own gm at I_B is a few per
+    # cent low, and left at the swept drop the model's exponential tail ran some 10 % long
     def bias_at(level):
-        return sink["ib"] * (1 + sink["lambda"] * (level - v_ref))
-    series = 2e3
+        return sink_model(sink, level)
+    series = pixel["series"]
     for _ in range(3):
         v_top = law_level(law, series, ut, kick["fd_reset"], bias_at(0.7))
         v_op, fd_op = v_top - 0.4, kick["fd_reset"]
         for _ in range(3):
             fd_op = fd_op - (law_level(law, series, ut, fd_op, bias_at(v_op)) - v_op)
-        series = matched_series(law, ut, sweeps, fd_op, bias_at(v_op))
+        series = matched_series(law, series, ut, pixel["sweeps"], fd_op, bias_at(v_op))
     ib_op = bias_at(v_op)
-    g_swept, _ = swept_conductance(sweeps, fd_op, ib_op)
-    g_law = (law_current(law, series, ut, fd_op, v_op - 1e-4)
-             - law_current(law, series, ut, fd_op, v_op + 1e-4)) / 2e-4
-    slope_a = (law_level(law, series, ut, fd_op + 1e-3, ib_op)
-               - law_level(law, series, ut, fd_op - 1e-3, ib_op)) / 2e-3
+    g_swept, _ = swept_conductance(pixel["sweeps"], fd_op, ib_op)
+    return {"sink": sink, "kick": kick, "pixel": pixel, "law": law, "series": series,
+            "v_op": v_op, "fd_op": fd_op, "ib_op": ib_op, "g_swept": g_swept,
+            "g_law": law_conductance(law, series, ut, fd_op, v_op),
+            "slope_a": (law_level(law, series, ut, fd_op + 1e-3, ib_op)
+                        - law_level(law, series, ut, fd_op - 1e-3, ib_op)) / 2e-3}
+
+
+# ---- static CDS transfer ----------------------------------------------------------------------
+
+def static_cds(output, fd_reset, swing=0.4, count=81):
+    """Signals from 0 to swing and the CDS output at each, from output(fd) of the chain."""
+    signals = np.linspace(0.0, swing, count)
+    reset = output(fd_reset)
+    return signals, np.array([reset - output(fd_reset - signal) for signal in signals])
+
+
+def transistor_chain(pixel_transfer_table, pedestal, buffer_transfer):
+    """The buffer's output against FD from the transistors' swept DC transfers: the column at
+    the sink's current, the held level after the switch opens, the output at its sink's
+    current."""
+    order = np.argsort(pixel_transfer_table["fd"])
+    column = CubicSpline(pixel_transfer_table["fd"][order], pixel_transfer_table["column"][order])
+    held, step = pedestal
+    order = np.argsort(held)
+    step_at = CubicSpline(held[order], step[order])
+    hold, out = buffer_transfer
+    buffer = CubicSpline(hold, out)
+
+    def output(fd):
+        level = float(column(fd))
+        return float(buffer(level + float(step_at(level))))
+    return output
+
+
+def model_chain(params):
+    """The same chain from the model's laws and parameters."""
+    law = {key: params[f"pix_{key}"] for key in ("beta", "vt0", "gamma", "phi")}
+    series = {"r0": params["pix_r0"], "g_sel": params["pix_gsel"], "v_on": params["pix_von"]}
+    sink, buffer_sink = ({"ib": params[f"{prefix}_ib"], "lambda": params[f"{prefix}_lambda"],
+                          "lambda2": params[f"{prefix}_lambda2"], "knee": params[f"{prefix}_knee"],
+                          "v_ref": params["v_ref"]} for prefix in ("sink", "buf"))
+    ut = params["ut"]
+
+    def output(fd):
+        column = brentq(lambda v: law_current(law, series, ut, fd, v) - sink_model(sink, v),
+                        1e-3, fd)
+        x = column - params["v_ref"]
+        hold = column + params["ped_p0_s"] + params["ped_p1_s"] * x + params["ped_p2_s"] * x * x
+        return brentq(lambda v: float(ekv(params["buf_beta"], params["buf_vt0"],
+                                          params["buf_gamma"], params["buf_phi"], ut, hold, v))
+                      - sink_model(buffer_sink, v), 1e-3, params["vdd"])
+    return output
+
+
+def slope_fall_pct(signals, cds, width=0.05):
+    """How much the slope over the last width of the swing falls below that over the first."""
+    first = signals <= signals[0] + width + 1e-9
+    last = signals >= signals[-1] - width - 1e-9
+    start = np.polyfit(signals[first], cds[first], 1)[0]
+    end = np.polyfit(signals[last], cds[last], 1)[0]
+    return 100.0 * (start - end) / start
+
+
+def static_comparison(signals, model_cds, transistor_cds):
+    """Figures of the static comparison (mV, %)."""
+    def off_line(values):
+        return values - np.polyval(np.polyfit(signals, values, 1), signals)
+    return {
+        "static_difference_mv": 1e3 * float(np.max(abs(off_line(model_cds - transistor_cds)))),
+        "model_static_inl_mv": 1e3 * float(np.max(abs(off_line(model_cds)))),
+        "transistor_static_inl_mv": 1e3 * float(np.max(abs(off_line(transistor_cds)))),
+        "model_slope_fall_pct": slope_fall_pct(signals, model_cds),
+        "transistor_slope_fall_pct": slope_fall_pct(signals, transistor_cds),
+    }
+
+
+def fit_model(corner, blocks, ut):
+    """The model's parameters from the block runs, and the figures of their fits."""
+    vdd = corner["vdd"]
+    v_ref = V_REF
+    bias = column_bias(corner, blocks, ut)
+    sink, kick, law, series = bias["sink"], bias["kick"], bias["law"], bias["series"]
+    v_op, fd_op, ib_op, g_law = bias["v_op"], bias["fd_op"], bias["ib_op"], bias["g_law"]
+    slope_a = bias["slope_a"]
+    pixel_table = bias["pixel"]["transfer"]
+    column_span = np.interp([kick["fd_reset"] - SWING_BOTTOM, kick["fd_reset"] + SWING_TOP],
+                            pixel_table["fd"], pixel_table["column"])
 
     column_v, column_c, fd_alpha, column_g = column_capacitance(
         corner, blocks, [vdd - 1.45 + 0.1 * k for k in range(7)], fd_op)
@@ -383,33 +529,65 @@ def main():
     level_array = np.array(levels) - v_ref
     sw_s = fit_line(level_array, sh["sw_gs"])
     sw_r = fit_line(level_array, sh["sw_gr"])
-    ped_s = fit_line(sh["held_s"] - v_ref, sh["ped_s"])
-    ped_r = fit_line(sh["held_r"] - v_ref, sh["ped_r"])
-    buffer_law, buffer_rms, buffer_sink, out_c = output_follower(
-        corner, blocks, ut, [round(0.3 + 0.1 * k, 3) for k in range(11)])
+    # the pedestal over the swing only; near 0.1 V, far below it, the step changes sign
+    near = {}
+    for side in ("s", "r"):
+        held = sh[f"held_{side}"]
+        keep = (held >= column_span[0] - 0.1) & (held <= column_span[1] + 0.1)
+        near[side] = (held[keep], sh[f"ped_{side}"][keep])
+    ped_s = fit_parabola(near["s"][0] - v_ref, near["s"][1])
+    ped_r = fit_parabola(near["r"][0] - v_ref, near["r"][1])
+    buffer_law, buffer_rms, buffer_sink, out_c, buffer_transfer = output_follower(
+        corner, blocks, ut, [round(0.3 + 0.1 * k, 3) for k in range(11)],
+        (column_span[0] - 0.05, column_span[1] + 0.05))
 
     ue = ib_op / g_law
     params = {
         "vdd": vdd, "ut": ut,
         "pix_beta": law["beta"], "pix_vt0": law["vt0"], "pix_gamma": law["gamma"],
-        "pix_phi": law["phi"], "pix_rs": series,
+        "pix_phi": law["phi"], "pix_r0": series["r0"], "pix_gsel": series["g_sel"],
+        "pix_von": series["v_on"],
         "law": 0, "pix_ise": ib_op * math.exp(-(slope_a * fd_op - v_op) / ue), "pix_a": slope_a,
         "pix_ue": ue,
-        "sink_ib": sink["ib"], "sink_lambda": sink["lambda"], "sink_knee": sink["knee"],
+        "sink_ib": sink["ib"], "sink_lambda": sink["lambda"], "sink_lambda2": sink["lambda2"],
+        "sink_knee": sink["knee"],
         "pre_g": sink["pre_g"], "v_ref": v_ref,
         "col_c0": col_c0, "col_c1": col_c1, "fd_alpha": fd_alpha,
         "sw_g0_s": sw_s[0], "sw_g1_s": sw_s[1], "sw_g0_r": sw_r[0], "sw_g1_r": sw_r[1],
         "hold_c_s": float(np.mean(sh["hold_cs"])), "hold_c_r": float(np.mean(sh["hold_cr"])),
-        "ped_p0_s": ped_s[0], "ped_p1_s": ped_s[1], "ped_p0_r": ped_r[0], "ped_p1_r": ped_r[1],
+        "ped_p0_s": ped_s[0], "ped_p1_s": ped_s[1], "ped_p2_s": ped_s[2],
+        "ped_p0_r": ped_r[0], "ped_p1_r": ped_r[1], "ped_p2_r": ped_r[2],
         "buf_beta": buffer_law["beta"], "buf_vt0": buffer_law["vt0"],
         "buf_gamma": buffer_law["gamma"], "buf_phi": buffer_law["phi"],
         "buf_ib": buffer_sink["ib"], "buf_lambda": buffer_sink["lambda"],
+        "buf_lambda2": buffer_sink["lambda2"],
         "buf_knee": buffer_sink["knee"], "out_c": out_c,
         "fd_reset": kick["fd_reset"], "kick_up": kick["kick_up"], "kick_dn": kick["kick_dn"],
         "kick_scale": 1, "transfer_delay": 60.0, "transfer_ramp": 22.0,
         "col_init": 0.0, "hold_init": 0.0, "out_init": 0.0, "fd_init": kick["fd_reset"],
     }
-    # 2. transistors
+
+    # the static CDS transfer, the model's against the transistors', before any transient
+    signals, transistor_cds = static_cds(
+        transistor_chain(pixel_table, near["s"], buffer_transfer), kick["fd_reset"])
+    _, model_cds = static_cds(model_chain(params), kick["fd_reset"])
+    figures = {"column_g_ac_us": column_g * 1e6, "fd_alpha": fd_alpha,
+               "law_rms_pct": 100.0 * bias["pixel"]["rms"],
+               "buffer_law_rms_pct": 100.0 * buffer_rms,
+               "series_fit_rms_mv": 1e3 * bias["pixel"]["series_rms"],
+               "model_r_series_kohm": 1e-3 * float(series_resistance(series, v_op)),
+               **static_comparison(signals, model_cds, transistor_cds)}
+    return params, bias, figures
+
+
+def main():
+    corner = corner_from_environment()
+    folder = corner["folder"]
+    ut = BOLTZMANN_OVER_Q * (corner["temp"] + 273.15)
+    params, bias, fit_figures = fit_model(corner, folder / "blocks", ut)
+    kick, series, v_op, ib_op = bias["kick"], bias["series"], bias["v_op"], bias["ib_op"]
+
+    # transistors
     # the readout deck's measured transfer: TX's mid-level crossing at the channel (the
     # settling reader's marker; the deck keeps tx only inside the measured frame) and the
     # light packet's start, from the deck's own PWL
@@ -433,10 +611,10 @@ def main():
     tran_frames = linearity.read_frames(folder / "linearity" / "frames.txt")
     tran_inl = linearity.inl(tran_frames)
 
-    # 3. the model, on the same step: the transfer's charge is the transistors' FD drop less
+    # the model, on the same step: the transfer's charge is the transistors' FD drop less
     # the kicks and the column's pull that the model adds itself
     binary = compile_model(folder)
-    signal = fd_drop + kick["kick_up"] + kick["kick_dn"] - fd_alpha * column_step
+    signal = fd_drop + kick["kick_up"] + kick["kick_dn"] - params["fd_alpha"] * column_step
     results = {}
     for variant in ("model", "model_no_kick", "model_exponential"):
         wave = folder / f"{variant}_step.txt"
@@ -454,15 +632,15 @@ def main():
             handle.write(f"{signal_level * 1e3:.4f} {output * 1e3:.4f} "
                          f"{(output - slope * signal_level - offset) * 1e3:.4f}\n")
 
-    # 4. figures
+    # figures
     model_fall = results["model"][0]["settle_fall_us"]
     tran_fall = tran["settle_fall_us"]
-    c_column = col_c0 + col_c1 * (v_op - v_ref)
+    c_column = params["col_c0"] + params["col_c1"] * (v_op - V_REF)
     channel = estimator.Channel(
-        corner["name"], c_column=c_column + params["hold_c_s"], g_column=g_law, bias=ib_op,
-        r_series=series, r_switch=1.0 / (sw_s[0] + sw_s[1] * (v_op - v_ref)),
-        c_hold=params["hold_c_s"],
-        tau_buffer=out_c / (buffer_sink["ib"] / (1.3 * ut)))
+        corner["name"], c_column=c_column + params["hold_c_s"], g_column=bias["g_law"],
+        bias=ib_op, r_series=float(series_resistance(series, v_op)),
+        r_switch=1.0 / (params["sw_g0_s"] + params["sw_g1_s"] * (v_op - V_REF)),
+        c_hold=params["hold_c_s"], tau_buffer=params["out_c"] / (params["buf_ib"] / (1.3 * ut)))
     budget = estimator.budget(channel, ib_op)
     figures = {
         "settle_error_pct": abs(model_fall - tran_fall) / tran_fall * 100.0,
@@ -487,12 +665,9 @@ def main():
         "transistor_gain": tran_inl["gain"],
         "model_i_b_ua": ib_op * 1e6,
         "model_c_column_pf": 1e12 * c_column,
-        "model_g_law_us": g_law * 1e6,
-        "column_g_swept_us": g_swept * 1e6,
-        "column_g_ac_us": column_g * 1e6,
-        "fd_alpha": fd_alpha,
-        "law_rms_pct": 100.0 * law_rms,
-        "buffer_law_rms_pct": 100.0 * buffer_rms,
+        "model_g_law_us": bias["g_law"] * 1e6,
+        "column_g_swept_us": bias["g_swept"] * 1e6,
+        **fit_figures,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

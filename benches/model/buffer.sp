@@ -1,7 +1,8 @@
 Raikol model block run: the output follower's law, its sink and its load
 * The hold node VS is a voltage source; OUTS is swept by another. With VS at 0 V the native
-* is off and the sweep reads the buffer sink alone. A unit AC current into OUTS, with OUTS
-* free on its 1 pF ADC load, gives the output capacitance.
+* is off and the sweep reads the buffer sink alone. A unit AC current into OUTR, free on its
+* 1 pF ADC load, gives the output capacitance. A second run leaves both outputs free and
+* sweeps VS for the DC transfer at the sink's current. The model bench adds the sources.
 
 vsupply vdd 0 {vdd}
 * pixel supply (the buffers' cascode gates, the clamp's floor), tied to VDD here

@@ -413,28 +413,31 @@ def sink_model(sink, v):
 
 def column_bias(corner, blocks, ut):
     """The sink, the diffusion's reset level and kicks, the follower law and its series
-    resistance, and the column's operating point at the signal level."""
+    resistance, and the column's operating point at the signal level, 400 mV below its reset
+    level."""
     sink = sink_law(corner, blocks, V_REF)
     kick = kicks(corner, blocks)
     pixel = pixel_law(corner, blocks, ut, sink, kick["fd_reset"])
-    law = pixel["law"]
-
-    # the column at the signal level, 400 mV below its reset level. R_0 is set so that the
-    # law's conductance there is the swept one: the fitted law's own gm at I_B is a few per
-    # cent low, and left at the swept drop the model's exponential tail ran some 10 % long
-    def bias_at(level):
-        return sink_model(sink, level)
-    series = pixel["series"]
+    law, series = pixel["law"], pixel["series"]
+    v_op = law_level(law, series, ut, kick["fd_reset"], sink_model(sink, 0.7)) - 0.4
+    fd_op = kick["fd_reset"]
     for _ in range(3):
-        v_top = law_level(law, series, ut, kick["fd_reset"], bias_at(0.7))
-        v_op, fd_op = v_top - 0.4, kick["fd_reset"]
-        for _ in range(3):
-            fd_op = fd_op - (law_level(law, series, ut, fd_op, bias_at(v_op)) - v_op)
-        series = matched_series(law, series, ut, pixel["sweeps"], fd_op, bias_at(v_op))
-    ib_op = bias_at(v_op)
-    g_swept, _ = swept_conductance(pixel["sweeps"], fd_op, ib_op)
-    return {"sink": sink, "kick": kick, "pixel": pixel, "law": law, "series": series,
-            "v_op": v_op, "fd_op": fd_op, "ib_op": ib_op, "g_swept": g_swept,
+        fd_op = fd_op - (law_level(law, series, ut, fd_op, sink_model(sink, v_op)) - v_op)
+    return {"sink": sink, "kick": kick, "pixel": pixel, "law": law, "v_op": v_op,
+            "fd_op": fd_op, "ib_op": sink_model(sink, v_op)}
+
+
+def column_tail(bias, ut):
+    """The series resistance for the falling step's tail, and the law's conductance and slope
+    at the signal level with it.  R_0 is moved so that the law's conductance there is the
+    swept one: the fitted law's own gm at I_B is a few per cent low, and left at the swept
+    drop the model's exponential tail ran some 10 % long."""
+    law, fd_op, ib_op = bias["law"], bias["fd_op"], bias["ib_op"]
+    series = matched_series(law, bias["pixel"]["series"], ut, bias["pixel"]["sweeps"], fd_op,
+                            ib_op)
+    v_op = law_level(law, series, ut, fd_op, ib_op)
+    g_swept, _ = swept_conductance(bias["pixel"]["sweeps"], fd_op, ib_op)
+    return {"series": series, "v_op": v_op, "g_swept": g_swept,
             "g_law": law_conductance(law, series, ut, fd_op, v_op),
             "slope_a": (law_level(law, series, ut, fd_op + 1e-3, ib_op)
                         - law_level(law, series, ut, fd_op - 1e-3, ib_op)) / 2e-3}
@@ -514,9 +517,11 @@ def fit_model(corner, blocks, ut):
     vdd = corner["vdd"]
     v_ref = V_REF
     bias = column_bias(corner, blocks, ut)
-    sink, kick, law, series = bias["sink"], bias["kick"], bias["law"], bias["series"]
-    v_op, fd_op, ib_op, g_law = bias["v_op"], bias["fd_op"], bias["ib_op"], bias["g_law"]
-    slope_a = bias["slope_a"]
+    tail = column_tail(bias, ut)
+    bias.update(tail)
+    sink, kick, law, series = bias["sink"], bias["kick"], bias["law"], tail["series"]
+    v_op, fd_op, ib_op, g_law = tail["v_op"], bias["fd_op"], bias["ib_op"], tail["g_law"]
+    slope_a = tail["slope_a"]
     pixel_table = bias["pixel"]["transfer"]
     column_span = np.interp([kick["fd_reset"] - SWING_BOTTOM, kick["fd_reset"] + SWING_TOP],
                             pixel_table["fd"], pixel_table["column"])

@@ -64,13 +64,13 @@ module raikol_model (
     real pix_vt0        = 0.607223;
     real pix_gamma      = 0.355868;
     real pix_phi        = 0.362959;
-    real pix_r0         = 681.697;
+    real pix_r0         = 681.418;
     real pix_gsel       = 0.00702981;
     real pix_von        = 1.06652;
     real law            = 0;
-    real pix_ise        = 1.44214e-10;
-    real pix_a          = 0.83966;
-    real pix_ue         = 0.0589063;
+    real pix_ise        = 1.74606e-10;
+    real pix_a          = 0.839668;
+    real pix_ue         = 0.0598563;
     real sink_ib        = 4.98739e-06;
     real sink_lambda    = 0.00368749;
     real sink_lambda2   = -0.000740602;

@@ -270,6 +270,47 @@ Each note gives what failed, its cause and the fix.
      against 8.1 %): 0.779 mV, so the law's fit is not the cause; not kept.
   The row stays in `signoff/pending` with its best figure, 0.737 mV.
 
+## Supplies and benches (third review)
+- With VDD at 0 V and a row running on VDD_PIX, each T-switch pull-up's p+ drain, in VDD's
+  n-well, sat 0.8 V forward of it once the open natives carried the selected pixel's column
+  to MIDR: 8.9 to 9.9 uA a column at tt (`unpowered_row` before the fix). The power-down
+  benches had held every line low, so no row saw it. Fix: the pull-ups and their gate
+  circuits on VDD_PIX, the sample lines' own supply.
+- Watching the clamp gate against VDD in the power-order bench showed XMfloor_feed's p+ drain,
+  in VDD's n-well, 0.30 V forward with VDD_PIX up first (0.315 V after the move above, at
+  ff_hot), which the bench had not listed. Moving the feed's source and n-well to VDD_PIX
+  coupled cascode_feed 0.39 V above VDD through the feed's gate as VDD_PIX rose, so that was
+  reverted.
+- The black-sun bench stopped ("timestep too small", node PD) between its decade currents:
+  the bench photodiode is a 0.25 fF node, and TX's fall drove it below VSS. A photodiode with
+  the pixel's own 27.75 um2 junction (the kit's p-well junction model) and the sun drawn out
+  of it still stalled at 3, 10 and 100 nA once PD and FD neared 0 V; the same deck ran with a
+  plain 20 fF capacitor, with a 5 um2 junction and with the kit's native-region junction of
+  the full area. Fix: the native-region junction of the pixel's area, and a sun that fills the
+  photodiode to its full level (0.1 V) and then spills onto FD. With VDD_PIX at 0 V, TX's fall
+  stopped the `unpowered_row` transient at PD the same way, with the same fix.
+
+## Model (third review)
+- The model's INL bowed three to four times the transistors' (model_linearity 0.737 mV at
+  ss_hot). The follower law was not the cause: its own source transfer matched the
+  transistors within 0.08 mV once offset and gain were removed. The series resistance was: the
+  row select in triode and the line drop 19.6 mV at the top of the swing and 15.8 mV at the
+  bottom (3.9 to 3.2 kohm, ss_hot), which flattens the column's transfer, while the model held
+  one constant R_s. Fix: R_s(v) = R_0 + 1/(G_sel (V_on - v)), fitted in volts to the swept drop.
+- The buffer's transfer, swept with OUTS held by a source, flattened OUTR at 0.50 V at ss_hot
+  (fit rms 426 %): both followers share the drain cascode, and the held one starved the other.
+  Fix: the transfer swept in its own run with both outputs free.
+- The buffer sink's law, a line times an exponential knee, was 12 to 150 nA off the swept sink
+  between 0.29 and 0.66 V (ss_hot), and the transfer fit bent the follower's law to absorb it
+  (static difference 0.12 mV). Fix: a second-order term in the sink law, fitted from 0.2 V
+  (about 10 nA, 0.043 mV).
+- The fit's bound of 2 on phi held the native buffer's curvature at 2.4 % against the
+  transistors' 1.1 %. Fix: the bound raised to 20.
+- With the planted half-bias fault the first cut of the short bias bench stopped ("the law's
+  own conductance is below the swept") instead of reading a figure, because R_0 was matched to
+  the swept conductance inside the bias fit. Fix: I_B from the swept drop; the matching is done
+  only for the falling step's tail, in the model bench.
+
 ## Tools
 - The gm/ID generator stopped interpolating because gm/ID ripples in the last digit in deep
   subthreshold. Fix: keep only the points where gm/ID strictly falls.

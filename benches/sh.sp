@@ -144,5 +144,16 @@ echo "bbm_reset_ns = $&bbm_reset_ns"
 echo "bbm_signal_ns = $&bbm_signal_ns"
 echo "bbm_ns = $&bbm_ns"
 echo "pullup_delay_ns = $&pullup_delay_ns"
+
+* the signal switch's pull-up turns off as SHS rises at 1.1 us: from the line's 10 % point to
+* the pull-up's gate passing its 0.1 uA level, and to the column-side native turning on
+meas tran shs_rise when v(shs)=$&line_low rise=1 from=1095n
+meas tran pullup_off when v(xsh.pus)=$gate_on_reset rise=1 from=1095n
+let column_side = v(shs) - (v(col) + v(xsh.mids) - abs(v(col) - v(xsh.mids))) / 2
+meas tran native_on when column_side=$vgs_off_reset rise=1 from=1095n
+let pullup_off_ns = 1e9 * (pullup_off - shs_rise)
+let native_on_ns = 1e9 * (native_on - shs_rise)
+echo "pullup_off_ns = $&pullup_off_ns"
+echo "native_on_ns = $&native_on_ns"
 .endc
 .end

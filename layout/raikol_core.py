@@ -20,12 +20,14 @@ DRAIN_CASCODE_FINGERS = 4
 ENABLE_W, ENABLE_L = 4.0, 0.15
 SWITCH_W, SWITCH_L = 2.0, 0.9           # T-switch natives, one finger each
 PULLUP_W, PULLUP_L = 0.42, 1.0
+NAND_P_W = 1.0                          # the pull-up gate's NAND pfets, hvt
 HOLD_PATTERN = ("ABBA", "BAAB")         # MIM units, upper row over lower; A on VR, B on VS
 MIM_SIDE = 11.0
 
 # GDS layers
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
 NSDM, PSDM, LVTN, HVI, HVNTM, LVID = (93, 44), (94, 20), (125, 44), (75, 20), (125, 20), (81, 60)
+HVTP = (78, 44)
 LI, MCON, CAPM = (67, 20), (67, 44), (89, 44)
 METAL = [LI, (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)]   # li, met1 .. met5
 CUT = [MCON, (68, 44), (69, 44), (70, 44), (71, 44)]            # cut from METAL[k] to METAL[k + 1]
@@ -39,10 +41,11 @@ CONTACT_TO_GATE = 0.25                  # contact centre to gate edge
 HEAD = 0.32                             # gate contact centre above the diffusion (0.235 to p+)
 TRACK_PITCH, TRACK_W = 0.7, 0.32
 STRAP_PITCH, STRAP_W = 0.9, 0.4
-KINDS = {  # implant and marks: nfet_01v8, nfet_01v8_lvt, pfet_01v8, nfet_03v3_nvt, taps
+KINDS = {  # implant and marks: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, nfet_03v3_nvt, taps
     "nfet": (NSDM, ()),
     "lvt": (NSDM, (LVTN,)),
     "pfet": (PSDM, ()),
+    "hvt": (PSDM, (HVTP,)),
     "nvt": (NSDM, (LVTN, HVNTM)),   # inside thick oxide (HVI), each gate under LVID
     "ptap": (PSDM, ()),
     "ntap": (NSDM, ()),
@@ -147,7 +150,7 @@ class Row:
             left_edge = (placed[k - 1][2] + start) / 2 if k else start - 0.2
             right_edge = (stop + placed[k + 1][1]) / 2 if k + 1 < len(placed) else stop + 0.2
             cv.box(KINDS[kind][0], left_edge, bottom - 0.2, right_edge, top + 0.2)
-        for mark, grow in ((LVTN, 0.18), (HVNTM, 0.185)):
+        for mark, grow in ((LVTN, 0.18), (HVNTM, 0.185), (HVTP, 0.18)):
             marked = [one for one in placed if mark in KINDS[one[0]][1]]
             if marked:
                 cv.box(mark, marked[0][1] - grow, bottom - grow, marked[-1][2] + grow, top + grow)
@@ -156,7 +159,7 @@ class Row:
         if high_voltage:
             cv.box(HVI, x - 0.6, bottom - 0.6, self.x1 + 0.6, top + 0.9)
             self.y1 = max(self.y1, top + 0.9)
-        if any(one[0] == "pfet" for one in placed):
+        if any(one[0] in ("pfet", "hvt") for one in placed):
             cv.box(NWELL, x - 0.4, bottom - 0.4, self.x1 + 0.4, top + 0.4)
         for net, places in self.columns.items():
             y = self.sd[net]
@@ -407,7 +410,8 @@ def switch():
         ("ptap", SWITCH_W, 0, "VSS")], floor=0.0, order=["VR", "VSS", "COL", "MIDR"])
     pfets = Row(cv, -7.0, [
         ("ntap", 1.0, 0, "VDD_PIX"),
-        ("pfet", PULLUP_W, 0, ["MIDR", ("PUR", PULLUP_L), "VDD_PIX", ("OFFR", GATE_L), "PUR", ("LOWR", GATE_L), "VDD_PIX"]),
+        ("pfet", PULLUP_W, PULLUP_L, ["MIDR", "PUR", "VDD_PIX"]),
+        ("hvt", NAND_P_W, GATE_L, ["VDD_PIX", "OFFR", "PUR", "LOWR", "VDD_PIX"]),
         ("pfet", PULLUP_W, 0, ["VDD_PIX", ("VSS", LIMITER_L), "LIMR", ("SHR", GATE_L), "OFFR"]),
         ("pfet", PULLUP_W, 0, ["LIMR", ("SHR", GATE_L), "LOWR"]),
         ("ntap", 1.0, 0, "VDD_PIX")], floor=natives.y1 + 1.2)

@@ -18,7 +18,7 @@ XMR1 COL SHR MIDR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.79 as=0.5 pd=4.
 * W 2, not 4: its leak into a held level of 0.3 V (ff, 85 C, 1.62 V) moved VS 1.7 mV in 400 ns
 XMR2 MIDR SHR VR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.5 as=0.79 pd=2.5 ps=4.79
 * pull-up while open, 6-18 uA at 0.5 V
-XMR3 MIDR PUR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+XMR3 MIDR PUR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 
 * pull-up gate, break before make
 * The sample line reaches the far column with a 20-35 ns edge, and a native conducts until its
@@ -33,13 +33,15 @@ XMR5 LIMR VSS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.105 as=0.1
 * limiter onto the delay node while the line is low
 XMR6 OFFR SHR LIMR VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 * NAND: pfets of minimum length turn the pull-up off fast, the L 1 stack turns it on slowly
-XMR7 PUR OFFR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
+* hvt: in power-down both pfets are off with VDD_PIX across them; regular ones leaked 3.7 nA
+* each (ff, 85 C), hvt 0.07 nA. W 1 keeps the turn-off and the NAND's threshold of W 0.42 regular.
+XMR7 PUR OFFR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.25 as=0.395 pd=1.5 ps=2.79
 XMR8 PUR OFFR STACKR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 * delay node, 0.1 pF of gate
 XMR9 VSS OFFR VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 XMR10 VSS OFFR VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 XMR11 STACKR LOWR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
-XMR12 PUR LOWR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.1659 pd=0.92 ps=1.63
+XMR12 PUR LOWR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.25 as=0.395 pd=1.5 ps=2.79
 * fast line detector: lvt for the lowest threshold of the 1.8 V devices, 1.3 fF on the line
 XMR13 LOWR SHR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.395 as=0.395 pd=2.79 ps=2.79
 * its load, from the limiter
@@ -48,16 +50,16 @@ XMR14 LOWR SHR LIMR VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0
 * signal sample switch
 XMS1 COL SHS MIDS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.79 as=0.5 pd=4.79 ps=2.5
 XMS2 MIDS SHS VS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.5 as=0.79 pd=2.5 ps=4.79
-XMS3 MIDS PUS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+XMS3 MIDS PUS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 XMS4 OFFS SHS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 XMS5 LIMS VSS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.105 as=0.1659 pd=0.92 ps=1.63
 XMS6 OFFS SHS LIMS VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
-XMS7 PUS OFFS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMS7 PUS OFFS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.25 as=0.395 pd=1.5 ps=2.79
 XMS8 PUS OFFS STACKS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 XMS9 VSS OFFS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 XMS10 VSS OFFS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 XMS11 STACKS LOWS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
-XMS12 PUS LOWS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.1659 pd=0.92 ps=1.63
+XMS12 PUS LOWS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.25 as=0.395 pd=1.5 ps=2.79
 XMS13 LOWS SHS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.395 as=0.395 pd=2.79 ps=2.79
 XMS14 LOWS SHS LIMS VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 

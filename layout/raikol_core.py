@@ -396,7 +396,7 @@ def buffers():
 
 # the pull-up's gate circuit
 GATE_L = 0.15                           # fast switches
-DETECT_W = 1.0                          # fast line detector, lvt
+DETECT_W, DETECT_L = 1.0, 0.25          # fast line detector, lvt
 LIMITER_L = 6.0                         # pfet that slows the pull-up's turn-on
 DELAY_W, DELAY_L = 3.0, 2.0             # MOS capacitor fingers on the delay node
 
@@ -418,7 +418,7 @@ def switch():
     nfets = Row(cv, -7.0, [
         ("ptap", DELAY_W, 0, "VSS"),
         ("nfet", PULLUP_W, 0, ["OFFR", ("SHR", GATE_L), "VSS", ("LOWR", GATE_L), "STACKR", ("OFFR", 1.0), "PUR"]),
-        ("lvt", DETECT_W, GATE_L, ["VSS", "SHR", "LOWR"]),
+        ("lvt", DETECT_W, DETECT_L, ["VSS", "SHR", "LOWR"]),
         ("nfet", DELAY_W, DELAY_L, ["VSS", "OFFR", "VSS", "OFFR", "VSS"]),
         ("ptap", DELAY_W, 0, "VSS")], floor=pfets.y1 + 1.2)
     rows = [natives, pfets, nfets]

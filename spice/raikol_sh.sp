@@ -42,8 +42,10 @@ XMR9 VSS OFFR VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 p
 XMR10 VSS OFFR VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 XMR11 STACKR LOWR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
 XMR12 PUR LOWR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.25 as=0.395 pd=1.5 ps=2.79
-* fast line detector: lvt for the lowest threshold of the 1.8 V devices, 1.3 fF on the line
-XMR13 LOWR SHR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.395 as=0.395 pd=2.79 ps=2.79
+* fast line detector: lvt for the lowest threshold of the 1.8 V devices, 2 fF on the line
+* L 0.25: off with VDD_PIX across it in power-down, L 0.15 leaked 0.5 nA (ff, 85 C), L 0.25
+* 0.03 nA; the lvt's threshold falls with length, so the slow corners detect the line sooner.
+XMR13 LOWR SHR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.25 ad=0.395 as=0.395 pd=2.79 ps=2.79
 * its load, from the limiter
 XMR14 LOWR SHR LIMR VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 
@@ -60,7 +62,7 @@ XMS9 VSS OFFS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 p
 XMS10 VSS OFFS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 XMS11 STACKS LOWS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
 XMS12 PUS LOWS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.25 as=0.395 pd=1.5 ps=2.79
-XMS13 LOWS SHS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.395 as=0.395 pd=2.79 ps=2.79
+XMS13 LOWS SHS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.25 ad=0.395 as=0.395 pd=2.79 ps=2.79
 XMS14 LOWS SHS LIMS VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 
 * hold capacitors, 4 x 0.25 pF units each, drawn ABBA over BAAB in this order

@@ -303,9 +303,14 @@ def floor_diode(fingers):
 def sink():
     cv = Canvas("raikol_sink")
     nets = ["VSS", "NB", "NC", "COL", "reference_tail", "column_tail", "enable_n", "BIAS_EN", "cascode_feed",
-            "VDD", "VDD_PIX", "clamp_gate", "clamp_drain", "floor_tail"]
+            "VDD", "VDD_PIX", "clamp_gate", "clamp_drain", "floor_tail", "floor_top", "enable_pix_n"]
     half = FLOOR_FINGERS // 2
-    pfets, small, floor_a, floor_b, cascodes, mirror = stack_rows(cv, [
+    pixel, pfets, small, floor_a, floor_b, cascodes, mirror = stack_rows(cv, [
+        # the floor reference's switch and its enable complement, in VDD_PIX's own n-well
+        [("ntap", 2.0, 0, "VDD_PIX"),
+         ("pfet", 0.42, 0.5, ["enable_pix_n", "BIAS_EN", "VDD_PIX"]),
+         ("hvt", 4.0, 0.15, ["VDD_PIX", "enable_pix_n", "floor_top"]),
+         ("ntap", 2.0, 0, "VDD_PIX")],
         [("ntap", 2.0, 0, "VDD"),
          ("pfet", 2.0, 2.0, ["cascode_feed", "cascode_feed", "VDD", "cascode_feed", "NC"]),
          ("pfet", 1.0, 0.5, ["enable_n", "BIAS_EN", "VDD"]),
@@ -315,15 +320,16 @@ def sink():
         [("ptap", 4.0, 0, "VSS"),
          ("nfet", 0.42, 0.5, ["enable_n", "BIAS_EN", "VSS", "enable_n", "NB"]),
          ("nfet", 0.42, 0.5, ["NC", "enable_n", "VSS", ("PRE", 2.0), "COL"]),
-         ("nfet", 0.42, 0.5, ["clamp_gate", "enable_n", "VSS"]),
+         ("nfet", 0.42, 0.5, ["clamp_gate", "enable_n", "VSS", "BIAS_EN", "enable_pix_n"]),
          ("nfet", 1.2, 2.0, ["cascode_feed", "NB", "VSS"]),
+         ("nfet", 0.42, 0.5, ["floor_tail", "enable_pix_n", "VSS"]),
          ("nfet", 0.5, 4.0, ["NC", "NC", "VSS"]),
          ("lvt", 0.42, 0.15, ["VDD", "SHR", "clamp_drain"]),     # beside the other lvt: one LVTN mark
          ("lvt", 4.0, 0.5, ["IREF", "BIAS_EN", "NB"]),
          ("ptap", 4.0, 0, "VSS")],
         # floor reference: the reference device beside the first half of the diode's fingers
         [("ptap", 0.42, 0, "VSS"),
-         ("nfet", 0.42, 1.0, ["VDD_PIX", "VDD_PIX"] + floor_diode(half)),
+         ("nfet", 0.42, 1.0, ["floor_top", "floor_top"] + floor_diode(half)),
          ("ptap", 0.42, 0, "VSS")],
         [("ptap", 0.42, 0, "VSS"),
          ("nfet", 0.42, 1.0, floor_diode(half)),
@@ -338,9 +344,9 @@ def sink():
          dummy("nfet", MIRROR_W, MIRROR_L),
          ("nfet", MIRROR_W, MIRROR_L, ["floor_tail", "NB", "VSS"]),
          ("ptap", MIRROR_W, 0, "VSS")]])
-    rows = [pfets, small, floor_a, floor_b, cascodes, mirror]
+    rows = [pixel, pfets, small, floor_a, floor_b, cascodes, mirror]
     straps(cv, rows, nets, ["VSS", "NB", "NC", "COL", "BIAS_EN"])
-    for net, row in (("VDD", pfets), ("IREF", small), ("PRE", small), ("SHR", small), ("VDD_PIX", floor_a)):
+    for net, row in (("VDD", pfets), ("IREF", small), ("PRE", small), ("SHR", small), ("VDD_PIX", pixel)):
         cv.label(M2, net, row.span[net, row.track(net)][0] + 0.2, row.track(net))
     return cv
 

@@ -59,10 +59,23 @@ XMprecharge COL PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1659 as=0.10
 * floor reference), under the 35 nA that moves the reset sample 0.5 mV at the column's
 * ~70 uS; and a clamped reset sample over a column at VSS still reads more than a full frame.
 
-* floor reference, gate and drain on VDD_PIX
+* floor reference, from VDD_PIX through a switch that BIAS_EN closes
+* In power-down, and with VDD at 0 V, the switch opens and the tail is held at VSS. Left on
+* VDD_PIX, the tail rose to a threshold below it, the diode's fingers, reversed, leaked from it
+* into the clamp's gate, and with VDD off that gate forward-biased the feed's drain in VDD's
+* n-well.
+* enable complement on VDD_PIX, so that it holds whenever BIAS_EN is low, VDD on or off
+XMpix_invert_p enable_pix_n BIAS_EN VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
+XMpix_invert_n enable_pix_n BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+* hvt: off with VDD_PIX across it in power-down, where a regular pfet of this width would
+* leak some 35 nA at ff_hot (the sample-and-hold's W 0.42 NAND pfets leaked 3.7 nA each);
+* W 4 / L 0.15 drops ~2.5 mV at 2.4 uA, which lowers the floor as much
+XMfloor_switch floor_top enable_pix_n VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 ad=1.58 as=1.58 pd=8.79 ps=8.79
+* holds the tail at VSS in power-down, so that the diode's fingers see no voltage
+XMfloor_off floor_tail enable_pix_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 * W 0.42 / L 1 at ~2.4 uA: well above the diode's density; same W and L as its fingers, so
 * their thresholds cancel
-XMfloor_reference VDD_PIX VDD_PIX floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+XMfloor_reference floor_top floor_top floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 * 32 fingers of W 0.42 / L 1 at ~0.125 uA: weak inversion; the clamp's gate sits one diode
 * above the tail. One instance of m 32 shares one mismatch draw: its spread errs high.
 XMfloor_diode clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 m=32 ad=0.105 as=0.105 pd=0.92 ps=0.92
@@ -79,6 +92,6 @@ XMclamp2 clamp_drain clamp_gate COL VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.25 ad=
 * it at ss_cold it leaves the clamp 0.22 V of drain-source voltage (a regular one, 0.1 V)
 XMclamp_switch VDD SHR clamp_drain VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 * power-down: clamp gate to VSS
-XMclamp_off clamp_gate enable_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
+XMclamp_off clamp_gate enable_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 
 .ends raikol_sink

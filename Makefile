@@ -11,7 +11,7 @@ CORE_GDS := $(CORE:%=build/gds/%.gds)
 CORE_PNG := $(CORE:%=doc/layout_%.png)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl sequencer layout layout-plots datasheet test pytest signoff readout estimate gmid cases crossings flow clean
+.PHONY: all venv rtl sequencer layout layout-plots datasheet test pytest signoff readout estimate gmid cases crossings flow offset-split powerdown-split clean
 
 all: venv rtl layout
 
@@ -87,6 +87,16 @@ crossings: all
 	@status=0; signoff run -j $(SIGNOFF_JOBS) $(CROSSINGS) || status=1; \
 	$(PYTHON) crossings/record.py $(CROSSINGS) build/signoff/raikol_crossings doc/crossings.md || status=1; \
 	exit $$status
+
+# the CDS offset's sigma split by device group over the readout's mismatch set (ss_cold, seeds
+# 1 to 40), outside CI; OFFSET_SPLIT_FLAGS="--extracted build/extracted" takes the drawn core
+# from signoff extract
+offset-split: venv
+	$(PYTHON) -m raikol.offset_split build/offset_split --jobs 3 $(OFFSET_SPLIT_FLAGS)
+
+# power-down current device by device at ff_hot, outside CI
+powerdown-split: venv
+	$(PYTHON) -m raikol.powerdown_split build/powerdown_split
 
 clean:
 	rm -rf build

@@ -275,11 +275,12 @@ def sigma(values):
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
-def split(folder, seeds, jobs, pdk, extracted=None, all_only=False):
+def split(folder, seeds, jobs, pdk, extracted=None, groups=GROUPS):
+    """Each seed's offset with each of 'groups' alone and with every group on."""
     library = pdk / CELL_LIBRARY
     netlist = dark_frame_netlist(library, extracted)
     devices = kit_devices(netlist)
-    passes = {} if all_only else {label: {label} for label in GROUPS}
+    passes = {label: {label} for label in groups}
     passes["all"] = set(GROUPS)
     jobs_list = [("nominal", 1, set())]
     jobs_list += [(name, seed, on) for name, on in passes.items() for seed in seeds]
@@ -297,34 +298,31 @@ def split(folder, seeds, jobs, pdk, extracted=None, all_only=False):
                      for label in GROUPS}
 
 
-def report(results, seeds, counts, netlist, all_only=False):
+def report(results, seeds, counts, netlist, groups=GROUPS):
     nominal = results[("nominal", 1)]
-    if all_only:
-        values = [results[("all", seed)] for seed in seeds]
-        return "\n".join([f"dark frame at ss_cold, seeds {seeds[0]} to {seeds[-1]}, {netlist}"]
-                         + [f"seed {seed}: {value:.4f} mV" for seed, value in zip(seeds, values)]
-                         + [f"no mismatch: {nominal:.4f} mV",
-                            f"offset_sigma_mv = {sigma(values):.4f}"])
     rows = []
-    for label in GROUPS + ["all"]:
+    for label in list(groups) + ["all"]:
         values = [results[(label, seed)] for seed in seeds]
         rows.append((label, sigma(values), sum(values) / len(values)))
-    total = math.sqrt(sum(row[1] ** 2 for row in rows[:-1]))
-    # the groups' shifts add up to the all-on shift when the draws are kept and the offset is
-    # linear in them
-    residual = [results[("all", seed)] - nominal
-                - sum(results[(label, seed)] - nominal for label in GROUPS) for seed in seeds]
     lines = [f"offset split, dark frame at ss_cold, seeds {seeds[0]} to {seeds[-1]}, {netlist}",
              f"{'group':44s} {'devices':>7s} {'sigma mV':>9s} {'mean mV':>9s}"]
     for label, spread, mean in rows[:-1]:
         lines.append(f"{label:44s} {counts[label]:7d} {spread:9.3f} {mean:9.3f}")
-    lines.append(f"{'root sum of squares':44s} {'':7s} {total:9.3f}")
+    total = math.sqrt(sum(row[1] ** 2 for row in rows[:-1]))
+    if list(groups) == GROUPS:
+        lines.append(f"{'root sum of squares':44s} {'':7s} {total:9.3f}")
     lines.append(f"{'all groups on':44s} {sum(counts.values()):7d} {rows[-1][1]:9.3f} "
                  f"{rows[-1][2]:9.3f}")
     lines.append(f"{'no mismatch':44s} {'':7s} {'':9s} {nominal:9.3f}")
-    lines.append(f"sum of the groups' shifts against the all-on shift, largest difference "
-                 f"{max(abs(value) for value in residual):.3f} mV")
-    lines += [f"offset_sigma_mv = {rows[-1][1]:.4f}", f"offset_rss_mv = {total:.4f}"]
+    if list(groups) == GROUPS:
+        # the groups' shifts add up to the all-on shift when the draws are kept and the
+        # offset is linear in them
+        residual = [results[("all", seed)] - nominal
+                    - sum(results[(label, seed)] - nominal for label in GROUPS) for seed in seeds]
+        lines.append(f"sum of the groups' shifts against the all-on shift, largest difference "
+                     f"{max(abs(value) for value in residual):.3f} mV")
+        lines.append(f"offset_rss_mv = {total:.4f}")
+    lines.append(f"offset_sigma_mv = {rows[-1][1]:.4f}")
     return "\n".join(lines)
 
 
@@ -333,8 +331,9 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="run folder, e.g. build/offset_split")
     parser.add_argument("--samples", type=int, default=40, help="seeds 1 to N (40)")
     parser.add_argument("--jobs", type=int, default=3, help="simulations at once (3)")
-    parser.add_argument("--all-only", action="store_true",
-                        help="only the pass with every group on")
+    parser.add_argument("--groups", default=None, metavar="N,N",
+                        help="split only these groups, numbered from 1 in the table's order; "
+                             "0 for none, the all-on pass alone")
     parser.add_argument("--extracted", type=Path, metavar="FOLDER",
                         help="the drawn core from FOLDER/CELL.spice (signoff extract) instead of "
                              "the schematic leaves")
@@ -342,15 +341,21 @@ def main(argv=None):
     if "PDK_ROOT" not in os.environ:
         raise SystemExit("PDK_ROOT is not set")
     seeds = list(range(1, arguments.samples + 1))
+    groups = GROUPS
+    if arguments.groups is not None:
+        numbers = [int(number) for number in arguments.groups.split(",")]
+        if any(number < 0 or number > len(GROUPS) for number in numbers):
+            raise SystemExit(f"groups are numbered 1 to {len(GROUPS)}")
+        groups = [GROUPS[number - 1] for number in numbers if number]
     try:
         results, counts = split(arguments.folder.resolve(), seeds, arguments.jobs,
                                 Path(os.environ["PDK_ROOT"]),
                                 arguments.extracted.resolve() if arguments.extracted else None,
-                                arguments.all_only)
+                                groups)
     except SplitError as error:
         raise SystemExit(f"offset split: {error}") from None
     netlist = "extracted core" if arguments.extracted else "schematic leaves"
-    text = report(results, seeds, counts, netlist, arguments.all_only)
+    text = report(results, seeds, counts, netlist, groups)
     (arguments.folder / "split.txt").write_text(text + "\n", encoding="ascii")
     print(text)
 

@@ -8,7 +8,7 @@
 * the followers' drain conductance at two output levels moved a lit frame's CDS 0.14 mV more
 * (design review R16, supply_step). Here the drains sit one native Vgs below VDD_PIX, which
 * drives only these gates, and VDD reaches them at 0.056-0.067 V/V (DC, 20 uA, four corners).
-* Native, W 20 / L 0.9 like the followers: drains at 1.30 V (ss_cold) to 1.74 V (ff_hot),
+* Native, W 20 / L 0.9: drains at 1.30 V (ss_cold) to 1.74 V (ff_hot),
 * 0.6 V or more above the outputs' reset level. An lvt's body effect put them at 0.90 V at
 * ss_cold; a native at L 0.5 sits in triode at ff_hot.
 XMC1 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.975 pd=5.5 ps=10.79
@@ -17,8 +17,9 @@ XMC3 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.25 pd
 XMC4 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.975 pd=5.5 ps=10.79
 
 * reset follower
-* native: ~0.15 V shift at ss_cold, WL 18 um2 for ~1.4 mV sigma
-XMR1 VD VR OUTR VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 ad=6.45 as=5 pd=32.58 ps=22
+* native, WL 36 um2: the two followers' threshold mismatch is most of the CDS offset, 3.0 of
+* 3.06 mV sigma at W 20 (ss_cold, 40 runs); W 40 takes it down by sqrt 2
+XMR1 VD VR OUTR VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.9 ad=11.45 as=10 pd=54.58 ps=44
 * enable on the drain side: the mirror source stays at VSS like its reference
 XMR2 OUTR EN SINKR VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.58 as=1.58 pd=8.79 ps=8.79
 * 10 uA from NB: four units of the sink's mirror, twice its reference
@@ -29,7 +30,7 @@ XMR5 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=
 XMR6 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 
 * signal follower
-XMS1 VD VS OUTS VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.9 ad=5 as=5 pd=22 ps=22
+XMS1 VD VS OUTS VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.9 ad=10 as=10 pd=44 ps=44
 XMS2 OUTS EN SINKS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.58 as=1.58 pd=8.79 ps=8.79
 XMS3 SINKS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5
 XMS4 SINKS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5

@@ -87,3 +87,21 @@ def test_powerdown_supply_terminals_get_sources():
 def test_powerdown_garbled_current():
     with pytest.raises(SplitError):
         powerdown_split.read("total_na = -2e-09 -1e-09\nprobe0 = 1.5e-0x9\n", 1)
+
+
+def test_report_root_sum_of_squares_and_residual():
+    seeds = [1, 2, 3]
+    results = {("nominal", 1): 1.0}
+    shifts = {GROUPS[0]: [1.0, -1.0, 0.0], GROUPS[1]: [0.0, 2.0, -2.0]}
+    for label in GROUPS:
+        for k, seed in enumerate(seeds):
+            results[(label, seed)] = 1.0 + shifts.get(label, [0.0] * 3)[k]
+    for k, seed in enumerate(seeds):
+        results[("all", seed)] = 1.0 + sum(values[k] for values in shifts.values())
+    counts = {label: 1 for label in GROUPS}
+    text = offset_split.report(results, seeds, counts, "test")
+    assert f"offset_rss_mv = {math.sqrt(1 + 4):.4f}" in text
+    assert "largest difference 0.000 mV" in text
+    only = offset_split.report(results, seeds, counts, "test", [GROUPS[1]])
+    assert "offset_rss_mv" not in only and GROUPS[0] not in only
+    assert f"offset_sigma_mv = {offset_split.sigma([2.0, 2.0, -1.0]):.4f}" in only

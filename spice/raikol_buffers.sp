@@ -19,7 +19,10 @@ XMC4 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.975 p
 * reset follower
 * native, WL 36 um2: the two followers' threshold mismatch is most of the CDS offset, 3.0 of
 * 3.06 mV sigma at W 20 (ss_cold, 40 runs); W 40 takes it down by sqrt 2
-XMR1 VD VR OUTR VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.9 ad=11.45 as=10 pd=54.58 ps=44
+* Drawn as four fingers of W 10 a side, not eight of W 5: each VS gate contact's jog crosses
+* the VR track, and eight of them doubled VR's coupling to VS (0.94 fF), which a VS step
+* after the reset sample's hold edge carries onto the held VR (0.48 fF as drawn).
+XMR1 VD VR OUTR VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.9 ad=12.9 as=10 pd=62.58 ps=42
 * enable on the drain side: the mirror source stays at VSS like its reference
 XMR2 OUTR EN SINKR VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.58 as=1.58 pd=8.79 ps=8.79
 * 10 uA from NB: four units of the sink's mirror, twice its reference
@@ -30,7 +33,7 @@ XMR5 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=
 XMR6 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
 
 * signal follower
-XMS1 VD VS OUTS VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.9 ad=10 as=10 pd=44 ps=44
+XMS1 VD VS OUTS VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.9 ad=10 as=10 pd=42 ps=42
 XMS2 OUTS EN SINKS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.58 as=1.58 pd=8.79 ps=8.79
 XMS3 SINKS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5
 XMS4 SINKS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5

@@ -89,9 +89,12 @@ crossings: all
 	exit $$status
 
 # the CDS offset's sigma split by device group over the readout's mismatch set (ss_cold, seeds
-# 1 to 40), outside CI; OFFSET_SPLIT_FLAGS="--extracted build/extracted" takes the drawn core
-# from signoff extract
-offset-split: venv
+# 1 to 40), outside CI. The set's runs simulate the extracted core, and so does the split, seed
+# for seed; OFFSET_SPLIT_FLAGS= runs it on the schematic leaves.
+OFFSET_SPLIT_FLAGS ?= --extracted build/extracted
+
+offset-split: all
+	for cell in $(CORE); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	$(PYTHON) -m raikol.offset_split build/offset_split --jobs 3 $(OFFSET_SPLIT_FLAGS)
 
 # power-down current device by device at ff_hot, outside CI

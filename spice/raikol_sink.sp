@@ -77,8 +77,39 @@ XMfloor_off floor_tail enable_pix_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 * their thresholds cancel
 XMfloor_reference floor_top floor_top floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 * 32 fingers of W 0.42 / L 1 at ~0.125 uA: weak inversion; the clamp's gate sits one diode
-* above the tail. One instance of m 32 shares one mismatch draw: its spread errs high.
-XMfloor_diode clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 m=32 ad=0.105 as=0.105 pd=0.92 ps=0.92
+* above the tail. One instance a finger, so that each has its own mismatch draw.
+XMfloor_diode1 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode2 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode3 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode4 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode5 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode6 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode7 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode8 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode9 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode10 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode11 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode12 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode13 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode14 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode15 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode16 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode17 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode18 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode19 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode20 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode21 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode22 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode23 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode24 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode25 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode26 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode27 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode28 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode29 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode30 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode31 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
+XMfloor_diode32 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.105 as=0.105 pd=0.92 ps=0.92
 * the sink's mirror unit: 2.5 uA for both
 XMfloor_sink floor_tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=1.185 pd=6.79 ps=6.79
 * an eighth of the cascode feed's W 2 / L 2 pfet: ~0.125 uA into the diode

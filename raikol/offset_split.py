@@ -186,7 +186,7 @@ def dark_frame_netlist(library, extracted=None):
 CONTROL = """.save v(outr) v(outs)
 .control
 set num_threads=1
-tran 0.5n 2.2u 0 0.5n
+tran 1n 2.2u 0 1n
 meas tran dark_r find v(outr) at=2.15u
 meas tran dark_s find v(outs) at=2.15u
 let offset_mv = 1000 * (dark_r - dark_s)

@@ -57,23 +57,25 @@ column). `make estimate` prints the table, of which the 5 uA rows are:
 
 | corner | gm (uS) | tau (ns) | I_B/gm (mV) | fall, hard turn (us) | fall, exponential law (us) | rise (us) | simulated fall / rise (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 76 | 54.7 | 66.2 | 0.505 | 0.572 | 0.340 | 0.711 / 0.422 |
-| ss_cold | 81 | 54.3 | 61.4 | 0.523 | 0.594 | 0.342 | 0.733 / 0.426 |
-| ss_hot | 67 | 64.4 | 74.9 | 0.557 | 0.630 | 0.395 | 0.796 / 0.471 |
-| ff_hot | 69 | 56.0 | 72.2 | 0.494 | 0.559 | 0.345 | 0.700 / 0.423 |
+| tt | 76 | 54.7 | 66.2 | 0.505 | 0.572 | 0.340 | 0.713 / 0.431 |
+| ss_cold | 81 | 54.3 | 61.4 | 0.523 | 0.594 | 0.342 | 0.734 / 0.432 |
+| ss_hot | 67 | 64.4 | 74.9 | 0.557 | 0.630 | 0.395 | 0.798 / 0.481 |
+| ff_hot | 69 | 56.0 | 72.2 | 0.494 | 0.559 | 0.345 | 0.702 / 0.436 |
 
 The simulated figures are the readout bench's `settle_fall_us` and `settle_rise_us` in `signoff
-run signoff/raikol.toml` at commit 3dcefb8 (extracted core, schematic pixel and column). The
+run signoff/raikol.toml` in `.ci/run` at commit 075b372 (extracted core, schematic pixel and
+column). The rising step's window is 1.6 us long (3 us before that commit), so its final value
+is read earlier and the rise reads 5 to 10 ns longer than before. The
 transistor step is timed from the rising edge of TX at the channel and carries the transfer
 pulse, which the bench starts 60 ns after TX rises (when the slowest TX edge at the far column
 has opened the transfer gate), and the transfer gate's kicks, which the estimate leaves out; the
-falls run 24 to 26 % longer than the exponential-law estimate, some 55 ns of which is that
+falls run 24 to 27 % longer than the exponential-law estimate, some 55 ns of which is that
 wait. Before the row-line edges the falls ran 13 to 19 % longer (the run of commit b66af40). The model bench (below) splits this gap:
 most of it is the capacitance. The column bench reads g and C from the 1 MHz admittance at
 the sink with the follower on, and there the line's 1.76 kohm in series with the follower's
 conductance hides part of the far end's capacitance: with the follower off the same node holds
 4.1 pF at tt, not 3.1, besides the 1.05 pF hold capacitor. With that C the estimator's
-exponential-law fall is 0.672 us at tt against 0.656 us simulated in the run of b66af40 (0.711 us now, with the 60 ns wait for the light packet). We chose I_B = 5 uA: at 4 uA
+exponential-law fall is 0.672 us at tt against 0.656 us simulated in the run of b66af40 (0.713 us now, with the 60 ns wait for the light packet). We chose I_B = 5 uA: at 4 uA
 the slowest estimated fall
 grows by about a quarter, and 5 uA keeps active power at 70 % of its limit. The sample windows
 are the slowest simulated figure plus 30 %: `python -m raikol.estimator --measured-fall-us
@@ -118,10 +120,11 @@ sequencer's lines as its inputs. It reads like its equations:
 - the column, C(v) dv/dt = I_SF(v_fd, v) - I_B(v) - I_switch, with C(v) a line in v;
 - the pixel follower, the EKV law with the body effect,
   I_SF = 2 n beta U_T^2 ln^2(1 + exp((V_P(v_fd) - v_x) / 2 U_T)), solved with a series
-  resistance R_s from its source v_x to the column bottom;
-- the sink, I_B(v) = I_B0 (1 + lambda (v - v_ref)) (1 - exp(-v / v_knee));
+  resistance R_s(v) = R_0 + 1 / (G_sel (V_on - v)) from its source v_x to the column bottom:
+  the line and the row select in triode, whose resistance falls as the column falls;
+- the sink, I_B(v) = I_B0 (1 + lambda x + lambda_2 x^2) (1 - exp(-v / v_knee)), x = v - v_ref;
 - each sample switch a conductance that is a line in the column level, into its hold
-  capacitor, with the step that opening the switch leaves on the held level;
+  capacitor, with the step that opening the switch leaves on the held level, a parabola in it;
 - each output follower the same law into its 1 pF load against its mirror sink;
 - the floating diffusion: VDD in reset, the reset level after it, the transfer gate's kicks on
   TX's edges, the transfer's charge, and, while it floats, a share of the column's swing
@@ -129,56 +132,58 @@ sequencer's lines as its inputs. It reads like its equations:
 
 `raikol/model_bench.py` is the command bench `model`. At each corner it runs the block decks of
 `benches/model/` on the same netlists as every other bench (the core extracted): the pixel
-follower swept against the column and FD levels, the sink swept, the column's capacitance (with
-the follower off and the bottom fed through 10 H) and the diffusion's share of the column's
-swing at 1 MHz, the switches' conductance, hold capacitance and opening step, the output
-follower and its sink, and a dark frame for the diffusion's reset level and kicks. It fits the
-laws (`raikol/model_fit.py`, scipy's bounded least squares on log current), writes `model.params`, runs
-the readout and linearity decks on the transistors, then the model on the readout's timing with
-the same floating-diffusion step, and on 64-level ramp records on the linearity deck's frames.
-The fitted law's own gm at I_B is about 6 % low (tt), so R_s is set so that the law's
-conductance at the signal level is the swept one; it comes out near 1.2 kohm where the row
-select and line drop 2.2 kohm.
+follower swept against the column at FD levels 25 mV apart, the sink swept, the column's
+capacitance (with the follower off and the bottom fed through 10 H) and the diffusion's share
+of the column's swing at 1 MHz, the switches' conductance, hold capacitance and opening step,
+the output followers' transfer with both outputs free and their sinks, and a dark frame for the
+diffusion's reset level and kicks. It fits the laws (`raikol/model_fit.py`, scipy's bounded
+least squares), writes `model.params`, runs the readout and linearity decks on the transistors,
+then the model on the readout's timing with the same floating-diffusion step, and on 64-level
+ramp records on the linearity deck's frames. The fits target what INL reads: the follower's law
+is fitted to its source level against FD at the sink's current (in volts) as well as to log
+current, G_sel and V_on to the swept drop across the row select and the line at that current,
+and the output follower's law to its output against its hold level. The drop falls from 3.9
+to 3.2 kohm over the swing at ss_hot; with one constant R_s the model kept the law's whole bow.
+R_0 is then set so that the law's conductance at the signal level is the swept one, which
+matters only for the falling step's tail. Before the ramp, the bench compares the model's
+static CDS transfer with the transistors' swept one (static_difference_mv, the largest gap
+after offset and gain are removed, and each slope's fall over the swing).
 
-From `signoff run signoff/raikol.toml` at commit 3dcefb8 (the model against the extracted core,
-schematic pixel, column and drivers), tt / ss_cold / ss_hot / ff_hot:
+The command bench `model_bias` (`raikol/model_bias.py`) runs only the sink, kick and follower
+decks and the fit of I_B, 23 s a corner, and holds row review_model_bias (the fitted I_B at
+least 4 uA, the bias that the estimator rejects). The planted fault sink_mirror_unit_dropped
+(one column mirror unit removed) is caught there (2.53 uA at tt) and on a transistor figure
+(budget_column_tau).
+
+From `signoff run signoff/raikol.toml` in `.ci/run` on a clean clone at commit 075b372 (the
+model against the extracted core, schematic pixel, column and drivers):
 
 | figure | tt | ss_cold | ss_hot | ff_hot | unit | limit |
 |---|---|---|---|---|---|---|
-| falling settle, transistors, from TX rising | 0.711 | 0.733 | 0.796 | 0.700 | us | |
-| falling settle, model, same timing | 0.729 | 0.760 | 0.843 | 0.709 | us | |
-| settle_error_pct | 2.5 | 3.6 | 5.9 | 1.3 | % | at most 10 |
-| INL, transistors, 10 frames | 0.30 | 0.57 | 0.26 | 0.21 | mV | |
-| INL, model, 64 levels | 0.75 | 0.96 | 1.00 | 0.66 | mV | |
-| INL difference | 0.45 | 0.39 | 0.74 | 0.46 | mV | at most 0.5 (own row; pending) |
-| fitted I_B | 4.98 | 4.96 | 4.97 | 5.00 | uA | at least 4 (own row) |
+| falling settle, transistors, from TX rising | 0.713 | 0.734 | 0.798 | 0.702 | us | |
+| falling settle, model, same timing | 0.731 | 0.757 | 0.844 | 0.712 | us | |
+| settle_error_pct | 2.5 | 3.1 | 5.7 | 1.4 | % | at most 10 |
+| static CDS transfer, model against transistors, largest gap | 0.023 | 0.038 | 0.042 | 0.025 | mV | |
+| static CDS slope's fall over the swing, model / transistors | 0.99 / 0.95 | 1.87 / 1.94 | 0.81 / 1.02 | 0.30 / 0.32 | % | |
+| INL, transistors, 10 frames | 0.29 | 0.54 | 0.25 | 0.23 | mV | |
+| INL, model, 64 levels | 0.46 | 0.70 | 0.47 | 0.28 | mV | |
+| INL difference | 0.18 | 0.16 | 0.23 | 0.05 | mV | at most 0.5 (own row) |
+| fitted I_B (model_bias) | 4.98 | 4.96 | 4.97 | 5.00 | uA | at least 4 (own row) |
 
-The model's transfer starts where the transistors' does: the model bench takes the delay from
-the readout deck, the light packet's start less TX's mid-level crossing at the channel. Its
-ramp frames run the linearity deck's order (the idle cycle, HOLD, the outputs read at 90 % of
-READY). Since the linearity bench took the sequencer's order (design review R14) the
-transistors' INL is smaller than the model's, and model_linearity misses at ss_hot; it stands
-in `signoff/pending` with its best figure and `doc/failures.md` records the three attempts.
+Before the fit changed (design review R29) the model's INL was 0.66 to 1.00 mV, its CDS slope
+fell 3.6 % over the swing against the transistors' 1.4 %, and model_linearity missed at ss_hot
+(0.737 mV). The transistors' static INL at ss_hot (0.48 mV) is about twice their 10-frame INL
+(0.25 mV); the cause has not been traced.
 
-The fit's solver changed from a hand-written Levenberg-Marquardt loop to scipy's
-`least_squares` (trust region reflective, pinned in `requirements.txt`), from the same starts.
-On the same block runs (`signoff sim signoff/raikol.toml model --corner tt` at commit 8551014,
-before the model's ramp took the sequencer's order; the extracted core and the benches'
-row-line edges; once with each solver) the figures agree to the fifth digit:
-settle_error_pct 4.1371 before and 4.1370 after, inl_difference_mv 0.34714 both, the follower
-law's rms error 10.24 % both, and the fitted I_B 4.983 uA both. Row review_model_bias holds
-that fitted I_B to at least 4 uA, the bias that the estimator rejects; the planted fault
-sink_mirror_unit_dropped (one column mirror unit removed) is caught on a transistor figure
-(budget_column_tau) and on this row.
-
-The estimator's gap splits so (the model with its law swapped for the estimator's exponential
-law, without the kicks, and read at the column and at the output): the law -18 / -19 / -25 / -18
-ns (the EKV law closes in faster than an exponential matched to the same conductance), the
-downstream poles -4 / -6 / -7 / -3 ns (the buffer's gain of 0.85 shrinks the error more than its
-pole and the switch's delay it), the transfer kicks +9 / +7 / +6 / +12 ns, and -18 / -27 / -47 / -9
-ns remain between the model and the transistors. The model's rising step, whose reset it
-takes as instant, is not compared. The model runs the sequencer bench at its defaults, which are
-the tt block runs.
+The fit's solver is scipy's `least_squares` (trust region reflective, pinned in
+`requirements.txt`). The estimator's gap splits so (the model with its law swapped for the
+estimator's exponential law, without the kicks, and read at the column and at the output): the
+law -24 / -24 / -32 / -24 ns (the EKV law closes in faster than an exponential matched to the
+same conductance), the downstream poles -4 / -5 / -6 / -3 ns (the buffer's gain of 0.85 shrinks
+the error more than its pole and the switch's delay it), the transfer kicks +9 / +6 / +6 / +11
+ns, and -18 / -23 / -46 / -10 ns remain between the model and the transistors. The model's
+rising step, whose reset it takes as instant, is not compared. The model runs the sequencer
+bench at its defaults, which are the tt block runs.
 
 ### Repairs from the second review
 
@@ -223,6 +228,83 @@ ff_hot):
 - The model's fault, the flow and the settling reader: see "The real-number model", the
   sequencer's paragraph under "Key parameters", and design review R21.
 
+### Repairs from the third review
+
+A third review with probe runs (`doc/design_review.rst`, R27 to R32) found a supply case that
+back-drove the analog rail, a bench that stopped between its currents, a model that bowed three
+times the channel, a fivefold rise in standby current and CI grown fourfold. Figures are from
+`signoff run signoff/raikol.toml` in `.ci/run` on a clean clone at commit 075b372 (tt /
+ss_cold / ss_hot / ff_hot, the core extracted, the pixel, column and drivers schematics) unless
+another command is named.
+
+- Supply off while awake. With VDD at 0 V and a row running on VDD_PIX, each T-switch
+  pull-up's p+ drain, in VDD's n-well, conducted from the selected pixel's column through the
+  open natives: 9 uA a column at tt, 33 uA at ff_hot. The pull-ups and their gate circuits now
+  sit on VDD_PIX, the sample lines' own supply. The anti-eclipse floor reference draws from
+  VDD_PIX through an hvt switch that only BIAS_EN closes (an enable complement on VDD_PIX holds
+  it open whenever BIAS_EN is low, VDD on or off) and its tail is held at VSS meanwhile, so the
+  clamp's gate no longer rises against the feed's drain in VDD's n-well. The `unpowered_row`
+  bench drives a wake-up and a row through the bench drivers (power-down, WAKE, shutter, RESET,
+  SAMPLE_R, GAP, TRANSFER, SAMPLE_S, HOLD, READY and IDLE, power-down, 50 us a state; 500 us
+  gave the same worst state and bias) with VDD at 0 V and then VDD_PIX at 0 V, vddd on. With
+  VDD off, VDD_PIX draws at most 4.2 / 3.9 / 9.3 / 15.8 nA a column, in RESET (row
+  review_row_vdd_off_pixel, at most 100 nA), and no junction between the domains is forward
+  of its well by more than 0.076 / 0.063 / 0.063 / 0.091 V (review_row_vdd_off_forward, at
+  most 0.3 V); with VDD_PIX off, 0.226 / 0.228 / 0.193 / 0.205 V (review_row_pixel_off_forward).
+  The power-up orders now also watch the clamp's gate against VDD, and reach 0.167 / 0.147 /
+  0.150 / 0.182 V (review_power_up_order); before the floor reference's switch the clamp's gate
+  read 0.315 V at ff_hot there. The channel needs no supply order.
+- Black-sun bench. The bench photodiode was a 0.25 fF node, and the transient stopped between
+  the decade currents. In `blacksun` it now carries the pixel's own 27.75 um2 junction; a sun
+  fills it after the dark frame and its photocurrent spills onto FD from the end of reset, at 0
+  and 1, 3, 10, 30, 100, 300 nA and 1 uA. Every frame reads at least 189.5 / 81.5 / 20.2 /
+  268.9 mV above the same frame without the sun (row review_black_sun). The CDS output falls as
+  the sun grows to about 30 nA, where the reset sample meets the clamp's floor, and then stays;
+  the largest fall from one current to the next is 116 / 98 / 109 / 132 mV. The floor sits 238
+  / 204 / 268 / 272 mV below the normal reset level; in a normal reset sample the clamp carries
+  5.9 / 6.7 / 19.3 / 7.3 nA and moves the held reset output -0.029 / -0.036 / -0.132 / -0.010
+  mV (review_clamp_reset). Over a 40-run mismatch set at ss_hot with a 100 nA sun (`make
+  blacksun-mismatch` at commit ea070fe, the same circuits) the margin is 19.2 mV on average with
+  a sigma of 10.8 mV, and its least is -2.27 mV: in one run of 40 the sun reads 2.3 mV below a
+  full 400 mV frame. That run stands in `signoff/pending`; which devices set the spread is not
+  yet split.
+- Model linearity. The fits now target what INL reads ("The real-number model" above):
+  model_linearity is met at every corner, 0.18 / 0.16 / 0.23 / 0.05 mV, where it missed at
+  0.737 mV, with settle_error_pct 2.5 / 3.1 / 5.7 / 1.4 %.
+- Standby current. The channel's power-down current at ff_hot had risen from 5.0 to 24.6 nA.
+  `make powerdown-split` (every device's current at ff_hot, the `unpowered` bench's
+  power-down, vddd at 0 V) named the four NAND pfets of the pull-ups' gate circuits, off with
+  the whole supply across them, at 14.7 nA, and the floor reference at 0.18 nA. They are hvt
+  now (W 1), and the line detectors lvt at L 0.25: the channel draws 9.07 nA at ff_hot (row
+  powerdown_current, at most 100 nA, and row review_powerdown_budget, at most 10 nA), and 10.8
+  nA with vddd at 0 V. The same split after the fix (schematic leaves): the bench's line drivers 6.07 nA (their
+  final stages counted whole, though each serves 960 columns), the deselected rows 3.34 nA, the
+  sample-and-hold 1.25 nA, the drain cascode 0.09 nA and the sink 0.06 nA.
+- Offset. A split of the 40-run set with one device group's mismatch at a time (`make
+  offset-split`, ss_cold, seeds 1 to 40, the extracted core; each instance outside the group
+  given mult=1e12, which the kit's devices use only to scale their mismatch) gave the output
+  followers 3.0 of the 3.06 mV sigma, their sinks 0.65 mV, and each of the second review's
+  repairs under 0.04 mV. The rise from 2.74 to 3.06 mV came from the draws: the repairs added
+  devices ahead of the followers in the netlist, so each seed lands on other devices, and over
+  200 seeds the old channel's sigma is 2.63 mV. The followers are now W 40 (four fingers of W 10
+  a side), and the 40-run set gives 1.69 mV (row offset_sigma, at most 4 mV). A set of 40 runs
+  spreads by about 11 % from one set of draws to another: on the followers' branch, before the
+  sample-and-hold's and the floor reference's devices changed the draws, it gave 2.05 mV.
+- CI time. The model-bias fault reruns a short command bench, `model_bias` (23 s a corner),
+  instead of the whole model bench at four corners (537 s). The readout's trial pass stops at
+  the settled signal level, its rising window is 1.6 us, and its measured pass takes a 1 ns step
+  (against 0.25 ns the offset moved 0.005 mV and the settling 0.4 ns at ss_cold); the
+  linearity's trial pass runs three frames instead of twelve; the black-sun passes take a 2 ns
+  step and the supply-step passes 1 ns (each against the finer step within 0.05 mV and 0.1 %).
+  `.ci/run` on a clean clone with an empty HOME, timed by bash's `time` on this 8-core machine,
+  took 25.1 minutes and 126 CPU-minutes before (as the third review measured it on the landed
+  channel) and 10.8 minutes and 69.1 CPU-minutes (4,147 s of user and system time) at
+  commit 075b372, its last lines SIGNOFF PASS for all four configurations. The aim of 60
+  CPU-minutes is missed by 9: the readout's 44 runs (40 of them the mismatch set) take about 16
+  CPU-minutes, the model bench 11, the linearity's 12 runs 8 and the channel bench 7. On a
+  2-core machine that would be about 35 minutes if the runs share its cores evenly (estimated,
+  not run), inside CI's 120.
+
 ## What
 
 The datasheet: `doc/datasheet.md`, with every key parameter at each corner and the plots.
@@ -231,8 +313,8 @@ The datasheet: `doc/datasheet.md`, with every key parameter at each corner and t
 
 | signal | direction | supply domain | description |
 |---|---|---|---|
-| VDD | supply | analog, 1.62-1.98 V | channel supply: sink, sample-and-hold, buffers |
-| VDD_PIX | supply | pixel, equal to VDD | pixel supply: reset and follower drains, the deselected rows, the reset pfet's n-well, the final stages of SEL, RST_N, SHR and SHS, the gates of the output followers' drain cascode; the system may filter it (`doc/datasheet.md`, "Pixel supply") |
+| VDD | supply | analog, 1.62-1.98 V | channel supply: sink, buffers |
+| VDD_PIX | supply | pixel, equal to VDD | pixel supply: reset and follower drains, the deselected rows, the reset pfet's n-well, the final stages of SEL, RST_N, SHR and SHS, the sample-and-hold's T-switch pull-ups and their gate circuits, the anti-eclipse floor reference, the gates of the output followers' drain cascode; the system may filter it (`doc/datasheet.md`, "Pixel supply") |
 | VSS | supply | ground | ground and substrate |
 | IREF | input | VDD | bias reference current, 5 uA into the sink |
 | BIAS_EN | input | VDD | high: bias on; low: every bias branch off |
@@ -276,7 +358,7 @@ the pixel, driven from both ends, so the slowest point is the middle, behind hal
 
 SHR and SHS cross the readout row along the same 12,480 um on met2 2 um wide, driven from one
 end: 0.125 ohm/sq x 12,480 / 2 = 780 ohm, and a column loads it with the two natives of a
-T-switch (W 2 L 0.9, thick oxide, about 11 fF together), its pull-up's gate circuit (about 3
+T-switch (W 2 L 0.9, thick oxide, about 11 fF together), its pull-up's gate circuit (about 4
 fF) and 13 um of wire (2 fF): 15.5 pF, 0.90 RC = 11 ns, and a kit buf_16's output adds about 5
 ns.
 
@@ -294,57 +376,60 @@ block and model decks) sees these edges.
 
 ### Key parameters
 
-From `signoff run signoff/raikol.toml` in `.ci/run` on a clean clone at commit 3dcefb8, at the
+From `signoff run signoff/raikol.toml` in `.ci/run` on a clean clone at commit 075b372, at the
 four sign-off corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and
 ff_hot (1.98 V, 85 C), with the core (sink, sample-and-hold, buffers) simulated from its
 extracted layout and the pixel, column and drivers (with the row and sample lines of
 "Control-line edges") from schematics with estimated wire loads. signoff labels these rows "on
 the schematic" because part of the channel is a schematic. Every figure here comes from
 transistors; the model's rows are in the section above, the sequencer's and the flow's below,
-and `doc/datasheet.md` holds them all in one table.
+and `doc/datasheet.md` holds them all in one table. Typical is tt.
 
 | parameter | min | typ | max | unit | limit |
 |---|---|---|---|---|---|
-| settling, worse edge, 400 mV column step to 1 mV, from TX rising | 0.700 | 0.711 | 0.796 | us | at most 1.5 |
-| settling, 40-run mismatch set at ss_cold | 0.678 | | 0.785 | us | at most 1.5 |
-| CDS offset sigma, 40-run mismatch set at ss_cold | | 3.06 | | mV | at most 4 |
-| INL over a 400 mV floating-diffusion swing | 0.21 | 0.30 | 0.57 | mV | at most 8 |
-| held reset output's spread over the linearity frames | 0.046 | 0.066 | 0.066 | mV | printed (R14) |
-| CDS gain | 0.695 | 0.714 | 0.724 | V/V | 0.5 to 1.0 |
-| wake-up, wake input to the first settled sample | 2.484 | 2.485 | 2.488 | us | at most 3 |
-| first row after wake against a long-window reference | -0.53 | -0.09 | -0.07 | mV | -1 to 1 (own row) |
-| steady rows' ADC reads against the long-window reference | 0.26 | 0.32 | 0.65 | mV | at most 1 (own row) |
-| ADC reads at 20, 50 and 90 % of its window, spread | 0.001 | 0.002 | 0.017 | mV | at most 1 (own row) |
+| settling, worse edge, 400 mV column step to 1 mV, from TX rising | 0.702 | 0.713 | 0.798 | us | at most 1.5 |
+| settling, 40-run mismatch set at ss_cold | 0.696 | | 0.772 | us | at most 1.5 |
+| CDS offset sigma, 40-run mismatch set at ss_cold | | 1.69 | | mV | at most 4 |
+| INL over a 400 mV floating-diffusion swing | 0.23 | 0.29 | 0.54 | mV | at most 8 |
+| held reset output's spread over the linearity frames | 0.045 | 0.064 | 0.064 | mV | printed (R14) |
+| CDS gain | 0.697 | 0.716 | 0.727 | V/V | 0.5 to 1.0 |
+| wake-up, wake input to the first settled sample | 2.484 | 2.485 | 2.487 | us | at most 3 |
+| first row after wake against a long-window reference | -0.54 | -0.08 | -0.08 | mV | -1 to 1 (own row) |
+| steady rows' ADC reads against the long-window reference | 0.27 | 0.32 | 0.66 | mV | at most 1 (own row) |
+| ADC reads at 20, 50 and 90 % of its window, spread | 0.0015 | 0.0021 | 0.025 | mV | at most 1 (own row) |
 | active power at tt, bench reference and 1/960 of the line drivers included | | 74.9 | | uW | at most 100 |
-| power-down current at ff_hot, analog supply | | 24.6 | | nA | at most 100 |
-| power-down current with vddd at 0 V | 0.26 | 0.47 | 26.4 | nA | at most 100 (own row) |
-| power-down current on the live supply, the other at 0 V | 0.08 | 0.28 | 22.4 | nA | at most 100 (own rows) |
-| CDS shift, 20 mV VDD step between the hold edges, VDD_PIX quiet | 0.029 | 0.029 | 0.031 | mV | at most 0.1 (own row) |
-| VDD_PIX rejection between the hold edges (dark frame) | -0.083 | -0.070 | -0.059 | V/V | printed |
-| black sun: CDS with 1 nA to 1 uA of overflow above the frame without | 23.2 | 65.0 | 79.0 | mV | at least 0 (own row) |
-| clamp's share of a normal reset sample | -0.13 | -0.028 | -0.010 | mV | -0.5 to 0.5 (own row) |
-| output noise, an estimate from .noise | 252 | 280 | 310 | uV rms | at most 400 (stretch) |
-| column time constant at the sink, 5 uA | 55.5 | 56.0 | 65.9 | ns | at most 80 (own row) |
+| power-down current at ff_hot, analog supply | | 9.07 | | nA | at most 100; at most 10 (own row) |
+| power-down current with vddd at 0 V | 0.23 | 0.37 | 10.8 | nA | at most 100 (own row) |
+| power-down current on the live supply, the other at 0 V | 0.06 | 0.26 | 9.57 | nA | at most 100 (own rows) |
+| VDD_PIX current a column with VDD at 0 V, a row running, worst state | 3.9 | 4.2 | 15.8 | nA | at most 100 (own row) |
+| forward bias between the domains, either supply at 0 V, a row running | 0.193 | 0.226 | 0.228 | V | at most 0.3 (own rows) |
+| forward bias between the domains, either power-up order | 0.147 | 0.167 | 0.182 | V | at most 0.3 (own row) |
+| CDS shift, 20 mV VDD step between the hold edges, VDD_PIX quiet | 0.035 | 0.036 | 0.041 | mV | at most 0.1 (own row) |
+| VDD_PIX rejection between the hold edges (dark frame) | -0.077 | -0.065 | -0.055 | V/V | printed |
+| black sun: CDS with a sun of 1 nA to 1 uA above the frame without | 20.2 | 189.5 | 268.9 | mV | at least 0 (own row) |
+| clamp's share of a normal reset sample | -0.132 | -0.029 | -0.010 | mV | -0.5 to 0.5 (own row) |
+| output noise, an estimate from .noise | 246 | 272 | 301 | uV rms | at most 400 (stretch) |
+| column time constant at the sink, 5 uA | 55.7 | 56.2 | 66.1 | ns | at most 80 (own row) |
 | RST_N release edge at the middle of the row, 10 to 90 % | 63.0 | 74.5 | 106.2 | ns | 40 to 120 (own row) |
-| T-switch break before make (pull-up on after the natives are off) | 42.9 | 47.7 | 68.7 | ns | at least 1 (own row) |
+| T-switch break before make (pull-up on after the natives are off) | 43.2 | 46.2 | 69.4 | ns | at least 1 (own row) |
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints; it
-holds one, model_linearity at ss_hot (the model's section above). Each
-drawn block also has a configuration of its own, `signoff/raikol_sink.toml`,
-`signoff/raikol_sh.toml` and `signoff/raikol_buffers.toml`, with DRC, LVS and one row on the
-block alone (same commit; the sink grew by the clamp and its floor, the sample-and-hold by the
-pull-ups' gate circuits, the buffers by the drain cascode):
+Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. Every
+row of the four configurations is met; the list holds one record outside CI, the black-sun
+frame's 40-run mismatch set at ss_hot ("Repairs from the third review"). Each drawn block also
+has a configuration of its own, `signoff/raikol_sink.toml`, `signoff/raikol_sh.toml` and
+`signoff/raikol_buffers.toml`, with DRC, LVS and one row on the block alone (same commit; the
+sink grew by the floor reference's switch and enable, the buffers by their W 40 followers):
 
 | block | area (um2) | row | worst over the four corners (extracted) | limit |
 |---|---|---|---|---|
-| raikol_sink | 2,064 | output compliance (reset switch open, as in a signal sample) | 0.227 V (ff_hot) | at most 0.3 V |
-| raikol_sh | 4,621 | held reset sample droop with COL at VSS, 2 us | 0.26 mV (ff_hot) | at most 1 mV |
-| raikol_buffers | 1,195 | ADC kick-back settled to 1 mV | 59.5 ns (ss_hot) | at most 80 ns |
+| raikol_sink | 2,591 | output compliance (reset switch open, as in a signal sample) | 0.227 V (ff_hot) | at most 0.3 V |
+| raikol_sh | 4,621 | held reset sample droop with COL at VSS, 2 us | 0.31 mV (ss_hot) | at most 1 mV |
+| raikol_buffers | 1,368 | ADC kick-back settled to 1 mV | 57.5 ns (ss_hot) | at most 80 ns |
 
 Layout plots: `doc/layout_raikol_sink.png`, `doc/layout_raikol_sh.png`,
 `doc/layout_raikol_buffers.png` (made by `layout/plot_core.py`).
 
-The sequencer, in the same run (commit 3dcefb8): the `sequencer` bench reports 0 failures and
+The sequencer, in the same run (commit 075b372): the `sequencer` bench reports 0 failures and
 0 unknown outputs after reset; the stock OpenROAD flow on sky130hd (`flow/`, CORNERS = slow
 fast, a 5 % derate, 20 MHz with the I/O budgets in `flow/raikol_sequencer.sdc`) reports
 23.25 ns of setup slack, 0.151 ns of hold slack and no routing violation. wake and rst_n are
@@ -364,9 +449,13 @@ a run whose last line is SIGNOFF PASS is signed off. The Makefile builds its own
 environment (`build/venv`, from `requirements.txt`), the core layout and the sequencer before
 anything that needs them.
 
-Main bench, the readout at the typical corner:
+Main bench, the readout at the typical corner (about 40 s on one core, without the mismatch
+set):
 
     make readout
+
+The readout's 40-run mismatch set at ss_cold, which CI runs for the settling and offset rows,
+is `make readout-mismatch`.
 
 Tests (the Python tests, then `signoff run` on every configuration in `signoff/`):
 
@@ -377,20 +466,26 @@ estimate`, `make sequencer` (the sequencer's Icarus benches, under `build/sequen
 (the stock OpenROAD flow, under `build/flow`), `make datasheet` (the datasheet's plots and table
 from the last whole run), `make crossings` (each block's shortest bench at the crossings of the
 supply, temperature and
-passive ranges, outside CI; its record is `doc/crossings.md`, failures too).
-`.ci/run` installs the system packages it uses and calls `make test`.
+passive ranges, outside CI; its record is `doc/crossings.md`, failures too), `make
+blacksun-mismatch` (the black-sun frame with a 100 nA sun over a 40-run mismatch set at ss_hot,
+`mismatch/raikol_blacksun.toml`, outside CI), `make offset-split` (each device group's share of
+the offset sigma over the 40-run set) and `make powerdown-split` (the power-down current device
+by device at ff_hot).
+`.ci/run` installs the system packages it uses and calls `make test`; on a clean clone with an
+empty HOME it took 10.8 minutes and 69 CPU-minutes on 8 cores (commit 075b372).
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf subcircuit a file, and the channel top |
-| `benches/` | ngspice decks: readout, linearity, channel, supplies, unpowered, supply_step, power_order, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel; `model/` the model bench's block decks |
+| `benches/` | ngspice decks: readout, linearity, channel, supplies, unpowered, unpowered_row, supply_step, power_order, blacksun, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel; `model/` the model bench's block decks |
 | `rtl/`, `tb/` | the sequencer, its d_cosim wrapper, its self-checking bench around the model, its reset test and their script |
 | `model/` | the real-number model of the channel and its benches on the transistor decks' timing |
 | `flow/` | the sequencer's stock OpenROAD flow: configuration, SDC, script and report reader |
 | `layout/` | the core's drawing script and its plot generator |
-| `raikol/` | settling estimator, settling and linearity measurements, gm/ID generator, the model bench and its fits |
+| `raikol/` | settling estimator, settling and linearity measurements, gm/ID generator, the model and model-bias benches and their fits, the offset and power-down splits |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the crossings configuration and its record generator |
+| `mismatch/` | the black-sun mismatch set's configuration, outside CI |
 | `tests/` | Python tests; `cases/` holds the generated test inputs and their generators; `faults/` the planted faults |
 | `doc/` | datasheet and its plot generator, gm/ID table, design review table, failure notes, crossings record, layout plots |
 
@@ -426,11 +521,16 @@ column at the four corners (schematic), recorded in `doc/failures.md`.
   block takes the floor reference later.
 - Each T-switch is two natives of W 2 / L 0.9; a hold-side native of W 4 leaked enough into a
   held level of 0.3 V at fast, 85 C and 1.62 V to move it 1.7 mV in the ADC window.
-- Each T-switch's pull-up has its own gate circuit on VDD instead of sharing the natives' gate.
-  SHR and SHS reach the far column with 21 to 32 ns edges, and a pull-up on the line itself
-  pushed current through natives that still conducted. The pull-up now turns on only after the
-  line has been low for a delay (40 to 90 ns after its 90 % point) and turns off as the line
-  rises past 0.50 to 0.62 V; `benches/sh.sp` measures the margin on both hold edges.
+- Each T-switch's pull-up has its own gate circuit instead of sharing the natives' gate, and
+  both sit on VDD_PIX, the sample lines' own supply. SHR and SHS reach the far column with 21
+  to 32 ns edges, and a pull-up on the line itself pushed current through natives that still
+  conducted. The pull-up now turns on only after the line has been low for a delay (40 to 90 ns
+  after its 90 % point) and turns off as the line rises past 0.53 to 0.60 V; `benches/sh.sp`
+  measures the margin on both hold edges and the pull-up's turn-off on the rising edge.
+- The output followers are W 40 / L 0.9, four fingers of W 10 a side, twice the planned width:
+  their threshold mismatch is nearly all of the CDS offset.
+- The anti-eclipse floor reference draws from VDD_PIX through an hvt switch that BIAS_EN
+  closes, through an enable complement on VDD_PIX, and its tail is held at VSS in power-down.
 - Each buffer sink is four mirror units (10 uA), so a switched 1 pF ADC capacitor that starts
   from the far extreme settles within 20 % of the 400 ns READY window.
 - A sixth leaf, `raikol_rowdrv`, is the VDD_PIX-powered final stage of RST_N, one at each end
@@ -440,4 +540,7 @@ column at the four corners (schematic), recorded in `doc/failures.md`.
 - The photodiode is a bench charge model (`benches/common/photodiode.sp`): a small kit
   junction on PD and a bench current that hands the signal charge over through TX. It lags by a
   few mV from frame to frame, so the channel bench judges each row against a reference frame
-  scaled to that row's own FD signal.
+  scaled to that row's own FD signal. Where the photodiode fills and spills (the black-sun
+  bench) or TX falls with VDD_PIX at 0 V (`unpowered_row`), it carries the pixel's own 27.75 um2
+  junction instead, as the kit's native-region junction: the p-well junction model of that area
+  stalls the transient near 0 V.

@@ -290,6 +290,27 @@ Each note gives what failed, its cause and the fix.
   photodiode to its full level (0.1 V) and then spills onto FD. With VDD_PIX at 0 V, TX's fall
   stopped the `unpowered_row` transient at PD the same way, with the same fix.
 
+## Offset, standby and the black sun (third review)
+- The CDS offset sigma of the 40-run set rose from 2.74 to 3.06 mV with the second review's
+  repairs, and none of them caused it: a split of the same seeds with one device group's
+  mismatch at a time gave the output followers 3.0 mV and every repaired group under 0.04 mV.
+  The repairs added devices ahead of the followers in the netlist, so each seed drew on other
+  devices; over 200 seeds the old channel's sigma is 2.63 mV, and blocks of 40 seeds range from
+  2.15 to 3.06 mV. Fix: followers of W 40, for 2.05 mV.
+- The W 40 followers drawn as eight fingers of W 5 a side doubled VR's coupling to VS in the
+  extracted layout (0.46 to 0.94 fF), because each VS gate contact's met1 jog crosses the VR
+  track: the dark drift rose from 0.30 to 0.45 mV at ss_cold (0.77 mV at ff_hot) and the
+  ADC-settled row to 0.76 mV at ss_hot. Fix: four fingers of W 10 a side, 0.48 fF.
+- The power-down current at ff_hot had risen from 5 to 24.6 nA. A device-by-device split
+  (`make powerdown-split`) put 14.7 nA in the four minimum-length NAND pfets of the pull-ups'
+  gate circuits, off with the whole supply across them, and 0.18 nA in the floor reference,
+  which the review had suspected. Fix: those pfets hvt (W 1), and the line detector at L 0.25;
+  the sample-and-hold alone went from 16.8 to 1.44 nA.
+- The black-sun frame with a 100 nA sun at ss_hot, over a 40-run mismatch set, read 2.27 mV
+  below a full 400 mV frame in one run (mean margin 19.2 mV, sigma 10.8 mV; make
+  blacksun-mismatch at commit ea070fe), while each sign-off corner holds 17.7 mV or more.
+  Not yet mended: which devices set the spread is not split; it stays in `signoff/pending`.
+
 ## Model (third review)
 - The model's INL bowed three to four times the transistors' (model_linearity 0.737 mV at
   ss_hot). The follower law was not the cause: its own source transfer matched the

@@ -3,15 +3,16 @@ Design review
 
 The plan was reviewed before design work began (R1 to R6), again against the first whole
 channel (R7 to R12), and a second reading of the plan added three cases (P1 to P3). A second
-review with probe runs added R13 to R16 and R19 to R21, and the review of the array plan R22
-to R26; the rows below take those that repair the single channel (R17, R18, R23 and R26 come
-with the array). Each row
+review with probe runs added R13 to R16 and R19 to R21, the review of the array plan R22
+to R26, and a third review of the repaired channel R27 to R32; the rows below take those that
+repair the single channel (R17, R18, R23 and R26 come with the array). Each row
 gives the failing case, its severity, the fix or the reason for none, and the bench or test
 that covers it with its result at the four sign-off corners (tt, ss_cold, ss_hot, ff_hot).
 Results come from ``signoff run signoff/raikol.toml`` unless another command is named: for R1
 to R12 and P1 to P3 the run of commit b66af40, before the second review's repairs (CI reruns
-their rows on every landing; the README's key-parameter table has their current figures), and
-for R13 onwards the run of 3dcefb8. They are on
+their rows on every landing; the README's key-parameter table has their current figures),
+for R13 to R25 the run of 3dcefb8, and for R27 onwards the run of 075b372 in ``.ci/run`` on a
+clean clone. They are on
 schematics with estimated wire loads for the pixel, column and drivers and on the extracted
 layout for the sink, sample-and-hold and buffers. Four figures separated by slashes are tt /
 ss_cold / ss_hot / ff_hot. Rows named in the bench column are rows of ``signoff/raikol.toml``
@@ -249,3 +250,82 @@ or of the block configurations, and they gate CI.
      - ``blacksun`` (row review_clamp_reset, the clamp's share of a normal reset sample at most
        0.5 mV; its current printed as clamp_na); ``readout`` offset with the 40-run set
      - floor 236 / 202 / 266 / 270 mV below the normal reset level (about 0.17 V cold and 0.25 V hot asked); the clamp's share of a normal reset sample -0.028 / -0.037 / -0.13 / -0.010 mV; CDS offset sigma 3.06 mV over the 40-run set at ss_cold
+   * - R27. With VDD off and the sequencer awake, VDD_PIX back-drives the VDD rail
+     - VDD at 0 V, a row on VDD_PIX: each T-switch pull-up's p+ drain, in VDD's n-well, sits
+       0.8 V forward of it once the open natives carry the selected column to MIDR: 9.0 uA a
+       column at tt, 33.2 uA at ff_hot
+     - high
+     - the pull-ups and their gate circuits on VDD_PIX, the sample lines' own supply; the
+       anti-eclipse floor reference fed from VDD_PIX through an hvt switch that only BIAS_EN
+       closes (an enable complement on VDD_PIX), its tail held at VSS otherwise, since with VDD
+       off its fingers leaked into the clamp's gate against the feed's drain in VDD's n-well
+     - ``unpowered_row``: a wake-up and a row through the bench drivers with VDD at 0 V, then
+       VDD_PIX at 0 V, vddd on (rows review_row_vdd_off_pixel, review_row_vdd_off_forward,
+       review_row_pixel_off_forward); ``power_order`` with the clamp's gate watched (row
+       review_power_up_order); ``unpowered``
+     - VDD_PIX 4.2 / 3.9 / 9.3 / 15.8 nA a column in the worst state, RESET (at most 100);
+       largest forward bias with VDD off 0.076 / 0.063 / 0.063 / 0.091 V, with VDD_PIX off
+       0.226 / 0.228 / 0.193 / 0.205 V (at most 0.3); either power-up order 0.167 / 0.147 /
+       0.150 / 0.182 V (0.315 V at ff_hot before the floor reference's switch); 9 uA a column
+       at tt before the fix
+   * - R28. The black-sun bench aborts between its decade currents
+     - 30 nA of overflow: "timestep too small" at node PD at tt, ss_cold and ss_hot; the bench
+       photodiode is a 0.25 fF node and TX's fall drives it below VSS
+     - medium
+     - the bench photodiode carries the pixel's own 27.75 um2 junction (the kit's
+       native-region junction: the p-well one of that area still stalled); a sun fills it after
+       the dark frame and spills onto FD from the end of reset; two currents a decade
+     - ``blacksun`` at 0 and 1, 3, 10, 30, 100, 300 nA and 1 uA (rows review_black_sun,
+       review_clamp_reset); ``make blacksun-mismatch``, a 100 nA sun over a 40-run mismatch set
+       at ss_hot, outside CI
+     - every current runs to the end at every corner; each frame at least 189.5 / 81.5 / 20.2 /
+       268.9 mV above the frame without the sun; the clamp's share of a normal reset sample
+       -0.029 / -0.036 / -0.132 / -0.010 mV; mismatch set (commit ea070fe): mean margin
+       19.2 mV, sigma 10.8 mV, least -2.27 mV in one run of 40, listed in ``signoff/pending``
+   * - R29. The model overstates the channel's nonlinearity three- to fourfold
+     - model INL 0.66 to 1.00 mV against the transistors' 0.21 to 0.57 mV; model_linearity
+       0.737 mV at ss_hot (at most 0.5)
+     - medium
+     - the follower's series resistance is the row select in triode and the line,
+       R_0 + 1/(G_sel (V_on - v)), fitted in volts to the swept drop; the follower and buffer
+       laws fitted to their DC transfers at their sinks' currents; the buffer's transfer swept
+       with both outputs free; a second-order sink law; the static CDS transfer compared
+       before the ramp
+     - ``model`` (rows model_linearity, model_agreement; static_difference_mv printed)
+     - INL difference 0.18 / 0.16 / 0.23 / 0.05 mV (at most 0.5); static transfer within
+       0.023 / 0.038 / 0.042 / 0.025 mV of the transistors'; settle_error_pct 2.5 / 3.1 / 5.7
+       / 1.4 %
+   * - R30. CI has grown fourfold, and the array comes next
+     - a clean clone's ``.ci/run``: 25.1 min and 126 CPU-minutes; the model-bias fault reran
+       the whole model bench at four corners (537 s)
+     - medium
+     - the fault aimed at ``model_bias``, a command bench of the block decks and the fit of
+       I_B alone; the readout's trial pass and rising window, the linearity's trial pass and
+       the black-sun and supply-step steps trimmed where no figure moves; ``make readout``
+       without the mismatch set, ``make readout-mismatch`` for it
+     - ``.ci/run`` on a clean clone with an empty HOME (bash's ``time``); fault
+       fault_circuit_model_bias
+     - 10.8 min and 69.1 CPU-minutes (aim 60 CPU-minutes, missed by 9; the readout's 44 runs
+       take about 16); model_bias 23 s a corner; the fault reads 2.53 uA at tt and is caught
+       (4 of 4 faults of ``signoff/raikol.toml``)
+   * - R31. The repairs cost a tenth of the offset margin
+     - CDS offset sigma 3.06 mV against 2.74 mV before the second review's repairs
+     - low
+     - a split of the 40-run set by device group named the output followers (3.0 mV) and
+       cleared the repairs (each under 0.04 mV): the rise came from the draws moving to other
+       devices (2.63 mV over 200 seeds); the followers widened to W 40
+     - ``make offset-split`` (extracted core, ss_cold, seeds 1 to 40); ``readout`` 40-run set
+       (row offset_sigma)
+     - offset sigma 1.69 mV at ss_cold (2.05 mV on the followers' branch before other devices
+       moved the draws); settling over the set 0.696 to 0.772 us
+   * - R32. Power-down current rose fivefold
+     - 24.6 nA at ff_hot against 4.99 nA before the second review's repairs
+     - medium
+     - ``make powerdown-split`` named the pull-ups' four NAND pfets (14.7 nA) and cleared the
+       floor reference (0.18 nA); the NAND pfets hvt (W 1), the line detectors at L 0.25; the
+       floor reference switched off in power-down (R27)
+     - ``channel`` (rows powerdown_current and review_powerdown_budget, at most 10 nA);
+       ``unpowered``; ``sh`` (row review_break_before_make, the pull-up's turn-off printed)
+     - 9.07 nA at ff_hot (10.8 nA with vddd at 0 V), of which the bench's line drivers 6.07 nA
+       and the deselected rows 3.34 nA; the sample-and-hold 1.25 nA (16.8 nA before); break
+       before make 46.2 / 69.4 / 65.8 / 43.2 ns

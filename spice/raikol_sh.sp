@@ -23,7 +23,7 @@ XMR3 MIDR PUR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.
 * pull-up gate, break before make
 * The sample line reaches the far column with a 20-35 ns edge, and a native conducts until its
 * gate is within about 0.1 V of VSS (held level 0.3 V, ff, 85 C). PUR is NAND(LOWR, OFFR): the
-* pull-up turns on once OFFR, charged through the limiter after the line falls, nears VDD (40-90 ns
+* pull-up turns on once OFFR, charged through the limiter after the line falls, nears VDD_PIX (40-90 ns
 * after the line's 90 % point), and turns off as soon as the line rises past the lvt detector's
 * threshold (0.53-0.60 V), without waiting for the delay node to discharge.
 * discharges the delay node while the line is high; minimum size, least line load

@@ -305,7 +305,8 @@ or of the block configurations, and they gate CI.
        without the mismatch set, ``make readout-mismatch`` for it
      - ``.ci/run`` on a clean clone with an empty HOME (bash's ``time``); fault
        fault_circuit_model_bias
-     - 10.8 min and 69.1 CPU-minutes (aim 60 CPU-minutes, missed by 9; the readout's 44 runs
+     - 10.8 min and 69.1 CPU-minutes at 075b372, 12.0 min and 78.1 at e7ff2e6 (aim 60
+       CPU-minutes, missed by 9 to 18; the readout's 44 runs
        take about 16); model_bias 23 s a corner; the fault reads 2.53 uA at tt and is caught
        (4 of 4 faults of ``signoff/raikol.toml``)
    * - R31. The repairs cost a tenth of the offset margin

@@ -298,11 +298,12 @@ another command is named.
   step and the supply-step passes 1 ns (each against the finer step within 0.05 mV and 0.1 %).
   `.ci/run` on a clean clone with an empty HOME, timed by bash's `time` on this 8-core machine,
   took 25.1 minutes and 126 CPU-minutes before (as the third review measured it on the landed
-  channel) and 10.8 minutes and 69.1 CPU-minutes (4,147 s of user and system time) at
-  commit 075b372, its last lines SIGNOFF PASS for all four configurations. The aim of 60
-  CPU-minutes is missed by 9: the readout's 44 runs (40 of them the mismatch set) take about 16
+  channel), and after it 10.8 minutes and 69.1 CPU-minutes (4,147 s of user and system time)
+  at commit 075b372 and 12.0 minutes and 78.1 CPU-minutes (4,684 s) at commit e7ff2e6, which
+  changed only docs and the datasheet generator; each ended SIGNOFF PASS for all four
+  configurations. The aim of 60 CPU-minutes is missed by 9 to 18: in the first run the readout's 44 runs (40 of them the mismatch set) take about 16
   CPU-minutes, the model bench 11, the linearity's 12 runs 8 and the channel bench 7. On a
-  2-core machine that would be about 35 minutes if the runs share its cores evenly (estimated,
+  2-core machine that would be 35 to 40 minutes if the runs share its cores evenly (estimated,
   not run), inside CI's 120.
 
 ## What
@@ -472,7 +473,8 @@ blacksun-mismatch` (the black-sun frame with a 100 nA sun over a 40-run mismatch
 the offset sigma over the 40-run set) and `make powerdown-split` (the power-down current device
 by device at ff_hot).
 `.ci/run` installs the system packages it uses and calls `make test`; on a clean clone with an
-empty HOME it took 10.8 minutes and 69 CPU-minutes on 8 cores (commit 075b372).
+empty HOME it took 10.8 and 12.0 minutes and 69 and 78 CPU-minutes on 8 cores in two runs
+(commits 075b372 and e7ff2e6), each ending SIGNOFF PASS for every configuration.
 
 | folder | contents |
 |---|---|

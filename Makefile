@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := crossings/raikol_crossings.toml
 SIGNOFF_JOBS ?= 2
-CORE := raikol_sink raikol_sh raikol_buffers
+CORE := raikol_bias raikol_sink raikol_sh raikol_buffers
 CORE_GDS := $(CORE:%=build/gds/%.gds)
 CORE_PNG := $(CORE:%=doc/layout_%.png)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

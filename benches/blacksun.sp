@@ -79,9 +79,9 @@ xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xchan vdd vdd_pix 0 iref bias_en pre rst_n tx sel shr shs en pdn outr outs raikol_channel
 
 * bench only: holds the clamp's gate at VSS in the last pass (1e12 ohm otherwise)
-rclamp_off xchan.xsink.clamp_gate 0 {r_clamp_off}
+rclamp_off xchan.floor 0 {r_clamp_off}
 
-.save v(vdd) v(shr) v(shs) v(outr) v(outs) v(xchan.col) v(xchan.xpix.fd) v(xchan.xsink.clamp_gate)
+.save v(vdd) v(shr) v(shs) v(outr) v(outs) v(xchan.col) v(xchan.xpix.fd) v(xchan.floor)
 .save i(vsupply) i(vpixel) v(pdn)
 .options method=gear
 
@@ -179,7 +179,7 @@ foreach current $currents off
     let t_b1 = dark_hold - 20n
     meas tran supply_reset avg vdd_alone from=$&t_a0 to=$&t_a1
     meas tran supply_signal avg vdd_alone from=$&t_b0 to=$&t_b1
-    meas tran gate_level find v(xchan.xsink.clamp_gate) at=$&t_reset_level
+    meas tran gate_level find v(xchan.floor) at=$&t_reset_level
     let clamp_na = 1e9 * (supply_reset - supply_signal)
     set clamp_na = $&clamp_na
     set clamp_gate_v = $&gate_level

@@ -1,4 +1,5 @@
 Raikol output buffers: settling after the ADC sampling switch closes
+.include spice/raikol_bias.sp
 .include spice/raikol_sink.sp
 .include spice/raikol_sh.sp
 .include spice/raikol_buffers.sp
@@ -45,7 +46,8 @@ vcolumn column_source 0 PWL(0 {column_top} 1100n {column_top} 1102n {column_bott
 + 2300n {column_bottom} 2302n {column_top})
 rcolumn column_source col sky130_fd_pr__res_generic_m2 w=0.3 l=3240
 
-xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
+xbias vdd vdd_pix 0 iref bias_en nb nc floor raikol_bias
+xsink vdd 0 pre shr col nb nc floor raikol_sink
 xsh vdd_pix 0 col shr shs vr vs raikol_sh
 xbuffers vdd vdd_pix 0 vr vs outr outs nb en raikol_buffers
 

@@ -59,7 +59,7 @@ xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 .save v(vdd) v(vdd_pix) v(xchan.xsh.midr) v(xchan.xsh.mids)
-.save v(xchan.xsink.cascode_feed) v(xchan.xsink.clamp_gate) v(xchan.xsink.enable_n) v(bias_en) v(pre) v(tx) v(shr) v(shs) v(en)
+.save v(xchan.xbias.cascode_feed) v(xchan.floor) v(xchan.xbias.enable_n) v(bias_en) v(pre) v(tx) v(shr) v(shs) v(en)
 .save v(xchan.xpix.fd) v(rst_n) v(sel) v(xdrivers.rst_high)
 .save v(xchan.col) v(xchan.pix) v(xchan.xpix.follower) v(xchan.xcol.idle) v(pdn) v(xchan.vr)
 .save v(xchan.vs) v(outr) v(outs) v(xchan.xbuf.vd) v(xchan.nb) v(xchan.nc)
@@ -88,7 +88,7 @@ while pass lt 4
   let up = time lt 7.5u
   let down = time ge 7.5u
   * p+ in a VDD n-well, p+ in a VDD_PIX n-well, n+ over the substrate
-  foreach junction v(xchan.xsink.cascode_feed)-v(vdd) v(xchan.xsink.clamp_gate)-v(vdd) v(xchan.xsink.enable_n)-v(vdd) v(bias_en)-v(vdd) v(pre)-v(vdd) v(tx)-v(vdd) v(shr)-v(vdd) v(shs)-v(vdd) v(en)-v(vdd) v(xchan.xsh.midr)-v(vdd_pix) v(xchan.xsh.mids)-v(vdd_pix) v(xchan.xpix.fd)-v(vdd_pix) v(rst_n)-v(vdd_pix) v(sel)-v(vdd_pix) v(xdrivers.rst_high)-v(vdd_pix) -v(xchan.col) -v(xchan.pix) -v(xchan.xpix.follower) -v(xchan.xcol.idle) -v(pdn) -v(xchan.xpix.fd) -v(xchan.vr) -v(xchan.vs) -v(xchan.xsh.midr) -v(xchan.xsh.mids) -v(outr) -v(outs) -v(xchan.xbuf.vd) -v(xchan.nb) -v(xchan.nc)
+  foreach junction v(xchan.xbias.cascode_feed)-v(vdd) v(xchan.floor)-v(vdd) v(xchan.xbias.enable_n)-v(vdd) v(bias_en)-v(vdd) v(pre)-v(vdd) v(tx)-v(vdd) v(shr)-v(vdd) v(shs)-v(vdd) v(en)-v(vdd) v(xchan.xsh.midr)-v(vdd_pix) v(xchan.xsh.mids)-v(vdd_pix) v(xchan.xpix.fd)-v(vdd_pix) v(rst_n)-v(vdd_pix) v(sel)-v(vdd_pix) v(xdrivers.rst_high)-v(vdd_pix) -v(xchan.col) -v(xchan.pix) -v(xchan.xpix.follower) -v(xchan.xcol.idle) -v(pdn) -v(xchan.xpix.fd) -v(xchan.vr) -v(xchan.vs) -v(xchan.xsh.midr) -v(xchan.xsh.mids) -v(outr) -v(outs) -v(xchan.xbuf.vd) -v(xchan.nb) -v(xchan.nc)
     let bias = $junction
     let peak_up = vecmax(bias * up - 10 * down)
     let peak_down = vecmax(bias * down - 10 * up)

@@ -1,4 +1,5 @@
 Raikol sample-and-hold: reset-sample hold with the column at VSS
+.include spice/raikol_bias.sp
 .include spice/raikol_sink.sp
 .include spice/raikol_sh.sp
 .include spice/raikol_buffers.sp
@@ -42,7 +43,8 @@ xdrivers vdd vdd_pix vddd 0 bias_in idle idle idle idle shr_in shs_in en_in
 vcolumn column_source 0 PWL(0 {column_top} 1200n {column_top} 1202n 0 3200n 0 3202n {column_top - 0.4}) ac 1
 rcolumn column_source col sky130_fd_pr__res_generic_m2 w=0.3 l=3240
 
-xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
+xbias vdd vdd_pix 0 iref bias_en nb nc floor raikol_bias
+xsink vdd 0 pre shr col nb nc floor raikol_sink
 xsh vdd_pix 0 col shr shs vr vs raikol_sh
 xbuffers vdd vdd_pix 0 vr vs outr outs nb en raikol_buffers
 

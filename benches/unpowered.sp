@@ -45,7 +45,7 @@ xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 .ic v(xchan.col)={vdd}
 
 .save i(vsupply) i(vpixel) i(vdigital) v(xchan.col) v(vdd) v(vdd_pix)
-.save v(xchan.xsh.midr) v(xchan.xsh.mids) v(xchan.xsink.clamp_gate) v(xchan.xpix.fd) v(rst_n) v(sel) v(xchan.pix) v(xchan.vr)
+.save v(xchan.xsh.midr) v(xchan.xsh.mids) v(xchan.floor) v(xchan.xpix.fd) v(rst_n) v(sel) v(xchan.pix) v(xchan.vr)
 .save v(xchan.vs) v(xchan.xcol.idle) v(xchan.xpix.follower) v(xchan.xbuf.vd) v(outr) v(outs)
 .control
 set num_threads=1
@@ -82,7 +82,7 @@ while pass lt 5
   let current[3 * pass + 2] = -1e9 * digital_down
   let column[pass] = column_end
   let late = time ge 50m
-  foreach junction v(xchan.xsink.clamp_gate)-v(vdd) v(xchan.xsh.midr)-v(vdd_pix) v(xchan.xsh.mids)-v(vdd_pix) v(xchan.xpix.fd)-v(vdd_pix) v(rst_n)-v(vdd_pix) v(sel)-v(vdd_pix) -v(xchan.col) -v(xchan.pix) -v(xchan.xpix.fd) -v(xchan.vr) -v(xchan.vs) -v(xchan.xsh.midr) -v(xchan.xsh.mids) -v(xchan.xcol.idle) -v(xchan.xpix.follower) -v(xchan.xbuf.vd) -v(outr) -v(outs)
+  foreach junction v(xchan.floor)-v(vdd) v(xchan.xsh.midr)-v(vdd_pix) v(xchan.xsh.mids)-v(vdd_pix) v(xchan.xpix.fd)-v(vdd_pix) v(rst_n)-v(vdd_pix) v(sel)-v(vdd_pix) -v(xchan.col) -v(xchan.pix) -v(xchan.xpix.fd) -v(xchan.vr) -v(xchan.vs) -v(xchan.xsh.midr) -v(xchan.xsh.mids) -v(xchan.xcol.idle) -v(xchan.xpix.follower) -v(xchan.xbuf.vd) -v(outr) -v(outs)
     let bias = $junction
     let peak = vecmax(bias * late - 10 * (1 - late))
     if peak gt forward[0]

@@ -68,8 +68,8 @@ xload_signal outs 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 .save i(vsupply) i(vpixel) i(vchannel_pixel) v(vdd) v(vdd_pix)
 .save v(bias_en) v(pre) v(tx) v(en) v(rst_n) v(sel) v(shr) v(shs) v(xdrivers.rst_high)
-.save v(xchan.xsink.enable_n) v(xchan.xsink.cascode_feed) v(xchan.nc) v(xchan.nb) v(xchan.xsink.clamp_gate)
-.save v(xchan.xsink.clamp_drain) v(xchan.xsink.floor_tail)
+.save v(xchan.xbias.enable_n) v(xchan.xbias.cascode_feed) v(xchan.nc) v(xchan.nb) v(xchan.floor)
+.save v(xchan.xsink.clamp_drain) v(xchan.xbias.floor_tail)
 .save v(xchan.xsh.midr) v(xchan.xsh.mids)
 .save v(xchan.xpix.fd) v(xchan.col) v(xchan.pix) v(xchan.xpix.follower) v(xchan.xcol.idle) v(pdn)
 .save v(xchan.vr) v(xchan.vs) v(outr) v(outs) v(xchan.xbuf.vd)
@@ -107,7 +107,7 @@ while pass lt 2
     let window = (time ge t_start) & (time le t_end)
     let worst = -10
     * p+ in a VDD n-well, p+ in a VDD_PIX n-well, n+ over the substrate
-    foreach junction v(xchan.xsink.enable_n)-v(vdd) v(xchan.xsink.cascode_feed)-v(vdd) v(xchan.nc)-v(vdd) v(xchan.xsink.clamp_gate)-v(vdd) v(bias_en)-v(vdd) v(pre)-v(vdd) v(tx)-v(vdd) v(en)-v(vdd) v(xchan.xsh.midr)-v(vdd_pix) v(xchan.xsh.mids)-v(vdd_pix) v(xchan.xpix.fd)-v(vdd_pix) v(rst_n)-v(vdd_pix) v(sel)-v(vdd_pix) v(shr)-v(vdd_pix) v(shs)-v(vdd_pix) v(xdrivers.rst_high)-v(vdd_pix) -v(xchan.col) -v(xchan.pix) -v(xchan.xpix.follower) -v(xchan.xcol.idle) -v(pdn) -v(xchan.xpix.fd) -v(xchan.vr) -v(xchan.vs) -v(xchan.xsh.midr) -v(xchan.xsh.mids) -v(outr) -v(outs) -v(xchan.xbuf.vd) -v(xchan.nb) -v(xchan.nc) -v(xchan.xsink.clamp_gate) -v(xchan.xsink.clamp_drain) -v(xchan.xsink.floor_tail)
+    foreach junction v(xchan.xbias.enable_n)-v(vdd) v(xchan.xbias.cascode_feed)-v(vdd) v(xchan.nc)-v(vdd) v(xchan.floor)-v(vdd) v(bias_en)-v(vdd) v(pre)-v(vdd) v(tx)-v(vdd) v(en)-v(vdd) v(xchan.xsh.midr)-v(vdd_pix) v(xchan.xsh.mids)-v(vdd_pix) v(xchan.xpix.fd)-v(vdd_pix) v(rst_n)-v(vdd_pix) v(sel)-v(vdd_pix) v(shr)-v(vdd_pix) v(shs)-v(vdd_pix) v(xdrivers.rst_high)-v(vdd_pix) -v(xchan.col) -v(xchan.pix) -v(xchan.xpix.follower) -v(xchan.xcol.idle) -v(pdn) -v(xchan.xpix.fd) -v(xchan.vr) -v(xchan.vs) -v(xchan.xsh.midr) -v(xchan.xsh.mids) -v(outr) -v(outs) -v(xchan.xbuf.vd) -v(xchan.nb) -v(xchan.nc) -v(xchan.floor) -v(xchan.xsink.clamp_drain) -v(xchan.xbias.floor_tail)
       let bias = $junction
       let peak = vecmax(bias * window - 10 * (1 - window))
       if peak gt worst

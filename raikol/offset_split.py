@@ -37,7 +37,7 @@ GROUPS = [
     "pixel follower and row select",
     "pixel reset, transfer gate, FD capacitor",
     "column idle rows",
-    "column sink and clamp",
+    "bias, column sink and clamp",
     "sample switches (natives)",
     "pull-ups and their gate circuits",
     "hold capacitors",
@@ -46,7 +46,7 @@ GROUPS = [
     "drain cascode",
     "bench drivers, reference and loads",
 ]
-CORE = ["raikol_sink", "raikol_sh", "raikol_buffers"]
+CORE = ["raikol_bias", "raikol_sink", "raikol_sh", "raikol_buffers"]
 
 
 class SplitError(Exception):
@@ -118,7 +118,7 @@ def group_of(subcircuit, words):
         return GROUPS[0] if gate in ("fd", "sel") else GROUPS[1]
     if subcircuit == "raikol_column":
         return GROUPS[2]
-    if subcircuit == "raikol_sink":
+    if subcircuit in ("raikol_bias", "raikol_sink"):
         return GROUPS[3]
     if subcircuit == "raikol_sh":
         if "nvt" in model:

@@ -18,7 +18,7 @@ from raikol.offset_split import (CELL_LIBRARY, GROUPS, ROOT, SplitError, bench_n
 
 UNPOWERED = ROOT / "benches" / "unpowered.sp"
 LEAVES = {"raikol_pixel": "xchan.xpix", "raikol_column": "xchan.xcol",
-          "raikol_sink": "xchan.xsink", "raikol_sh": "xchan.xsh",
+          "raikol_bias": "xchan.xbias", "raikol_sink": "xchan.xsink", "raikol_sh": "xchan.xsh",
           "raikol_buffers": "xchan.xbuf"}
 SUPPLIES = ("vdd", "vdd_pix")
 BENCH_PARTS = ("xdrivers", "xreference")

@@ -36,7 +36,7 @@ def test_offset_read_and_garbled():
     ("raikol_sh", "X11 VDD lowr pur VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15", 5),
     ("raikol_pixel", "XM3 VDD_PIX fd follower VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.25", 0),
     ("raikol_pixel", "XM2 fd TX PD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5", 1),
-    ("raikol_sink", "X3 clamp_gate clamp_gate floor_tail VSS sky130_fd_pr__nfet_01v8", 3),
+    ("raikol_bias", "X3 FLOOR FLOOR floor_tail VSS sky130_fd_pr__nfet_01v8", 3),
     (None, "xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2", 10),
 ])
 def test_groups_of_schematic_and_extracted_devices(subcircuit, line, group):

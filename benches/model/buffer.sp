@@ -14,7 +14,8 @@ venable en 0 {vdd}
 vprecharge pre 0 0
 * reset sample open: the anti-eclipse clamp is off
 vsample_reset shr 0 0
-xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
+xbias vdd vdd_pix 0 iref bias_en nb nc floor raikol_bias
+xsink vdd 0 pre shr col nb nc floor raikol_sink
 vcolumn col 0 0.8
 xbuf vdd vdd_pix 0 vr vs outr outs nb en raikol_buffers
 xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2

@@ -27,7 +27,8 @@ rphotodiode pdn 0 1g
 
 xpix vdd_pix 0 pdn rst_n tx sel pix raikol_pixel
 xcol vdd_pix 0 pix bot raikol_column
-xsink vdd vdd_pix 0 iref bias_en pre shr bot nb nc raikol_sink
+xbias vdd vdd_pix 0 iref bias_en nb nc floor raikol_bias
+xsink vdd 0 pre shr bot nb nc floor raikol_sink
 xsh vdd_pix 0 bot shr shs vr vs raikol_sh
 xbuf vdd vdd_pix 0 vr vs outr outs nb en raikol_buffers
 xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2

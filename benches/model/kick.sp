@@ -28,5 +28,6 @@ xphotodiode pdn 0 light raikol_bench_pd
 
 xpix vdd_pix 0 pdn rst_n tx sel pix raikol_pixel
 xcol vdd_pix 0 pix bot raikol_column
-xsink vdd vdd_pix 0 iref bias_en pre shr bot nb nc raikol_sink
+xbias vdd vdd_pix 0 iref bias_en nb nc floor raikol_bias
+xsink vdd 0 pre shr bot nb nc floor raikol_sink
 xsh vdd_pix 0 bot shr shs vr vs raikol_sh

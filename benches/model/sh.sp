@@ -20,7 +20,8 @@ rshs_in shs_src shs_in 1k
 xdrivers vdd vdd_pix vddd 0 bias_in idle idle idle idle shr_in shs_in en_in
 + bias_en pre rst_n tx sel shr shs en raikol_bench_drivers
 
-xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
+xbias vdd vdd_pix 0 iref bias_en nb nc floor raikol_bias
+xsink vdd 0 pre shr col nb nc floor raikol_sink
 xsh vdd_pix 0 col shr shs vr vs raikol_sh
 xbuf vdd vdd_pix 0 vr vs outr outs nb en raikol_buffers
 xload_reset outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2

@@ -11,5 +11,6 @@ vbias bias_en 0 {vdd}
 vprecharge pre 0 0
 * reset sample open: the anti-eclipse clamp is off, as in the signal sample
 vsample_reset shr 0 0
-xsink vdd vdd_pix 0 iref bias_en pre shr col nb nc raikol_sink
+xbias vdd vdd_pix 0 iref bias_en nb nc floor raikol_bias
+xsink vdd 0 pre shr col nb nc floor raikol_sink
 vcolumn col 0 0

@@ -166,20 +166,36 @@ def _value_at(time, values, moment):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling figures of a readout waveform.")
     parser.add_argument("waveform")
-    parser.add_argument("--output", default="outs")
+    parser.add_argument("--output", action="append",
+                        help="output column (default outs); give several for the worst of them")
     parser.add_argument("--fall-marker", default="tx")
     parser.add_argument("--rise-marker", default="rst_n")
     parser.add_argument("--tolerance", type=float, default=1e-3)
     args = parser.parse_args(argv)
+    outputs = args.output or ["outs"]
     try:
-        figures = measure(read_waveform(args.waveform), args.output, args.fall_marker,
-                          args.rise_marker, args.tolerance)
+        columns = read_waveform(args.waveform)
+        figures = worst(columns, outputs, args.fall_marker, args.rise_marker, args.tolerance)
     except WaveformError as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def worst(columns, outputs, fall_marker, rise_marker, tolerance=1e-3):
+    """The figures of the output that settles last; with several outputs, also its place in
+    the list (1 for the first) as worst_output. Every output must have settled."""
+    measured = [measure(columns, output, fall_marker, rise_marker, tolerance)
+                for output in outputs]
+    place = max(range(len(outputs)), key=lambda k: measured[k]["settle_us"])
+    figures = dict(measured[place])
+    if len(outputs) > 1:
+        figures["settle_fall_us"] = max(one["settle_fall_us"] for one in measured)
+        figures["settle_rise_us"] = max(one["settle_rise_us"] for one in measured)
+        figures["worst_output"] = place + 1
+    return figures
 
 
 if __name__ == "__main__":

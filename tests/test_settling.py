@@ -74,3 +74,22 @@ def test_command_prints_figures(capsys):
     assert settling.main([os.path.join(CASES, "fall_first_fall_worse.txt")]) == 0
     printed = capsys.readouterr().out
     assert "settle_us = " in printed and "settle_fall_us = " in printed
+
+
+def test_worst_of_several_outputs():
+    # the nominal column is slower than the doubled-bias one, wherever it stands in the list
+    slow = settling.read_waveform(os.path.join(CASES, "fall_first_fall_worse.txt"))
+    fast = settling.read_waveform(os.path.join(CASES, "doubled_bias.txt"))
+    columns = {"time": slow["time"], "tx": slow["tx"], "rst_n": slow["rst_n"],
+               "outs1": fast["outs"], "outs2": slow["outs"], "outs3": fast["outs"]}
+    result = settling.worst(columns, ["outs1", "outs2", "outs3"], "tx", "rst_n")
+    assert result["worst_output"] == 2
+    assert result["settle_us"] == pytest.approx(figures("fall_first_fall_worse.txt")["settle_us"])
+
+
+def test_one_unsettled_output_fails_the_worst():
+    # an edge still moving at its window's end, in either column of two, fails the whole
+    moving = settling.read_waveform(os.path.join(CASES, "still_moving.txt"))
+    columns = dict(moving, outs2=moving["outs"])
+    with pytest.raises(settling.WaveformError, match="not settled"):
+        settling.worst(columns, ["outs", "outs2"], "tx", "rst_n")

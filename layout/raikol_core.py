@@ -270,12 +270,13 @@ def dummy(kind, w, l):
     return (kind, w, l, ["VSS", "VSS", "VSS"])
 
 
-def stack_rows(cv, specs, gap=0.8, order=()):
-    """Rows one under the other on a common centre line, each hanging `gap` below the one above."""
+def stack_rows(cv, specs, gap=0.8, order=(), x=0.0):
+    """Rows one under the other on a common centre line, each hanging `gap` below the one above;
+    the widest starts at x."""
     widths = [Row(Canvas("trial"), 0.0, spec, ceiling=0.0).x1 for spec in specs]
     rows, ceiling = [], 0.0
     for spec, width in zip(specs, widths):
-        rows.append(Row(cv, snap((max(widths) - width) / 2), spec, ceiling=ceiling, order=order))
+        rows.append(Row(cv, snap(x + (max(widths) - width) / 2), spec, ceiling=ceiling, order=order))
         ceiling = rows[-1].y0 - gap
     return rows
 
@@ -550,10 +551,140 @@ def sample_hold():
     return top
 
 
+# --- raikol_bias -------------------------------------------------------------------------------
+
+BIAS_FLOOR_HALF = 16                    # floor diode fingers a row
+BUS_PITCH, BUS_W = 0.6, 0.4
+# The bias sits BIAS_X from the group's left edge, its ports in the bus band's free windows of
+# strips 2 and 4, clear of the strips' tracks; IREF leaves on met4 beside strip 2's outputs.
+BIAS_X = 8.0
+BIAS_PORTS = {"VSS": 31.6, "VDD_PIX": 32.5, "FLOOR": 33.4, "BIAS_EN": 34.3, "IREF": 35.5,
+              "NB": 57.6, "NC": 58.5, "VDD": 59.4}
+
+
+def diode_fingers(count):
+    """Floor diode fingers (W 0.42 / L 1) in pairs sharing a drain on FLOOR, sources on the tail."""
+    items = ["floor_tail"]
+    for k in range(count):
+        items += ["FLOOR", "FLOOR" if k % 2 == 0 else "floor_tail"]
+    return items
+
+
+def bias_columns():
+    """Three stacks of rows, left to right: the floor replica, the cascode bias with the enables
+    and the reference input, and the reference stack."""
+    floor = [
+        # VDD_PIX's own n-well: the floor switch and its enable complement
+        [("ntap", 2.0, 0, "VDD_PIX"),
+         ("pfet", 0.42, 0.5, ["enable_pix_n", "BIAS_EN", "VDD_PIX"]),
+         ("hvt", 4.0, 0.15, ["VDD_PIX", "enable_pix_n", "floor_top"]),
+         ("ntap", 2.0, 0, "VDD_PIX")],
+        [("ptap", 0.42, 0, "VSS"),
+         ("nfet", 0.42, 0.5, ["floor_tail", "enable_pix_n", "VSS", "BIAS_EN", "enable_pix_n"]),
+         ("ptap", 0.42, 0, "VSS")],
+        # the reference beside the first half of the diode's fingers, a dummy at each end
+        [("ptap", 0.42, 0, "VSS"),
+         ("nfet", 0.42, 1.0, ["floor_top", "VSS", "floor_top", "floor_top"] + diode_fingers(BIAS_FLOOR_HALF)
+          + ["VSS", "floor_tail"]),
+         ("ptap", 0.42, 0, "VSS")],
+        [("ptap", 0.42, 0, "VSS"),
+         ("nfet", 0.42, 1.0, ["floor_tail", "VSS"] + diode_fingers(BIAS_FLOOR_HALF) + ["VSS", "floor_tail"]),
+         ("ptap", 0.42, 0, "VSS")]]
+    cascode_bias = [
+        [("ntap", 2.0, 0, "VDD"),
+         ("pfet", 2.0, 2.0, ["cascode_feed", "VDD", "cascode_feed", "cascode_feed", "VDD", "cascode_feed", "NC",
+                             "VDD", "NC"]),
+         ("pfet", 1.0, 0.5, ["enable_n", "BIAS_EN", "VDD"]),
+         ("pfet", 0.42, 0.5, ["cascode_feed", "BIAS_EN", "VDD"]),
+         ("pfet", 0.5, 4.0, ["FLOOR", "cascode_feed", "VDD"]),
+         ("ntap", 2.0, 0, "VDD")],
+        [("ptap", 4.0, 0, "VSS"),
+         ("nfet", 0.42, 0.5, ["enable_n", "BIAS_EN", "VSS", "enable_n", "NB"]),
+         ("nfet", 0.42, 0.5, ["NC", "enable_n", "VSS", "enable_n", "FLOOR"]),
+         ("nfet", 1.2, 2.0, ["cascode_feed", "NB", "VSS"]),
+         ("nfet", 0.5, 4.0, ["NC", "NC", "VSS"]),
+         ("lvt", 4.0, 0.5, ["IREF", "BIAS_EN", "NB"]),
+         ("ptap", 4.0, 0, "VSS")]]
+    # the two reference units share their tail, the floor's mirror unit beside them
+    reference = [
+        [("ptap", CASCODE_W, 0, "VSS"),
+         ("nfet", CASCODE_W, CASCODE_L, ["NB", "VSS", "NB", "NC", "reference_tail", "NC", "NB", "VSS", "NB"]),
+         ("ptap", CASCODE_W, 0, "VSS")],
+        [("ptap", MIRROR_W, 0, "VSS"),
+         ("nfet", MIRROR_W, MIRROR_L, ["VSS", "VSS", "VSS", "NB", "reference_tail", "NB", "VSS", "NB", "floor_tail",
+                                       "VSS", "floor_tail"]),
+         ("ptap", MIRROR_W, 0, "VSS")]]
+    return [floor, cascode_bias, reference]
+
+
+def origin(cv, dx, dy):
+    """Moves a drawn canvas by dx, dy."""
+    for polygon in cv.cell.polygons:
+        polygon.translate(dx, dy)
+    for label in cv.cell.labels:
+        label.origin = (snap(label.origin[0] + dx), snap(label.origin[1] + dy))
+
+
+def island_nets(island):
+    kind, _, _, items = island
+    if kind.endswith("tap"):
+        return [items]
+    return [item[0] if isinstance(item, tuple) else item for item in items]
+
+
+def row_nets(rows):
+    return {net for row in rows for net, _ in row.span}
+
+
+def bias():
+    """raikol_bias: the stacks side by side under a band of met2 buses, each net on a met3 strap
+    at the right of its stack. Each port rises from its bus to the top edge at its place in
+    BIAS_PORTS, in the group's coordinates."""
+    cv = Canvas("raikol_bias")
+    columns = bias_columns()
+    everywhere = [{net for spec in specs for island in spec for net in island_nets(island)} for specs in columns]
+    stacks, x = [], 0.0
+    for k, specs in enumerate(columns):
+        rows = stack_rows(cv, specs, x=x)
+        others = set().union(*(nets for j, nets in enumerate(everywhere) if j != k))
+        nets = sorted(row_nets(rows), key=lambda net: (net not in BIAS_PORTS, net))
+        tracks = {net: sum(name == net for row in rows for name, _ in row.span) for net in nets}
+        joined = [net for net in nets if tracks[net] > 1 or net in BIAS_PORTS or net in others]
+        x0 = max(row.x1 for row in rows) + 1.2
+        stacks.append((rows, {net: x0 + k * STRAP_PITCH for k, net in enumerate(joined)}))
+        x = x0 + (len(joined) - 1) * STRAP_PITCH + 1.5
+    left = cv.cell.bounding_box()[0][0]
+    places = {net: snap(place - BIAS_X + left) for net, place in BIAS_PORTS.items()}
+    straps_x = [sx for _, xs in stacks for sx in xs.values()]
+    assert all(abs(place - sx) > STRAP_PITCH - 0.01 for place in places.values() for sx in straps_x), "port on a strap"
+    shared = list(BIAS_PORTS) + sorted({net for _, xs in stacks for net in xs
+                                         if net not in BIAS_PORTS and sum(net in xs for _, xs in stacks) > 1})
+    bus = {net: 0.8 + k * BUS_PITCH for k, net in enumerate(shared)}
+    top = 0.8 + len(shared) * BUS_PITCH
+    for rows, xs in stacks:
+        for net, sx in xs.items():
+            ys = [y for row in rows for y in row.reach(net, sx)]
+            for y in ys:
+                cv.stack(sx, y, M2, M3)
+            if net in bus:
+                cv.stack(sx, bus[net], M2, M3)
+            cv.wire(M3, sx, min(ys), sx, bus.get(net, max(ys)), STRAP_W)
+    for net, y in bus.items():
+        spots = [xs[net] for _, xs in stacks if net in xs] + ([places[net]] if net in places else [])
+        cv.wire(M2, min(spots), y, max(spots), y, BUS_W)
+    for net, place in places.items():
+        cv.stack(place, bus[net], M2, M3)
+        cv.box(METAL[M3], place - STRAP_W / 2, bus[net] - STRAP_W / 2, place + STRAP_W / 2, top)
+        cv.label(M3, net, place, top - 0.2)
+    (x0, y0), _ = cv.cell.bounding_box()
+    origin(cv, -x0, -y0)
+    return cv
+
+
 def main(folder="build/gds"):
     out = Path(folder)
     out.mkdir(parents=True, exist_ok=True)
-    for canvas in (sink(), sample_hold(), buffers()):
+    for canvas in (sink(), sample_hold(), buffers(), bias()):
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         library.add(canvas.cell)
         library.write_gds(out / f"{canvas.cell.name}.gds")

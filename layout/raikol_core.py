@@ -21,8 +21,8 @@ ENABLE_W, ENABLE_L = 4.0, 0.15
 SWITCH_W, SWITCH_L = 2.0, 0.9           # T-switch natives, one finger each
 PULLUP_W, PULLUP_L = 0.42, 1.0
 NAND_P_W = 1.0                          # the pull-up gate's NAND pfets, hvt
-HOLD_PATTERN = ("ABBA", "BAAB")         # MIM units, upper row over lower; A on VR, B on VS
-MIM_SIDE = 11.0
+HOLD_ORDER = "RSSRSRRS"                 # MIM units top to bottom; R on VR, S on VS
+MIM_W, MIM_L = 10.4, 11.64              # 2 fF/um2 x 121.1 + 0.19 fF/um x 44.1 = 0.250 pF
 
 # GDS layers
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
@@ -400,154 +400,298 @@ def buffers():
 
 # --- raikol_sh ---------------------------------------------------------------------------------
 
+# the strip at the column pitch (design review R17): x centre and width of each met3 track that
+# meets the leaf's edges
+STRIP_WIDTH = 13.0
+EDGE_VSS = 0.6                          # VSS at both sides, the whole height
+THROUGH = {"VDD": (1.4, 0.8), "NB": (2.6, 0.4), "NC": (3.6, 0.4), "FLOOR": (4.6, 0.4)}
+SH_TOP = {"COL": 6.5, "VSS": 5.6}       # column and its shield at the sink's edge
+SH_BOTTOM = {"VR": 5.8, "VS": 7.2, "VDD_PIX": (11.6, 0.8)}
+
 # the pull-up's gate circuit
 GATE_L = 0.15                           # fast switches
 DETECT_W, DETECT_L = 1.0, 0.25          # fast line detector, lvt
 LIMITER_L = 6.0                         # pfet that slows the pull-up's turn-on
 DELAY_W, DELAY_L = 3.0, 2.0             # MOS capacitor fingers on the delay node
 
+# both T-switches in one island, the column in the middle, VR's side left (x < 6.5)
+SWITCH_ITEMS = ["VR", "SHR", "MIDR", "SHR", "COL", "SHS", "MIDS", "SHS", "VS"]
 
-def switch():
-    """The reset T-switch and its pull-up's gate, centred on x = 0 and standing on y = 0."""
-    cv = Canvas("raikol_sh_switch")
-    natives = Row(cv, -5.0, [
-        ("ptap", SWITCH_W, 0, "VSS"),
-        ("nvt", SWITCH_W, SWITCH_L, ["COL", "SHR", "MIDR", "SHR", "VR"]),
-        ("ptap", SWITCH_W, 0, "VSS")], floor=0.0, order=["VR", "VSS", "COL", "MIDR"])
-    pfets = Row(cv, -7.0, [
-        ("ntap", 1.0, 0, "VDD_PIX"),
-        ("pfet", PULLUP_W, PULLUP_L, ["MIDR", "PUR", "VDD_PIX"]),
-        ("hvt", NAND_P_W, GATE_L, ["VDD_PIX", "OFFR", "PUR", "LOWR", "VDD_PIX"]),
-        ("pfet", PULLUP_W, 0, ["VDD_PIX", ("VSS", LIMITER_L), "LIMR", ("SHR", GATE_L), "OFFR"]),
-        ("pfet", PULLUP_W, 0, ["LIMR", ("SHR", GATE_L), "LOWR"]),
-        ("ntap", 1.0, 0, "VDD_PIX")], floor=natives.y1 + 1.2)
-    nfets = Row(cv, -7.0, [
-        ("ptap", DELAY_W, 0, "VSS"),
-        ("nfet", PULLUP_W, 0, ["OFFR", ("SHR", GATE_L), "VSS", ("LOWR", GATE_L), "STACKR", ("OFFR", 1.0), "PUR"]),
-        ("lvt", DETECT_W, DETECT_L, ["VSS", "SHR", "LOWR"]),
-        ("nfet", DELAY_W, DELAY_L, ["VSS", "OFFR", "VSS", "OFFR", "VSS"]),
-        ("ptap", DELAY_W, 0, "VSS")], floor=pfets.y1 + 1.2)
-    rows = [natives, pfets, nfets]
-    x = max(row.x1 for row in rows) + 1.5
-    for net in ("MIDR", "SHR", "OFFR", "PUR", "LOWR"):
-        strap(cv, x, [row for row in rows if net in row.sd or net in row.gate], net)
-        x += STRAP_PITCH
-    return cv, natives, rows
+# the hold array under the switches
+MIM_X = 1.3                             # plate from 1.3 to 11.7; VR's strap and shield left of it, VS's right
+UNIT_GAP = 0.84
+VR_STRAP, VR_SHIELD = 0.35, 1.025       # met4 x centres; VS's mirror them about the strip's centre
+STRAP_W4, SHIELD_W4 = 0.4, 0.35
+
+# under the plate: the through-nets packed left, the gate circuits right of them
+FLOOR_STEP = 4.2                        # FLOOR's met2 past the natives
+PACKED = {"VDD": (0.75, 0.5), "NB": (1.35, 0.3), "NC": (1.85, 0.3), "FLOOR": (2.35, 0.3)}
+SUPPLY_X = 3.0                          # VDD_PIX up to the gate circuits and the pull-ups
+PASS_X = {"PUS": 3.5, "SHS": 4.0}     # the signal gate circuit's lines past the reset one
+GATE_X = 4.3                            # gate circuits' rows
+RAIL_X = {"LIM": 10.0, "OFF": 10.5, "LOW": 11.0, "PU": 11.5, "SH": 12.0}   # met1 straps
+GROUND_X = 12.65                        # VSS met2 under the plate, tied up to it
+RISE_X = {"PU": 12.2, "SH": 12.7}       # the reset circuit's rails past the natives, under the VSS edge
+SHIELD_X1 = (4.65, 11.4)                # VSS met1 beside the natives' end contacts
 
 
-def mim_unit(cv, x0, y0, arm=0.5):
-    """A cap_mim_m3_1 unit whose top plate is reached through a met4 cross of via3 rows: met4
-    over the whole plate would add its overlap with the met3 plate to the extracted node."""
-    cv.box(CAPM, x0, y0, x0 + MIM_SIDE, y0 + MIM_SIDE)
-    xc, yc, edge = x0 + MIM_SIDE / 2, y0 + MIM_SIDE / 2, MIM_SIDE / 2 - 0.235
-    grid = [0.4 * k for k in range(-int((edge - 0.165) / 0.4), int((edge - 0.165) / 0.4) + 1)]
-    for dx in grid:
-        for dy in grid:
-            if min(abs(dx), abs(dy)) <= arm / 2 - 0.165:
-                cv.centred(CUT[M3], xc + dx, yc + dy, 0.2)
-    cv.centred(METAL[M4], xc, yc, arm, 2 * edge)
-    cv.centred(METAL[M4], xc, yc, 2 * edge, arm)
+def via1(cv, x, y):
+    """A via1 with its met1 and met2 pads."""
+    cv.centred(CUT[M1], x, y, 0.15)
+    cv.centred(METAL[M1], x, y, 0.26, 0.32)
+    cv.centred(METAL[M2], x, y, 0.32, 0.26)
 
 
-class Turned(Canvas):
-    """Draws on another canvas turned half a turn about the centre of a width x height box."""
-
-    def __init__(self, canvas, width, height):
-        self.cell, self.width, self.height = canvas.cell, width, height
-
-    def box(self, layer, x0, y0, x1, y1):
-        super().box(layer, self.width - x0, self.height - y0, self.width - x1, self.height - y1)
-
-    def label(self, level, text, x, y):
-        super().label(level, text, self.width - x, self.height - y)
+def rail(cv, x, rows, net, extra=()):
+    """A met1 strap at x joining a net's met2 tracks in several rows; returns its span."""
+    ys = [y for row in rows for y in row.reach(net, x)]
+    for y in ys:
+        via1(cv, x, y)
+    ys += list(extra)
+    cv.wire(M1, x, min(ys), x, max(ys), 0.26)
+    return min(ys), max(ys)
 
 
-def shield(cv, x0, y0, x1, y1):
+def mim_unit(cv, x0, y0):
+    """A cap_mim_m3_1 unit reached through one met4 bar of via3 across its middle. Met4 over
+    the whole plate would add its overlap with the met3 plate to the extracted node, and a
+    cross's arms would face the next unit's across the gap."""
+    cv.box(CAPM, x0, y0, x0 + MIM_W, y0 + MIM_L)
+    xc, yc = x0 + MIM_W / 2, y0 + MIM_L / 2
+    across = int((MIM_W / 2 - 0.4) / 0.4 + 1e-6)
+    for k in range(-across, across + 1):
+        cv.centred(CUT[M3], xc + 0.4 * k, yc, 0.2)
+    cv.box(METAL[M4], x0 + 0.235, yc - 0.25, x0 + MIM_W - 0.235, yc + 0.25)
+
+
+def tap_strip(cv, x, count, ceiling):
+    """Substrate taps side by side on one VSS met2 track below them; returns the track's height."""
+    top = ceiling - 0.42
+    y = top - 0.42 - 0.55
+    xs = [x + 0.25 + 0.9 * k for k in range(count)]
+    for cx in xs:
+        cv.box(TAP, cx - 0.25, top - 0.42, cx + 0.25, top)
+        m0, m1 = contact_column(cv, cx, top - 0.42, top)
+        cv.box(METAL[M1], cx - 0.145, y - 0.16, cx + 0.145, m1)
+        cv.centred(CUT[M1], cx, y, 0.15)
+    cv.box(PSDM, x - 0.125, top - 0.545, xs[-1] + 0.375, top + 0.125)
+    cv.box(METAL[M2], x - 0.05, y - TRACK_W / 2, GROUND_X + 0.2, y + TRACK_W / 2)
+    return y
+
+
+def shield(cv, x, y0, y1):
     """A VSS met4 shield tied down to the met3 plate."""
-    cv.wire(M4, x0, y0, x1, y1, 0.4)
-    for t in cuts(0, math.hypot(x1 - x0, y1 - y0), 0.2, 1.0):
-        f = t / max(math.hypot(x1 - x0, y1 - y0), 1e-9)
-        cv.centred(CUT[M3], x0 + f * (x1 - x0), y0 + f * (y1 - y0), 0.2)
+    cv.box(METAL[M4], x - SHIELD_W4 / 2, y0, x + SHIELD_W4 / 2, y1)
+    for y in cuts(y0 + 0.1, y1 - 0.1, 0.2, 1.0):
+        cv.centred(CUT[M3], x, y, 0.2)
+
+
+def hold_array(cv, bottom):
+    """Eight units in one column, HOLD_ORDER from the top. Each node's met4 strap runs down its
+    own side, with a VSS shield between it and every unit of the other node; a unit's arm
+    reaches its strap through the shield's gap. Returns the units' (y0, node)."""
+    units = []
+    for k, letter in enumerate(HOLD_ORDER):
+        y0 = bottom + (len(HOLD_ORDER) - 1 - k) * (MIM_L + UNIT_GAP)
+        units.append((y0, "VR" if letter == "R" else "VS"))
+        mim_unit(cv, MIM_X, y0)
+    for node, strap_x, shield_x, arm_end in (
+            ("VR", VR_STRAP, VR_SHIELD, MIM_X + 0.235),
+            ("VS", STRIP_WIDTH - VR_STRAP, STRIP_WIDTH - VR_SHIELD, MIM_X + MIM_W - 0.235)):
+        run = []
+        for y0, owner in units + [(None, node)]:
+            if owner == node:
+                if run:
+                    shield(cv, shield_x, min(run), max(run) + MIM_L)
+                run = []
+                if y0 is not None:
+                    cv.wire(M4, strap_x, y0 + MIM_L / 2, arm_end, y0 + MIM_L / 2, 0.5)
+            else:
+                run.append(y0)
+    return units
+
+
+def gate_circuit(cv, ceiling, side):
+    """One switch's pull-up gate: limiter, pfets (NAND pull-ups, delay charge and detector load),
+    nfets (NAND stack, delay discharge, lvt detector) and the delay node's MOS capacitors, in
+    rows from `ceiling` down; met1 rails on the right join them. Returns the rows."""
+    line, off, lim, low, pu, stack = (name + side for name in ("SH", "OFF", "LIM", "LOW", "PU", "STACK"))
+    limiter = Row(cv, GATE_X, [
+        ("pfet", PULLUP_W, LIMITER_L, ["VDD_PIX", "VSS", lim])], ceiling=ceiling, order=[lim])
+    pfets = Row(cv, GATE_X, [
+        ("ntap", 1.0, 0, "VDD_PIX"),
+        ("hvt", NAND_P_W, GATE_L, ["VDD_PIX", off, pu, low, "VDD_PIX"]),
+        ("pfet", PULLUP_W, GATE_L, [off, line, lim, line, low]),
+        ("ntap", 1.0, 0, "VDD_PIX")], ceiling=limiter.y0 - 0.6)
+    nfets = Row(cv, GATE_X, [
+        ("nfet", PULLUP_W, 0, [off, (line, GATE_L), "VSS", (low, GATE_L), stack, (off, 1.0), pu]),
+        ("lvt", DETECT_W, DETECT_L, ["VSS", line, low]),
+        ("ptap", 1.0, 0, "VSS")], ceiling=pfets.y0 - 0.6)
+    delay = Row(cv, GATE_X, [
+        ("nfet", DELAY_W, DELAY_L, ["VSS", off, "VSS", off, "VSS"])], ceiling=nfets.y0 - 0.6)
+    # one n-well for both pfet rows, tied by the pfets' taps
+    cv.box(NWELL, GATE_X - 0.4, pfets.top - 0.4, pfets.x1 + 0.4, limiter.top - PULLUP_W - 0.4)
+    rows = [limiter, pfets, nfets, delay]
+    rail(cv, RAIL_X["LIM"], rows, lim)
+    rail(cv, RAIL_X["OFF"], rows, off)
+    rail(cv, RAIL_X["LOW"], rows, low)
+    for row in rows:
+        row.reach("VDD_PIX", SUPPLY_X)
+        row.reach("VSS", GROUND_X - 0.1)
+    return rows
 
 
 def sample_hold():
-    """Hold capacitors in HOLD_PATTERN. Each node is strapped by the same code, VS on a canvas
-    turned about the array's centre: VR's upper units hang from a bus to the north, and a line
-    down the gap left of the centre pair reaches its lower pair, joined across the centre. No
-    strap crosses the other node's, and VSS shields stand where a strap passes the other's units."""
-    top = Canvas("raikol_sh")
-    space, lane, plate = 1.2, 2.6, 2.0          # gaps between units; the two with a line are wider
-    columns = len(HOLD_PATTERN[0])
-    assert len(HOLD_PATTERN) == 2 and columns % 2 == 0
-    near, far = columns // 2 - 1, columns // 2   # the centre pair
-    xs = [0.0]
-    for col in range(1, columns):
-        xs.append(xs[-1] + MIM_SIDE + (lane if col in (near, far + 1) else space))
-    width, height = xs[-1] + MIM_SIDE, 2 * MIM_SIDE + space
-    cx, cy = width / 2, height / 2
-    bus, tab_y, line = height + plate, MIM_SIDE / 2, xs[near] - lane / 2
-    # VSS bottom plate under all units
-    top.box(METAL[M3], -plate, -plate, width + plate, height + plate)
-    for row in range(2):
-        for col in range(columns):
-            mim_unit(top, xs[col], row * (MIM_SIDE + space))
+    """The two T-switches and their pull-ups above the hold array, the gate circuits under its
+    plate. From the bottom edge: the exits (VR, VS, VDD_PIX, the through-nets), the array, the
+    natives with the sample lines over them, the pull-ups, a VSS guard, the top edge."""
+    cv = Canvas("raikol_sh")
+    width = STRIP_WIDTH
+    edge_top, plate_bottom, low_jog, bottom = 0.85, 1.3, 1.5, 2.25
+    units = hold_array(cv, bottom)
+    assert units[0][1] == "VR", "VR comes down onto the top unit"
+    capm_top = units[0][0] + MIM_L
+    plate_top, high_jog = capm_top + 0.95, capm_top + 0.55
 
-    sw, natives, switch_rows = switch()
-    base = bus + 2.0
-    hold = natives.reach("VR", 0.0)[0] + base
-    for node, letter in (("VR", "A"), ("VS", "B")):
-        cv = top if node == "VR" else Turned(top, width, height)
-        # this node's units, seen from its own side: its bus row is the upper one
-        mine = [(col, row) for row, letters in enumerate(reversed(HOLD_PATTERN))
-                for col, one in enumerate(letters) if one == letter]
-        if node == "VS":
-            mine = [(columns - 1 - col, 1 - row) for col, row in mine]
-        lower = sorted(col for col, row in mine if row == 0)
-        assert lower and lower[0] == near and set(lower) <= {near, far}, f"{node}: no strap drawn for {lower}"
-        stubs = [xs[col] + MIM_SIDE / 2 for col, row in mine if row == 1]
-        for x in stubs:
-            cv.wire(M4, x, height - 0.3, x, bus, 0.5)
-        cv.wire(M4, min(stubs + [line, cx]), bus, max(stubs + [line, cx]), bus, 0.5)
-        cv.wire(M4, line, tab_y, line, bus, 0.5)
-        cv.wire(M4, line, tab_y, xs[near] + 0.5, tab_y, 0.5)
-        if far in lower:
-            cv.wire(M4, xs[near] + MIM_SIDE - 0.5, tab_y, xs[far] + 0.5, tab_y, 0.5)
-        # shields: under the bus and beside the line, where the other node's units are
-        others = [col for col in range(columns) if (col, 1) not in mine]
-        for col in others:
-            if col - 1 not in others:
-                end = next(k for k in range(col, columns) if k + 1 not in others)
-                shield(cv, xs[col] - 0.3, height + 0.6, xs[end] + MIM_SIDE + 0.3, height + 0.6)
-        if (near, 1) not in mine:
-            shield(cv, line + 0.75, MIM_SIDE + 0.3, line + 0.75, height + 0.6)
-        if (near - 1, 0) not in mine:
-            shield(cv, line - 0.75, 0.0, line - 0.75, MIM_SIDE)
-        # the switch above the bus, and the hold node's drop from its track
-        cv.stack(cx, hold, M2, M4)
-        cv.wire(M4, cx, bus, cx, hold, 0.5)
-        cv.label(M4, node, cx, bus)
-    top.cell.add(gdstk.Reference(sw.cell, (cx, base)))
-    top.cell.add(gdstk.Reference(sw.cell, (cx, height - base), rotation=math.pi))
-
-    # ties between the two switches: VSS from the plate's west edge, COL further out, VDD_PIX on the east
-    def tracks(net, x):
-        found = [y + base for row in switch_rows for y in row.reach(net, x - cx)]
-        for row in switch_rows:
-            row.reach(net, cx - x)   # the turned switch's side
-        return found + [height - y for y in found]
-    for x, net in ((-plate + 0.2, "VSS"), (-plate - 0.9, "COL"), (width + plate + 0.9, "VDD_PIX")):
-        ys = tracks(net, x)
+    # switches: natives under the sample lines (their gate tracks), pull-ups over them
+    natives = Row(cv, 5.15, [("nvt", SWITCH_W, SWITCH_L, SWITCH_ITEMS)], floor=capm_top + 1.5,
+                  order=["SHR", "SHS", "MIDR", "MIDS", "COL", "VS", "VR"])
+    pullups = Row(cv, 6.0, [
+        ("ntap", 1.0, 0, "VDD_PIX"),
+        ("pfet", PULLUP_W, PULLUP_L, ["MIDR", "PUR", "VDD_PIX", "PUS", "MIDS"]),
+        ("ntap", 1.0, 0, "VDD_PIX")], floor=natives.gate["SHS"] + 0.45,
+        order=["VDD_PIX", "MIDR", "MIDS", "PUR", "PUS"])
+    guard = pullups.y1 + 0.35
+    height = guard + 0.45
+    lines = {net: natives.gate[net] for net in ("SHR", "SHS")}
+    for net, y in lines.items():
+        cv.box(METAL[M2], 0.0, y - 0.25, width, y + 0.25)
+        cv.label(M2, net, 0.4, y)
+    for net, x in (("MIDR", 7.3), ("MIDS", 9.5)):
+        ys = [y for row in (natives, pullups) for y in row.reach(net, x)]
         for y in ys:
-            top.stack(x, y, M2, M3)
-        top.wire(M3, x, min(ys), x, max(ys), STRAP_W)
-    top.label(M3, "VSS", -plate / 2, -plate / 2)
-    top.label(M3, "COL", -plate - 0.9, cy)
-    top.label(M3, "VDD_PIX", width + plate + 0.9, cy)
-    control = cx + natives.span["SHR", natives.gate["SHR"]][0] + 0.2, natives.gate["SHR"] + base
-    top.label(M2, "SHR", *control)
-    top.label(M2, "SHS", width - control[0], height - control[1])
-    top.cell.flatten()
-    return top
+            cv.stack(x, y, M2, M3)
+        cv.wire(M3, x, min(ys), x, max(ys), STRAP_W)
+    # the column from the top edge, its shield tied to the guard
+    col_x = SH_TOP["COL"]
+    y = natives.reach("COL", col_x)[0]
+    cv.stack(col_x, y, M2, M3)
+    cv.box(METAL[M3], col_x - 0.2, y, col_x + 0.2, height)
+    cv.label(M3, "COL", col_x, height - 0.2)
+    cv.box(METAL[M2], 0.15, guard - 0.15, width - 0.15, guard + 0.15)
+    for x in (EDGE_VSS / 2, SH_TOP["VSS"], width - EDGE_VSS / 2):
+        cv.stack(x, guard, M2, M3)
+    cv.box(METAL[M3], SH_TOP["VSS"] - 0.2, guard, SH_TOP["VSS"] + 0.2, height)
+
+    # hold nodes: VR straight down onto the top unit, VS across to its strap
+    vr_x = natives.span["VR", natives.sd["VR"]][0] + 0.3
+    vs_x = natives.span["VS", natives.sd["VS"]][0] + 0.3
+    cv.stack(vr_x, natives.sd["VR"], M2, M4)
+    cv.wire(M4, vr_x, natives.sd["VR"], vr_x, units[0][0] + MIM_L / 2, 0.5)
+    cv.wire(M4, VR_STRAP, units[0][0] + MIM_L / 2, VR_STRAP, low_jog, STRAP_W4)
+    cv.stack(vs_x, natives.sd["VS"], M2, M4)
+    cv.wire(M4, vs_x, natives.sd["VS"], vs_x, high_jog, 0.5)
+    cv.wire(M4, vs_x, high_jog, width - VR_STRAP, high_jog, STRAP_W4)
+    cv.wire(M4, width - VR_STRAP, high_jog, width - VR_STRAP, low_jog, STRAP_W4)
+    # VSS met4 between the two descents, tied down to the plate
+    cv.box(METAL[M4], 7.9, capm_top + 0.35, 8.3, natives.sd["VS"] + 0.45)
+    cv.centred(CUT[M3], 8.1, capm_top + 0.6, 0.2)
+    # the exits: each strap turns in over the plate's bottom edge and drops to met3 beside a
+    # VSS shield between the two
+    for node, strap_x in (("VR", VR_STRAP), ("VS", width - VR_STRAP)):
+        x = SH_BOTTOM[node]
+        cv.wire(M4, strap_x, low_jog, x, low_jog, STRAP_W4)
+        cv.box(METAL[M4], x - 0.2, 0.15, x + 0.2, low_jog)
+        cv.centred(CUT[M3], x, 0.35, 0.2)
+        cv.box(METAL[M3], x - 0.2, 0.0, x + 0.2, 0.6)
+        cv.label(M3, node, x, 0.2)
+    middle = (SH_BOTTOM["VR"] + SH_BOTTOM["VS"]) / 2
+    cv.box(METAL[M4], middle - 0.165, 0.15, middle + 0.165, low_jog + 0.45)
+    cv.box(METAL[M3], middle - 0.165, 0.15, middle + 0.165, 0.9)
+    for y in (0.35, low_jog + 0.25):
+        cv.centred(CUT[M3], middle, y, 0.2)
+    # the plate
+    cv.box(METAL[M3], 0.0, plate_bottom, width, plate_top)
+    cv.box(METAL[M3], 0.0, 0.0, EDGE_VSS, height)
+    cv.box(METAL[M3], width - EDGE_VSS, 0.0, width, height)
+    cv.label(M3, "VSS", EDGE_VSS / 2, 0.2)
+
+    # under the plate: a tap strip by the natives, then the two gate circuits
+    tapped = tap_strip(cv, 5.3, 6, capm_top - 0.4)
+    pack_top = tapped - 0.75
+    reset = gate_circuit(cv, pack_top - 4 * 0.6 - 0.6, "R")
+    jogs = [reset[-1].y0 - 0.6, reset[-1].y0 - 1.2]
+    signal = gate_circuit(cv, jogs[-1] - 0.6, "S")
+    supply_jog = signal[-1].y0 - 0.6
+    unpack_top = supply_jog - 0.6
+    assert unpack_top - 3 * 0.6 > edge_top + 1.0, "no room for the through-nets under the gate circuits"
+
+    # the reset circuit's line and output straight up; the signal circuit's across, then up
+    top_rows = [natives, pullups]
+    # the reset circuit's line and output turn out under the VSS edge below the plate's top, and
+    # VSS met1 stands between each end of the natives and the lines that pass it
+    turn = {"SH": capm_top + 0.2, "PU": capm_top + 0.65}
+    for name, net, rows, end in (("SH", "SHR", reset, lines["SHR"]), ("PU", "PUR", reset, None)):
+        x, out = RAIL_X[name], RISE_X[name]
+        rail(cv, x, rows, net, extra=[turn[name]])
+        cv.wire(M1, x, turn[name], out, turn[name], 0.26)
+        if end is None:
+            rail(cv, out, top_rows, net, extra=[turn[name]])
+        else:
+            cv.wire(M1, out, turn[name], out, end, 0.26)
+            via1(cv, out, end)
+    for x in SHIELD_X1:
+        cv.wire(M1, x, natives.y0, x, guard, 0.3)
+        via1(cv, x, guard)
+    jog = dict(zip(PASS_X, jogs))
+    for net, name in (("PUS", "PU"), ("SHS", "SH")):
+        rail(cv, RAIL_X[name], signal, net, extra=[jog[net]])
+        cv.wire(M2, RAIL_X[name], jog[net], PASS_X[net], jog[net], 0.32)
+        via1(cv, RAIL_X[name], jog[net])
+        via1(cv, PASS_X[net], jog[net])
+    rail(cv, PASS_X["PUS"], top_rows, "PUS", extra=[jog["PUS"]])
+    cv.wire(M1, PASS_X["SHS"], jog["SHS"], PASS_X["SHS"], lines["SHS"], 0.26)
+    via1(cv, PASS_X["SHS"], lines["SHS"])
+
+    # VDD_PIX: up from the bottom edge in met2, across under the signal circuit, up in met2 past
+    # both circuits, then in met1 past the through-nets' jogs to the pull-ups
+    x, w = SH_BOTTOM["VDD_PIX"]
+    cv.box(METAL[M3], x - w / 2, 0.0, x + w / 2, edge_top)
+    cv.label(M3, "VDD_PIX", x, 0.2)
+    cv.stack(x, 0.6, M2, M3)
+    cv.wire(M2, x, 0.6, x, supply_jog, 0.4)
+    cv.wire(M2, x, supply_jog, SUPPLY_X, supply_jog, 0.4)
+    supply_top = pack_top - 4 * 0.6 - 0.1
+    cv.wire(M2, SUPPLY_X, supply_jog, SUPPLY_X, supply_top, 0.3)
+    via1(cv, SUPPLY_X, supply_top)
+    rail(cv, SUPPLY_X, [pullups], "VDD_PIX", extra=[supply_top])
+    # VSS under the plate, tied up to it beside the plate's units
+    ground = [tapped] + [y for row in reset + signal for y in row.reach("VSS", GROUND_X - 0.1)]
+    cv.wire(M2, GROUND_X, min(ground), GROUND_X, max(ground), 0.3)
+    for y in cuts(min(ground), max(ground), 0.2, 4.0):
+        cv.stack(GROUND_X, y, M2, M3)
+
+    # through-nets: met3 at both edges, met2 under the sample lines and the plate, packed left
+    # past the gate circuits
+    via_top = lines["SHR"] - 0.6
+    for k, (net, (x, w)) in enumerate(THROUGH.items()):
+        packed, narrow = PACKED[net]
+        down, up = pack_top - 0.6 * k, unpack_top - 0.6 * (len(THROUGH) - 1 - k)
+        cv.box(METAL[M3], x - w / 2, via_top, x + w / 2, height)
+        cv.stack(x, via_top, M2, M3)
+        if net == "FLOOR":
+            # FLOOR steps aside from the natives' VR track
+            cv.wire(M2, x, via_top, FLOOR_STEP, via_top, 0.37)
+            x, w = FLOOR_STEP, 0.3
+        cv.box(METAL[M2], x - w / 2, down, x + w / 2, via_top)
+        cv.wire(M2, x, down, packed, down, narrow)
+        cv.wire(M2, packed, down, packed, up, narrow)
+        cv.wire(M2, packed, up, THROUGH[net][0], up, narrow)
+        x, w = THROUGH[net]
+        cv.box(METAL[M2], x - w / 2, 0.6, x + w / 2, up)
+        cv.stack(x, 0.6, M2, M3)
+        cv.box(METAL[M3], x - w / 2, 0.0, x + w / 2, edge_top)
+    return cv
 
 
 def main(folder="build/gds"):

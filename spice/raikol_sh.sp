@@ -11,14 +11,14 @@
 * with VDD off and a row selected, the column reached MIDR through the open natives and
 * forward-biased each pull-up's drain into VDD's n-well (9 uA at tt).
 
-* reset sample switch
+* reset sample switch; both switches are one island, sharing COL in its middle
 * L 0.9: at L 0.5 an off native leaks ~25 nA/um at 0.5 V, ff, 85 C
-XMR1 COL SHR MIDR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.79 as=0.5 pd=4.79 ps=2.5
+XMR1 COL SHR MIDR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.5 as=0.5 pd=2.5 ps=2.5
 * hold side: ~3.8 kohm at ss_cold, 0.9 V
 * W 2, not 4: its leak into a held level of 0.3 V (ff, 85 C, 1.62 V) moved VS 1.7 mV in 400 ns
 XMR2 MIDR SHR VR VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.5 as=0.79 pd=2.5 ps=4.79
-* pull-up while open, 6-18 uA at 0.5 V
-XMR3 MIDR PUR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
+* pull-up while open, 6-18 uA at 0.5 V; shares its VDD_PIX contact with the signal side's
+XMR3 MIDR PUR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 
 * pull-up gate, break before make
 * The sample line reaches the far column with a 20-35 ns edge, and a native conducts until its
@@ -29,7 +29,7 @@ XMR3 MIDR PUR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.
 * discharges the delay node while the line is high; minimum size, least line load
 XMR4 OFFR SHR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 * limiter, 1.0-2.9 uA
-XMR5 LIMR VSS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.105 as=0.1659 pd=0.92 ps=1.63
+XMR5 LIMR VSS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 * limiter onto the delay node while the line is low
 XMR6 OFFR SHR LIMR VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 * NAND: pfets of minimum length turn the pull-up off fast, the L 1 stack turns it on slowly
@@ -47,14 +47,14 @@ XMR12 PUR LOWR VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.25 as
 * 0.03 nA; the lvt's threshold falls with length, so the slow corners detect the line sooner.
 XMR13 LOWR SHR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.25 ad=0.395 as=0.395 pd=2.79 ps=2.79
 * its load, from the limiter
-XMR14 LOWR SHR LIMR VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
+XMR14 LOWR SHR LIMR VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 
 * signal sample switch
-XMS1 COL SHS MIDS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.79 as=0.5 pd=4.79 ps=2.5
+XMS1 COL SHS MIDS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.5 as=0.5 pd=2.5 ps=2.5
 XMS2 MIDS SHS VS VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.5 as=0.79 pd=2.5 ps=4.79
-XMS3 MIDS PUS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
+XMS3 MIDS PUS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 XMS4 OFFS SHS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
-XMS5 LIMS VSS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.105 as=0.1659 pd=0.92 ps=1.63
+XMS5 LIMS VSS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=6 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 XMS6 OFFS SHS LIMS VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 XMS7 PUS OFFS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.25 as=0.395 pd=1.5 ps=2.79
 XMS8 PUS OFFS STACKS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1659 as=0.105 pd=1.63 ps=0.92
@@ -63,17 +63,18 @@ XMS10 VSS OFFS VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 
 XMS11 STACKS LOWS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.105 as=0.105 pd=0.92 ps=0.92
 XMS12 PUS LOWS VDD_PIX VDD_PIX sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.25 as=0.395 pd=1.5 ps=2.79
 XMS13 LOWS SHS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.25 ad=0.395 as=0.395 pd=2.79 ps=2.79
-XMS14 LOWS SHS LIMS VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
+XMS14 LOWS SHS LIMS VDD_PIX sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1659 as=0.105 pd=1.63 ps=0.92
 
-* hold capacitors, 4 x 0.25 pF units each, drawn ABBA over BAAB in this order
-* 11 x 11 um: 2 fF/um2 x 121 + 0.19 fF/um x 44 = 0.250 pF
-XCR1 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCS1 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCS2 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCR2 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCS3 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCR3 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCR4 VR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCS4 VS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+* hold capacitors, 4 x 0.25 pF units each, drawn in one column in this order from the top
+* 10.4 x 11.64 um, the strip's width less each node's strap and shield:
+* 2 fF/um2 x 121.1 + 0.19 fF/um x 44.1 = 0.250 pF
+XCR1 VR VSS sky130_fd_pr__cap_mim_m3_1 W=10.4 L=11.64
+XCS1 VS VSS sky130_fd_pr__cap_mim_m3_1 W=10.4 L=11.64
+XCS2 VS VSS sky130_fd_pr__cap_mim_m3_1 W=10.4 L=11.64
+XCR2 VR VSS sky130_fd_pr__cap_mim_m3_1 W=10.4 L=11.64
+XCS3 VS VSS sky130_fd_pr__cap_mim_m3_1 W=10.4 L=11.64
+XCR3 VR VSS sky130_fd_pr__cap_mim_m3_1 W=10.4 L=11.64
+XCR4 VR VSS sky130_fd_pr__cap_mim_m3_1 W=10.4 L=11.64
+XCS4 VS VSS sky130_fd_pr__cap_mim_m3_1 W=10.4 L=11.64
 * hold-node wiring comes from the extracted layout
 .ends raikol_sh

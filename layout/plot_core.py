@@ -30,7 +30,10 @@ LAYERS = {
 
 def plot(gds, png):
     cell = gdstk.read_gds(gds).top_level()[0]
-    figure, axes = plt.subplots(figsize=(6.4, 5.2), dpi=90)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    # a strip at the column pitch is several times taller than wide: a tall page for it
+    size = (4.8, 10.0) if y1 - y0 > 2.5 * (x1 - x0) else (6.4, 5.2)
+    figure, axes = plt.subplots(figsize=size, dpi=90)
     for (layer, datatype), (name, colour, alpha) in LAYERS.items():
         shapes = [p.points for p in cell.get_polygons(layer=layer, datatype=datatype)]
         if shapes:
@@ -38,7 +41,6 @@ def plot(gds, png):
     for label in cell.get_labels(depth=0):
         axes.annotate(label.text, label.origin, fontsize=6, ha="center", va="center",
                       bbox=dict(boxstyle="round,pad=0.15", fc="white", ec="none", alpha=0.8))
-    (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
     axes.set_aspect("equal")

@@ -581,7 +581,8 @@ def sample_hold():
     cv.box(METAL[M2], 0.15, guard - 0.15, width - 0.15, guard + 0.15)
     for x in (EDGE_VSS / 2, SH_TOP["VSS"], width - EDGE_VSS / 2):
         cv.stack(x, guard, M2, M3)
-    cv.box(METAL[M3], SH_TOP["VSS"] - 0.2, guard, SH_TOP["VSS"] + 0.2, height)
+    # the shield runs beside the column down to where FLOOR leaves met3
+    cv.box(METAL[M3], SH_TOP["VSS"] - 0.2, lines["SHR"] - 0.8, SH_TOP["VSS"] + 0.2, height)
 
     # hold nodes: VR straight down onto the top unit, VS across to its strap
     vr_x = natives.span["VR", natives.sd["VR"]][0] + 0.3

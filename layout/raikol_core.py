@@ -427,7 +427,7 @@ STRAP_W4, SHIELD_W4 = 0.4, 0.35
 FLOOR_STEP = 4.2                        # FLOOR's met2 past the natives
 PACKED = {"VDD": (0.75, 0.5), "NB": (1.35, 0.3), "NC": (1.85, 0.3), "FLOOR": (2.35, 0.3)}
 SUPPLY_X = 3.0                          # VDD_PIX up to the gate circuits and the pull-ups
-PASS_X = {"PUS": 3.5, "SHS": 4.0}     # the signal gate circuit's lines past the reset one
+PASS_X = {"PUS": 3.5, "SHS": 4.0}       # the signal gate circuit's lines past the reset one
 GATE_X = 4.3                            # gate circuits' rows
 RAIL_X = {"LIM": 10.0, "OFF": 10.5, "LOW": 11.0, "PU": 11.5, "SH": 12.0}   # met1 straps
 GROUND_X = 12.65                        # VSS met2 under the plate, tied up to it
@@ -471,7 +471,7 @@ def tap_strip(cv, x, count, ceiling):
     xs = [x + 0.25 + 0.9 * k for k in range(count)]
     for cx in xs:
         cv.box(TAP, cx - 0.25, top - 0.42, cx + 0.25, top)
-        m0, m1 = contact_column(cv, cx, top - 0.42, top)
+        _, m1 = contact_column(cv, cx, top - 0.42, top)
         cv.box(METAL[M1], cx - 0.145, y - 0.16, cx + 0.145, m1)
         cv.centred(CUT[M1], cx, y, 0.15)
     cv.box(PSDM, x - 0.125, top - 0.545, xs[-1] + 0.375, top + 0.125)
@@ -627,10 +627,10 @@ def sample_hold():
     unpack_top = supply_jog - 0.6
     assert unpack_top - 3 * 0.6 > edge_top + 1.0, "no room for the through-nets under the gate circuits"
 
-    # the reset circuit's line and output straight up; the signal circuit's across, then up
+    # the reset circuit's line and output turn out under the VSS edge below the plate's top and
+    # rise there; the signal circuit's cross to the left under the plate and rise past the reset
+    # circuit. VSS met1 stands between each end of the natives and the lines that pass it.
     top_rows = [natives, pullups]
-    # the reset circuit's line and output turn out under the VSS edge below the plate's top, and
-    # VSS met1 stands between each end of the natives and the lines that pass it
     turn = {"SH": capm_top + 0.2, "PU": capm_top + 0.65}
     for name, net, rows, end in (("SH", "SHR", reset, lines["SHR"]), ("PU", "PUR", reset, None)):
         x, out = RAIL_X[name], RISE_X[name]

@@ -11,6 +11,8 @@ MIRROR_W, MIRROR_L = 3.0, 2.0           # sink and buffer-sink mirror unit
 CASCODE_W, CASCODE_L = 4.0, 1.0         # sink cascode unit
 SINK_UNITS = 2                          # reference units, and column units
 CLAMP_W, CLAMP_L = 3.2, 0.25             # anti-eclipse clamp finger: two pixel followers
+CLAMP_SWITCH_W, CLAMP_SWITCH_L = 0.42, 0.15   # the clamp's lvt switch on SHR
+PRECHARGE_W, PRECHARGE_L = 0.42, 2.0
 FLOOR_FINGERS = 32                      # floor diode fingers, W 0.42 / L 1
 BUFFER_UNITS = 4                        # mirror units a buffer side
 FOLLOWER_W, FOLLOWER_L = 40.0, 0.9      # native followers
@@ -113,8 +115,13 @@ class Row:
     hangs from `ceiling` or stands on `floor`. A track spans its own contacts until reach() extends it;
     `order` sets the order of the tracks of the nets it names, outward from the row."""
 
-    def __init__(self, cv, x, islands, ceiling=None, floor=None, order=()):
-        self.cv, self.columns, self.heads, self.span = cv, {}, {}, {}
+    def __init__(self, cv, x, islands, ceiling=None, floor=None, order=(), top=None, tracks=True, joined=()):
+        """top: the diffusion's top edge, in place of ceiling or floor. tracks=False draws the devices
+        and their contacts only (met1 on each contact column and gate head), for routing by hand.
+        joined: gate nets whose adjacent heads in an island share one poly bar and one contact, on the
+        first head of each run, or on the last where joined maps the net to "last"."""
+        joined = joined if isinstance(joined, dict) else dict.fromkeys(joined, "first")
+        self.cv, self.columns, self.heads, self.span, self.joined = cv, {}, {}, {}, joined
         sd_nets, gate_nets = [], []
         for kind, w, l, items in islands:
             for k, item in enumerate([items] if kind.endswith("tap") else items):
@@ -124,7 +131,9 @@ class Row:
         sd_nets = sorted(dict.fromkeys(sd_nets), key=lambda net: rank.get(net, len(rank)))
         gate_nets = sorted(dict.fromkeys(gate_nets), key=lambda net: rank.get(net, len(rank) + (net == "VSS")))
         tallest = max(island[1] for island in islands)
-        if ceiling is not None:
+        if top is not None:
+            pass
+        elif ceiling is not None:
             top = ceiling - (HEAD + (len(gate_nets) - 1) * TRACK_PITCH + TRACK_W / 2)
         else:
             top = floor + TRACK_W / 2 + (len(sd_nets) - 1) * TRACK_PITCH + 0.55 + tallest
@@ -155,12 +164,25 @@ class Row:
             if marked:
                 cv.box(mark, marked[0][1] - grow, bottom - grow, marked[-1][2] + grow, top + grow)
         self.y0 = min(self.sd.values()) - TRACK_W / 2
-        self.y1 = max(self.gate.values()) + TRACK_W / 2
+        self.y1 = max(self.gate.values(), default=top) + TRACK_W / 2
         if high_voltage:
             cv.box(HVI, x - 0.6, bottom - 0.6, self.x1 + 0.6, top + 0.9)
             self.y1 = max(self.y1, top + 0.9)
         if any(one[0] in ("pfet", "hvt") for one in placed):
             cv.box(NWELL, x - 0.4, bottom - 0.4, self.x1 + 0.4, top + 0.4)
+        self.yc = top + HEAD
+        if not tracks:
+            for places in self.columns.values():
+                for cx, (m0, m1) in places:
+                    cv.box(METAL[M1], cx - 0.145, m0, cx + 0.145, m1)
+            for places in self.heads.values():
+                for cx, width in places:
+                    cv.box(METAL[M1], cx - width / 2, self.yc - 0.16, cx + width / 2, self.yc + 0.16)
+            yc = self.yc
+            ends = [cx + side * width / 2 for places in self.heads.values() for cx, width in places for side in (-1, 1)]
+            if ends:
+                cv.box(NPC, min(ends) - 0.1, yc - 0.185, max(ends) + 0.1, yc + 0.185)
+            return
         for net, places in self.columns.items():
             y = self.sd[net]
             for cx, (m0, m1) in places:
@@ -183,6 +205,7 @@ class Row:
     def mos(self, kind, w, l, items, start):
         cv, top = self.cv, self.top
         x = start + 0.145
+        previous = None                 # the last gate's net and head centre in this island
         for k, item in enumerate(items):
             if k % 2 == 0:
                 self.columns.setdefault(item, []).append((x, contact_column(cv, x, top - w, top)))
@@ -190,7 +213,16 @@ class Row:
                 continue
             net, length = item if isinstance(item, tuple) else (item, l)
             cv.box(POLY, x, top - w - 0.13, x + length, top)
-            self.gate_head(net, x + length / 2, length)
+            after = items[k + 2] if k + 2 < len(items) else None
+            run_before = net in self.joined and previous is not None and previous[0] == net
+            run_after = net in self.joined and (after[0] if isinstance(after, tuple) else after) == net
+            if run_after if self.joined.get(net) == "last" else run_before:
+                self.bare_head(x + length / 2, length)
+            else:
+                self.gate_head(net, x + length / 2, length)
+            if run_before:
+                cv.box(POLY, previous[1], self.top + HEAD - 0.165, x + length / 2, self.top + HEAD + 0.165)
+            previous = (net, x + length / 2)
             if kind == "nvt":
                 cv.box(LVID, x - 0.1, top - w - 0.1, x + length + 0.1, top + 0.1)
             x += length + CONTACT_TO_GATE
@@ -211,6 +243,13 @@ class Row:
         for x in cuts(li0, li1, 0.17, 0.19):
             cv.centred(MCON, x, yc, 0.17)
         self.heads.setdefault(net, []).append((cx, max(li1 - li0, 0.32)))
+
+    def bare_head(self, cx, length):
+        """A head with no contact, which a poly bar joins to its neighbour's."""
+        cv, yc = self.cv, self.top + HEAD
+        width = max(length, 0.27)
+        cv.box(POLY, cx - width / 2, yc - 0.165, cx + width / 2, yc + 0.165)
+        cv.box(POLY, cx - length / 2, self.top, cx + length / 2, yc)
 
     def track(self, net):
         return self.sd[net] if net in self.sd else self.gate[net]
@@ -300,101 +339,433 @@ def floor_diode(fingers):
     return items
 
 
+# the strip at the column pitch: every per-column leaf is this wide, its vertical nets on met3 at
+# these x (centre, width) where leaves meet, and its row and sample lines on met2 across it
+PITCH = 13.0
+EDGE = {"VSS": (0.3, 0.6), "VSS_east": (12.7, 0.6), "VDD": (1.4, 0.8), "NB": (2.6, 0.4), "NC": (3.6, 0.4),
+        "FLOOR": (4.6, 0.4), "SHIELD": (5.6, 0.4), "COL": (6.5, 0.4), "VR": (5.8, 0.4), "VS": (7.2, 0.4),
+        "OUTR": (5.8, 0.4), "OUTS": (7.2, 0.4), "VDD_PIX": (11.6, 0.8)}
+LINE_W = 0.5
+
+
+class Flipped(Canvas):
+    """Draws on another canvas upside down: y becomes axis - y."""
+
+    def __init__(self, canvas, axis):
+        self.cell, self.axis = canvas.cell, axis
+
+    def box(self, layer, x0, y0, x1, y1):
+        super().box(layer, x0, self.axis - y0, x1, self.axis - y1)
+
+
+def real(row, y):
+    """A height of a row's own frame in the leaf's coordinates."""
+    axis = getattr(row.cv, "axis", None)
+    return y if axis is None else axis - y
+
+
+def column(row, net, x):
+    """The met1 span of the contact column of a net at x, in the leaf's coordinates."""
+    for cx, (m0, m1) in row.columns[net]:
+        if abs(cx - x) < 0.01:
+            return sorted((real(row, m0), real(row, m1)))
+    raise ValueError(f"no {net} contact at x = {x}")
+
+
+def contacts(row, net):
+    return [cx for cx, _ in row.columns[net]]
+
+
+def heads(row, net):
+    return [cx for cx, _ in row.heads[net]]
+
+
+def drop(cv, row, net, x, y):
+    """A met1 riser from the contact column of a net at x to a via1 at height y."""
+    y0, y1 = column(row, net, x)
+    cv.box(METAL[M1], x - 0.145, min(y - 0.16, y0), x + 0.145, max(y + 0.16, y1))
+    cv.centred(CUT[M1], x, y, 0.15)
+
+
+def lift(cv, row, net, x, y):
+    """A met1 riser from the gate head of a net at x to a via1 at height y."""
+    assert any(abs(cx - x) < 0.01 for cx in heads(row, net)), f"no {net} head at x = {x}"
+    yc = real(row, row.yc)
+    cv.box(METAL[M1], x - 0.16, min(y, yc) - 0.16, x + 0.16, max(y, yc) + 0.16)
+    cv.centred(CUT[M1], x, y, 0.15)
+
+
+def tie(cv, row, net, x, outer):
+    """A dummy's gate head at x tied in met1 to the contact column of its net at outer, so that all
+    its terminals are on one net and LVS drops it (a dummy gated from another net is a MOS capacitor)."""
+    assert any(abs(cx - x) < 0.01 for cx in heads(row, net)), f"no {net} head at x = {x}"
+    y0, y1 = column(row, net, outer)
+    yc = real(row, row.yc)
+    edge = y1 if yc > y1 else y0
+    cv.box(METAL[M1], min(outer, x) - 0.145, min(edge, yc) - 0.16, max(outer, x) + 0.145, max(edge, yc) + 0.16)
+
+
+def track(cv, y, *xs):
+    """A met2 track at height y, 0.3 past the outermost of the given x."""
+    cv.box(METAL[M2], min(xs) - 0.3, y - TRACK_W / 2, max(xs) + 0.3, y + TRACK_W / 2)
+
+
+def line(cv, y):
+    """A row or sample line: met2 across the whole strip."""
+    cv.box(METAL[M2], 0.0, y - LINE_W / 2, PITCH, y + LINE_W / 2)
+
+
+def via(cv, x, y, low, high):
+    """Cuts from METAL[low] up to METAL[high], a pad on each metal between (met2's wide enough for via2)."""
+    for level in range(low, high + 1):
+        if level == M2 and high > M2:
+            cv.centred(METAL[M2], x, y, 0.37, TRACK_W)
+        elif level == M3:
+            cv.centred(METAL[M3], x, y, STRAP_W)           # on a met3 track of STRAP_W or wider
+        else:
+            cv.centred(METAL[level], x, y, PAD[level])
+        if level < high:
+            cv.centred(CUT[level], x, y, CUT_SIZE[level])
+
+
+def vertical(cv, net, y0, y1, x=None, level=M3):
+    """A vertical track of a net at its strip x (or at x), from y0 to y1."""
+    centre, width = EDGE[net] if net in EDGE else (x, STRAP_W)
+    centre = centre if x is None else x
+    cv.box(METAL[level], centre - width / 2, y0, centre + width / 2, y1)
+
+
+def edge_rails(cv, height):
+    """VSS on met3 along both side edges, the whole height of the leaf."""
+    for net in ("VSS", "VSS_east"):
+        vertical(cv, net, 0.0, height)
+
+
 def sink():
+    """The column stack (two mirror units under two cascodes), the precharge and the clamp, in a
+    13 um strip. COL comes down met3 at x 6.5 from the pixel array and leaves at the bottom edge;
+    NB, NC, FLOOR and VDD come up from the bias on their met3 tracks, all left of a VSS shield
+    track at x 5.6. No NB or NC metal reaches under COL: each pair of their gates is joined by a
+    poly bar at its heads, contacted left of the shield, and a VSS track runs over the bars."""
     cv = Canvas("raikol_sink")
-    nets = ["VSS", "NB", "NC", "COL", "reference_tail", "column_tail", "enable_n", "BIAS_EN", "cascode_feed",
-            "VDD", "VDD_PIX", "clamp_gate", "clamp_drain", "floor_tail", "floor_top", "enable_pix_n"]
-    half = FLOOR_FINGERS // 2
-    pixel, pfets, small, floor_a, floor_b, cascodes, mirror = stack_rows(cv, [
-        # the floor reference's switch and its enable complement, in VDD_PIX's own n-well
-        [("ntap", 2.0, 0, "VDD_PIX"),
-         ("pfet", 0.42, 0.5, ["enable_pix_n", "BIAS_EN", "VDD_PIX"]),
-         ("hvt", 4.0, 0.15, ["VDD_PIX", "enable_pix_n", "floor_top"]),
-         ("ntap", 2.0, 0, "VDD_PIX")],
-        [("ntap", 2.0, 0, "VDD"),
-         ("pfet", 2.0, 2.0, ["cascode_feed", "cascode_feed", "VDD", "cascode_feed", "NC"]),
-         ("pfet", 1.0, 0.5, ["enable_n", "BIAS_EN", "VDD"]),
-         ("pfet", 0.42, 0.5, ["cascode_feed", "BIAS_EN", "VDD"]),
-         ("pfet", 0.5, 4.0, ["clamp_gate", "cascode_feed", "VDD"]),
-         ("ntap", 2.0, 0, "VDD")],
-        [("ptap", 4.0, 0, "VSS"),
-         ("nfet", 0.42, 0.5, ["enable_n", "BIAS_EN", "VSS", "enable_n", "NB"]),
-         ("nfet", 0.42, 0.5, ["NC", "enable_n", "VSS", ("PRE", 2.0), "COL"]),
-         ("nfet", 0.42, 0.5, ["clamp_gate", "enable_n", "VSS", "BIAS_EN", "enable_pix_n"]),
-         ("nfet", 1.2, 2.0, ["cascode_feed", "NB", "VSS"]),
-         ("nfet", 0.42, 0.5, ["floor_tail", "enable_pix_n", "VSS"]),
-         ("nfet", 0.5, 4.0, ["NC", "NC", "VSS"]),
-         ("lvt", 0.42, 0.15, ["VDD", "SHR", "clamp_drain"]),     # beside the other lvt: one LVTN mark
-         ("lvt", 4.0, 0.5, ["IREF", "BIAS_EN", "NB"]),
-         ("ptap", 4.0, 0, "VSS")],
-        # floor reference: the reference device beside the first half of the diode's fingers
-        [("ptap", 0.42, 0, "VSS"),
-         ("nfet", 0.42, 1.0, ["floor_top", "floor_top"] + floor_diode(half)),
-         ("ptap", 0.42, 0, "VSS")],
-        [("ptap", 0.42, 0, "VSS"),
-         ("nfet", 0.42, 1.0, floor_diode(half)),
-         ("ptap", 0.42, 0, "VSS")],
-        [("ptap", CASCODE_W, 0, "VSS"), dummy("nfet", CASCODE_W, CASCODE_L),
-         *cascode_islands(SINK_UNITS, "NB", "reference_tail", "COL", "column_tail", "NC"),
-         dummy("nfet", CASCODE_W, CASCODE_L),
-         ("nfet", CLAMP_W, CLAMP_L, ["clamp_drain", "clamp_gate", "COL", "clamp_gate", "clamp_drain"]),
-         ("ptap", CASCODE_W, 0, "VSS")],
-        [("ptap", MIRROR_W, 0, "VSS"), dummy("nfet", MIRROR_W, MIRROR_L),
-         ("nfet", MIRROR_W, MIRROR_L, interleave(SINK_UNITS, "reference_tail", "column_tail", "VSS", "NB")),
-         dummy("nfet", MIRROR_W, MIRROR_L),
-         ("nfet", MIRROR_W, MIRROR_L, ["floor_tail", "NB", "VSS"]),
-         ("ptap", MIRROR_W, 0, "VSS")]])
-    rows = [pixel, pfets, small, floor_a, floor_b, cascodes, mirror]
-    straps(cv, rows, nets, ["VSS", "NB", "NC", "COL", "BIAS_EN"])
-    for net, row in (("VDD", pfets), ("IREF", small), ("PRE", small), ("SHR", small), ("VDD_PIX", pixel)):
-        cv.label(M2, net, row.span[net, row.track(net)][0] + 0.2, row.track(net))
+    # mirror: two units sharing their tail, a shorted dummy at each end; heads at the bottom
+    nb_y, mirror_heads = 0.5, 1.2
+    mirror = Row(Flipped(cv, mirror_heads + HEAD), 0.455, [
+        ("ptap", MIRROR_W, 0, "VSS"),
+        ("nfet", MIRROR_W, MIRROR_L, ["VSS", "VSS", "VSS", "NB", "column_tail", "NB", "VSS", "VSS", "VSS"]),
+        ("ptap", MIRROR_W, 0, "VSS")], top=0.0, tracks=False, joined=["NB"])
+    mirror_top = mirror_heads + HEAD + MIRROR_W
+    vss_y = mirror_top + 0.55
+    tail_y = vss_y + TRACK_PITCH
+    # cascodes: COL in the middle, the tail outside, a shorted dummy at each end
+    cascode_top = tail_y + 0.55 + CASCODE_W
+    cascodes = Row(cv, 2.455, [
+        ("ptap", CASCODE_W, 0, "VSS"),
+        ("nfet", CASCODE_W, CASCODE_L,
+         ["column_tail", "column_tail", "column_tail", "NC", "COL", "NC", "column_tail", "column_tail", "column_tail"]),
+        ("ptap", CASCODE_W, 0, "VSS")], top=cascode_top, tracks=False, joined=["NC"])
+    cascode_heads = cascode_top + HEAD
+    nc_y = cascode_heads + TRACK_PITCH
+    pre_y = nc_y + TRACK_PITCH
+    shr_y = pre_y + TRACK_PITCH
+    # clamp switch, clamp and precharge, heads at the bottom
+    top_heads = shr_y + TRACK_PITCH
+    top_row = Row(Flipped(cv, top_heads + HEAD), 1.0, [
+        ("lvt", CLAMP_SWITCH_W, CLAMP_SWITCH_L, ["VDD", "SHR", "clamp_drain"]),
+        ("nfet", CLAMP_W, CLAMP_L, ["clamp_drain", "FLOOR", "COL", "FLOOR", "clamp_drain"]),
+        ("nfet", PRECHARGE_W, PRECHARGE_L, ["COL", "PRE", "VSS"])], top=0.0, tracks=False, joined=["FLOOR"])
+    low_y = top_heads + HEAD + CLAMP_W + 0.55          # clamp drain, precharge source
+    high_y = low_y + TRACK_PITCH                        # VDD, COL
+    height = snap(high_y + 0.5)
+
+    # mirror
+    for x in heads(mirror, "VSS"):
+        cv.centred(CUT[M1], x, mirror_heads, 0.15)
+    track(cv, mirror_heads, EDGE["VSS"][0], EDGE["VSS_east"][0])
+    nb = heads(mirror, "NB")[0]
+    lift(cv, mirror, "NB", nb, nb_y)
+    track(cv, nb_y, EDGE["NB"][0], nb)
+    via(cv, EDGE["NB"][0], nb_y, M2, M3)
+    for x in contacts(mirror, "VSS"):
+        drop(cv, mirror, "VSS", x, vss_y)
+    track(cv, vss_y, EDGE["VSS"][0], EDGE["VSS_east"][0])
+    for x in contacts(mirror, "column_tail"):
+        drop(cv, mirror, "column_tail", x, tail_y)
+    # cascodes
+    for x in contacts(cascodes, "column_tail"):
+        drop(cv, cascodes, "column_tail", x, tail_y)
+    track(cv, tail_y, *contacts(cascodes, "column_tail"))
+    for x in contacts(cascodes, "VSS"):
+        drop(cv, cascodes, "VSS", x, vss_y)
+    tails = contacts(cascodes, "column_tail")
+    for x, outer in zip(heads(cascodes, "column_tail"), (tails[0], tails[-1])):
+        tie(cv, cascodes, "column_tail", x, outer)
+    # a VSS shield over the NC bar, where COL passes
+    track(cv, cascode_heads, EDGE["SHIELD"][0], EDGE["VSS_east"][0])
+    nc = heads(cascodes, "NC")[0]
+    lift(cv, cascodes, "NC", nc, nc_y)
+    track(cv, nc_y, EDGE["NC"][0], nc)
+    via(cv, EDGE["NC"][0], nc_y, M2, M3)
+    col = contacts(cascodes, "COL")[0]
+    assert abs(col - EDGE["COL"][0]) < 0.01
+    via(cv, col, sum(column(cascodes, "COL", col)) / 2, M1, M3)
+    # VSS met2 over the NC gates beside COL, up to the shield track
+    for side in (-1, 1):
+        cv.box(METAL[M2], col + side * 0.325, cascode_top - CASCODE_W, col + side * 1.2, cascode_heads)
+    # clamp switch, clamp, precharge
+    shr = heads(top_row, "SHR")[0]
+    lift(cv, top_row, "SHR", shr, shr_y)
+    line(cv, shr_y)
+    pre = heads(top_row, "PRE")[0]
+    lift(cv, top_row, "PRE", pre, pre_y)
+    line(cv, pre_y)
+    floor = heads(top_row, "FLOOR")[0]
+    cv.centred(CUT[M1], floor, top_heads, 0.15)
+    track(cv, top_heads, floor, EDGE["FLOOR"][0])
+    via(cv, EDGE["FLOOR"][0], top_heads, M2, M3)
+    for net, y, to in (("clamp_drain", low_y, None), ("VSS", low_y, EDGE["VSS_east"][0]),
+                       ("VDD", high_y, EDGE["VDD"][0]), ("COL", high_y, EDGE["COL"][0])):
+        xs = contacts(top_row, net)
+        for x in xs:
+            drop(cv, top_row, net, x, y)
+        track(cv, y, *xs, *([to] if to is not None else []))
+        if to is not None:
+            via(cv, to, y, M2, M3)
+
+    # VSS: rails, the shield and the tracks that tie them
+    edge_rails(cv, height)
+    for y in (mirror_heads, vss_y):
+        for net in ("VSS", "VSS_east", "SHIELD"):
+            via(cv, EDGE[net][0], y, M2, M3)
+    for net in ("VSS_east", "SHIELD"):
+        via(cv, EDGE[net][0], cascode_heads, M2, M3)
+    vertical(cv, "SHIELD", 0.0, cascode_heads + 0.2)
+    # the bias lines up from the bottom edge, COL through
+    vertical(cv, "NB", 0.0, nb_y + 0.2)
+    vertical(cv, "NC", 0.0, nc_y + 0.2)
+    vertical(cv, "FLOOR", 0.0, top_heads + 0.2)
+    vertical(cv, "VDD", 0.0, high_y + 0.2)
+    # COL: 0.3 wide over the cascodes' gates, over a VSS met2 strip that ties the mirror's two VSS
+    # tracks across its NB gates
+    vertical(cv, "COL", 0.0, tail_y)
+    cv.box(METAL[M3], EDGE["COL"][0] - 0.15, tail_y, EDGE["COL"][0] + 0.15, cascode_heads)
+    vertical(cv, "COL", cascode_heads, height)
+    cv.box(METAL[M2], EDGE["COL"][0] - 1.5, mirror_heads, EDGE["COL"][0] + 1.5, vss_y)
+    for net in ("VSS", "VDD", "NB", "NC", "FLOOR"):
+        cv.label(M3, net, EDGE[net][0], 0.3)
+    cv.label(M3, "COL", EDGE["COL"][0], height - 0.3)
+    cv.label(M2, "PRE", 0.3, pre_y)
+    cv.label(M2, "SHR", 0.3, shr_y)
     return cv
 
 
 # --- raikol_buffers ----------------------------------------------------------------------------
 
-def follower_items():
-    """Pairs of fingers sharing a source, in the order ABBA ..., drains on the cascode's VD."""
-    items = ["VD"]
-    for letter in abba(FOLLOWER_FINGERS):
-        gate, source = ("VR", "OUTR") if letter == "A" else ("VS", "OUTS")
-        items += [gate, source, gate, "VD"]
-    return items
+def follower_row(first, second, cascode_net="VDD"):
+    """A row of the followers: a shorted dummy, a pair of each follower sharing its source, and a
+    finger of the drain cascode at the east end, its drain on VDD. The dummy's gate is tied to VD."""
+    pairs = {"A": ["VR", "OUTR", "VR"], "B": ["VS", "OUTS", "VS"]}
+    return ["VD", "VD", "VD", *pairs[first], "VD", *pairs[second], "VD", "VDD_PIX", cascode_net]
 
 
-def cascode_items():
-    """The drain cascode's fingers, drains on VDD at both ends, gates on VDD_PIX."""
-    items = ["VDD"]
-    for k in range(DRAIN_CASCODE_FINGERS):
-        items += ["VDD_PIX", "VD" if k % 2 == 0 else "VDD"]
-    return items
+def tap(cv, x, y0, y1, rail):
+    """A ptap column from y0 to y1 at x, tied across in met2 to the VSS rail at x = rail."""
+    row = Row(cv, x - 0.25, [("ptap", y1 - y0, 0, "VSS")], top=y1, tracks=False)
+    y = (y0 + y1) / 2
+    cv.centred(CUT[M1], x, y, 0.15)
+    track(cv, y, x, rail)
+    via(cv, rail, y, M2, M3)
+    return row
 
 
 def buffers():
+    """The two followers in two rows of W 10 fingers, common-centroid (VR's pairs at the top left and
+    bottom right), each row ending in a finger of the drain cascode; the enables; the eight mirror
+    units in two rows ABBA. VR and VS come down met3 from the top edge onto the upper row's gates and
+    on to the lower row's; they cross once, in the upper row's gate channel. OUTR and OUTS leave at
+    the bottom edge. NC and FLOOR pass through on met3, unused."""
     cv = Canvas("raikol_buffers")
     finger = FOLLOWER_W / FOLLOWER_FINGERS
-    nets = ["VSS", "VD", "OUTR", "OUTS", "SINKR", "SINKS"]
-    cascode, followers, enables, mirror = stack_rows(cv, [
-        [("ptap", DRAIN_CASCODE_W, 0, "VSS"),
-         ("nvt", DRAIN_CASCODE_W, DRAIN_CASCODE_L, cascode_items()),
-         ("ptap", DRAIN_CASCODE_W, 0, "VSS")],
-        [("ptap", finger, 0, "VSS"), dummy("nvt", finger, FOLLOWER_L),
-         ("nvt", finger, FOLLOWER_L, follower_items()),
-         dummy("nvt", finger, FOLLOWER_L), ("ptap", finger, 0, "VSS")],
-        [("ptap", ENABLE_W, 0, "VSS"),
-         ("nfet", ENABLE_W, ENABLE_L, ["SINKR", "EN", "OUTR"]),
-         ("nfet", ENABLE_W, ENABLE_L, ["OUTS", "EN", "SINKS"]),
-         ("ptap", ENABLE_W, 0, "VSS")],
-        [("ptap", MIRROR_W, 0, "VSS"), dummy("nfet", MIRROR_W, MIRROR_L),
-         ("nfet", MIRROR_W, MIRROR_L, interleave(BUFFER_UNITS, "SINKR", "SINKS", "VSS", "NB")),
-         dummy("nfet", MIRROR_W, MIRROR_L), ("ptap", MIRROR_W, 0, "VSS")]],
-        # VD between the two sides; VDD next to the cascode, VD between it and the hold nodes
-        order=["VR", "VSS", "VS", "OUTR", "VDD", "VD", "OUTS"])
-    rows = [cascode, followers, enables, mirror]
-    straps(cv, rows, nets, ["VSS", "OUTR", "OUTS"])
-    for net, row in (("VDD", cascode), ("VDD_PIX", cascode), ("VR", followers), ("VS", followers),
-                     ("EN", enables), ("NB", mirror)):
-        cv.label(M2, net, row.span[net, row.track(net)][0] + 0.2, row.track(net))
+    dummy_l = 0.5         # the mirror rows' end dummies: four units of L 2 and two dummies fill the strip
+    mirror_items = ["SINKR", ("SINKR", dummy_l), "SINKR", "NB", "VSS", "NB", "SINKS", "NB", "VSS", "NB", "SINKR",
+                    ("SINKR", dummy_l), "SINKR"]
+
+    # mirror rows, bottom up: the lower one hangs from its heads, the upper one stands on the channel
+    low_heads = 0.5
+    lower = Row(Flipped(cv, low_heads + HEAD), 0.355, [("nfet", MIRROR_W, MIRROR_L, mirror_items)],
+                top=0.0, tracks=False, joined=["NB"])
+    levels = [low_heads + HEAD + MIRROR_W + 0.55 + k * TRACK_PITCH for k in range(3)]
+    sink_y = dict(zip(("SINKS", "VSS", "SINKR"), levels))
+    upper_top = levels[-1] + 0.55 + MIRROR_W
+    upper = Row(cv, 0.355, [("nfet", MIRROR_W, MIRROR_L, mirror_items)], top=upper_top, tracks=False,
+                joined=["NB"])
+    upper_heads = upper_top + HEAD
+    # enables, their sinks' track below them, a tap at each side
+    feed_y = upper_heads + TRACK_PITCH
+    enable_top = feed_y + 0.55 + ENABLE_W
+    en_y = enable_top + HEAD
+    enable_r = Row(cv, EDGE["OUTR"][0] - 0.795, [("nfet", ENABLE_W, ENABLE_L, ["SINKR", "EN", "OUTR"])],
+                   top=enable_top, tracks=False)
+    enable_s = Row(cv, EDGE["OUTS"][0] - 0.145, [("nfet", ENABLE_W, ENABLE_L, ["OUTS", "EN", "SINKS"])],
+                   top=enable_top, tracks=False)
+    for x, rail in ((0.75, EDGE["VSS"][0]), (12.25, EDGE["VSS_east"][0])):
+        tap(cv, x, enable_top - ENABLE_W, enable_top, rail)
+    # follower rows: the lower one's drain tracks, then the row, its gates, the upper row's tracks
+    vdd_y = en_y + TRACK_PITCH
+    vd_low = vdd_y + TRACK_PITCH
+    follower_low_top = vd_low + 0.55 + finger
+    lower_f = Row(cv, 1.155, [("ptap", finger, 0, "VSS"), ("nvt", finger, FOLLOWER_L, follower_row("B", "A"))],
+                  top=follower_low_top, tracks=False, joined={"VR": "last", "VS": "last"})
+    low_k0 = follower_low_top + HEAD
+    low_k1 = low_k0 + TRACK_PITCH
+    outr_y = low_k1 + TRACK_PITCH
+    outs_y = outr_y + TRACK_PITCH
+    vd_high = outs_y + TRACK_PITCH
+    follower_high_top = vd_high + 0.55 + finger
+    upper_f = Row(cv, 1.155, [("ptap", finger, 0, "VSS"), ("nvt", finger, FOLLOWER_L, follower_row("A", "B"))],
+                  top=follower_high_top, tracks=False, joined={"VR": "last", "VS": "first"})
+    high_k0 = follower_high_top + HEAD
+    high_k1 = high_k0 + TRACK_PITCH
+    vs_turn = high_k1 + 0.8                       # VS from met3 to met2, above VR's crossing
+    height = snap(vs_turn + 0.5)
+
+    # mirror rows: ties of the dummies, NB onto its track, the shared channel
+    for row in (lower, upper):
+        sinkr = contacts(row, "SINKR")
+        for x, outer in zip(heads(row, "SINKR"), (sinkr[0], sinkr[-1])):
+            tie(cv, row, "SINKR", x, outer)
+        nb = heads(row, "NB")[0]
+        via(cv, nb, real(row, row.yc), M1, M3)
+        for net in ("SINKR", "VSS", "SINKS"):
+            for x in contacts(row, net):
+                drop(cv, row, net, x, sink_y[net])
+    track(cv, sink_y["SINKR"], *contacts(upper, "SINKR"))
+    track(cv, sink_y["VSS"], EDGE["VSS"][0], EDGE["VSS_east"][0])
+    for net in ("VSS", "VSS_east"):
+        via(cv, EDGE[net][0], sink_y["VSS"], M2, M3)
+    track(cv, sink_y["SINKS"], *contacts(upper, "SINKS"))
+    # NSDM out to the strip's edges, where the neighbour's mirror rows meet it
+    cv.box(NSDM, 0.0, low_heads + HEAD - 0.2, PITCH, upper_top + 0.2)
+    # enables: their sinks down to the mirror's columns, their gates on EN
+    for row, net, column_x in ((enable_r, "SINKR", contacts(upper, "SINKR")[0]), (enable_s, "SINKS", 6.5)):
+        x = contacts(row, net)[0]
+        drop(cv, row, net, x, feed_y)
+        drop(cv, upper, net, column_x, feed_y)
+        track(cv, feed_y, x, column_x)
+        cv.centred(CUT[M1], heads(row, "EN")[0], en_y, 0.15)
+    line(cv, en_y)
+
+    # follower rows
+    for row in (lower_f, upper_f):
+        vd = contacts(row, "VD")
+        tie(cv, row, "VD", heads(row, "VD")[0], vd[0])
+        # C finger's gate onto VDD_PIX, the tap onto VSS
+        c = heads(row, "VDD_PIX")[0]
+        k0 = real(row, row.yc)
+        cv.centred(CUT[M1], c, k0, 0.15)
+        track(cv, k0, c, EDGE["VDD_PIX"][0])
+        via(cv, EDGE["VDD_PIX"][0], k0, M2, M3)
+    y_vd = {lower_f: vd_low, upper_f: vd_high}
+    for row in (lower_f, upper_f):
+        xs = contacts(row, "VD")
+        for x in xs:
+            drop(cv, row, "VD", x, y_vd[row])
+        track(cv, y_vd[row], *xs)
+        t = contacts(row, "VSS")[0]
+        drop(cv, row, "VSS", t, y_vd[row])
+        track(cv, y_vd[row], EDGE["VSS"][0], t)
+        via(cv, EDGE["VSS"][0], y_vd[row], M2, M3)
+    # VD between the rows, on met3 at x 6.5 from column to column; over the upper row it stands
+    # between VS's met3 and VR's gates
+    mid = {row: sum(column(row, "VD", 6.5)) / 2 for row in (lower_f, upper_f)}
+    for row in (lower_f, upper_f):
+        via(cv, 6.5, mid[row], M1, M3)
+    vertical(cv, None, mid[lower_f], follower_high_top, x=6.5)
+    # VDD: both cascode fingers' drains on met3 at x 10.7, the lower one's track to the VDD rail
+    vdd_x = contacts(lower_f, "VDD")[0]
+    for row in (lower_f, upper_f):
+        via(cv, vdd_x, mid[row], M1, M3)
+    vertical(cv, None, mid[lower_f], mid[upper_f], x=vdd_x)
+    drop(cv, lower_f, "VDD", vdd_x, vdd_y)
+    track(cv, vdd_y, EDGE["VDD"][0], vdd_x)
+    via(cv, EDGE["VDD"][0], vdd_y, M2, M3)
+
+    # VR and VS onto the upper row's heads, then down to the lower row's
+    vr_top, vs_top = EDGE["VR"][0], EDGE["VS"][0]
+    assert heads(upper_f, "VR") == [vr_top] and heads(upper_f, "VS") == [vs_top]
+    via(cv, vr_top, high_k0, M1, M3)
+    via(cv, vs_top, high_k0, M1, M2)
+    vs_drop = high_k0 - 0.5                       # VS from met2 down to met3, below the strip
+    vertical(cv, "VR", high_k0 - 0.2, height)
+    # VR on to the lower row in met4, over the upper row's cascode finger, and all the way over a
+    # VSS met3 strip; VS passes under the strip in met2, the one place where VR and VS cross
+    vr_x = heads(upper_f, "VDD_PIX")[0]
+    via(cv, vr_top, high_k1, M3, M4)
+    cv.wire(M4, vr_top, high_k1, vr_x, high_k1, STRAP_W)
+    cv.wire(M4, vr_x, low_k1, vr_x, high_k1, STRAP_W)
+    vr_low = heads(lower_f, "VR")[0]
+    lift(cv, lower_f, "VR", vr_low, low_k1)
+    track(cv, low_k1, vr_low, vr_x)
+    via(cv, vr_x, low_k1, M2, M4)
+    cv.box(METAL[M3], vr_x - 0.2, low_k1 - 0.4, vr_x + 0.2, low_k1 + 0.2)     # via pad, 0.24 um2
+    shield_low = low_k1 + 0.5
+    cv.box(METAL[M3], vs_top - 0.4, high_k1 - 0.3, vr_x + 0.2, high_k1 + 0.3)
+    vertical(cv, None, shield_low, high_k1, x=vr_x)
+    track(cv, outr_y, vr_x, EDGE["VSS_east"][0])
+    for x in (vr_x, EDGE["VSS_east"][0]):
+        via(cv, x, outr_y, M2, M3)
+    cv.box(METAL[M2], vs_top - 0.16, vs_drop - 0.16, vs_top + 0.16, vs_turn + 0.16)
+    via(cv, vs_top, vs_turn, M2, M3)
+    via(cv, vs_top, vs_drop, M2, M3)
+    vertical(cv, "VS", vs_turn - 0.2, height)
+    vertical(cv, None, low_k1 - 0.2, vs_drop + 0.2, x=vs_top)
+    vs_low = heads(lower_f, "VS")[0]
+    lift(cv, lower_f, "VS", vs_low, low_k1)
+    track(cv, low_k1, vs_low, vs_top)
+    via(cv, vs_top, low_k1, M2, M3)
+
+    # OUTR: upper row's source, across to x 7.9 (over the lower row's OUTR source), down, across to
+    # x 5.8 inside the enables' span, and down to the bottom edge
+    outs_x = 5.3                                   # clear of the FLOOR track
+    outr_hi, outs_hi = contacts(upper_f, "OUTR")[0], contacts(upper_f, "OUTS")[0]
+    outr_lo, outs_lo = contacts(lower_f, "OUTR")[0], contacts(lower_f, "OUTS")[0]
+    assert outr_lo == outs_hi and abs(outs_lo - outr_hi) < 0.01
+    drop(cv, upper_f, "OUTR", outr_hi, outr_y)
+    track(cv, outr_y, outr_hi, outr_lo)
+    via(cv, outr_lo, outr_y, M2, M3)
+    via(cv, outr_lo, mid[lower_f], M1, M3)
+    jog_r = enable_top - 2.0
+    vertical(cv, None, jog_r - 0.185, outr_y + 0.185, x=outr_lo)
+    track(cv, jog_r, EDGE["OUTR"][0], outr_lo)
+    for x in (EDGE["OUTR"][0], outr_lo):
+        via(cv, x, jog_r, M2, M3)
+    via(cv, EDGE["OUTR"][0], enable_top - 3.0, M1, M3)
+    vertical(cv, "OUTR", 0.0, jog_r + 0.185)
+    # OUTS likewise, the other way round
+    drop(cv, upper_f, "OUTS", outs_hi, outs_y)
+    track(cv, outs_y, outs_x, outs_hi)
+    via(cv, outs_x, outs_y, M2, M3)
+    cv.centred(CUT[M1], outs_lo, mid[lower_f], 0.15)
+    track(cv, mid[lower_f], outs_lo, outs_x) if False else cv.box(METAL[M2], outs_lo - 0.3, mid[lower_f] - 0.16,
+                                                                   outs_x + 0.3, mid[lower_f] + 0.16)
+    via(cv, outs_x, mid[lower_f], M2, M3)
+    jog_s = enable_top - 0.6
+    vertical(cv, None, jog_s - 0.185, outs_y + 0.185, x=outs_x)
+    track(cv, jog_s, outs_x, EDGE["OUTS"][0])
+    for x in (outs_x, EDGE["OUTS"][0]):
+        via(cv, x, jog_s, M2, M3)
+    via(cv, EDGE["OUTS"][0], enable_top - 1.3, M1, M3)
+    vertical(cv, "OUTS", 0.0, jog_s + 0.185)
+
+    # rails: VSS at the edges, VDD, NB and VDD_PIX used here, NC and FLOOR passing through
+    edge_rails(cv, height)
+    for net in ("VDD", "NB", "NC", "FLOOR", "VDD_PIX"):
+        vertical(cv, net, 0.0, height)
+    for net in ("VSS", "VDD", "NB", "VDD_PIX", "OUTR", "OUTS"):
+        cv.label(M3, net, EDGE[net][0], 0.3)
+    for net in ("VR", "VS"):
+        cv.label(M3, net, EDGE[net][0], height - 0.3)
+    cv.label(M2, "EN", 0.3, en_y)
     return cv
 
 

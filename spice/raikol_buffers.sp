@@ -11,26 +11,29 @@
 * Native, W 20 / L 0.9: drains at 1.30 V (ss_cold) to 1.74 V (ff_hot),
 * 0.6 V or more above the outputs' reset level. An lvt's body effect put them at 0.90 V at
 * ss_cold; a native at L 0.5 sits in triode at ff_hot.
-XMC1 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.975 pd=5.5 ps=10.79
-XMC2 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.25 pd=5.5 ps=5.5
-XMC3 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.25 pd=5.5 ps=5.5
-XMC4 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 ad=1.25 as=1.975 pd=5.5 ps=10.79
+* Drawn as two fingers of W 10, one at the east end of each follower row, sharing VD with the
+* followers' last pair: the 13 um strip has no width for a row of its own.
+XMC1 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.9 ad=2.5 as=3.95 pd=10.5 ps=20.79
+XMC2 VD VDD_PIX VDD VSS sky130_fd_pr__nfet_03v3_nvt W=10 L=0.9 ad=2.5 as=3.95 pd=10.5 ps=20.79
 
 * reset follower
 * native, WL 36 um2: the two followers' threshold mismatch is most of the CDS offset, 3.0 of
 * 3.06 mV sigma at W 20 (ss_cold, 40 runs); W 40 takes it down by sqrt 2
-* Drawn as four fingers of W 10 a side, not eight of W 5: each VS gate contact's jog crosses
-* the VR track, and eight of them doubled VR's coupling to VS (0.94 fF), which a VS step
-* after the reset sample's hold edge carries onto the held VR (0.48 fF as drawn).
-XMR1 VD VR OUTR VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.9 ad=12.9 as=10 pd=62.58 ps=42
+* Drawn as four fingers of W 10 a side in two rows, VR's pairs at the top left and bottom right
+* (common centroid), each row with a shorted dummy at one end and a cascode finger at the other.
+* A VS step after the reset sample's hold edge reaches the held VR through their coupling:
+* VR crosses VS once, shielded, and runs on met4 over VSS to the lower row (0.40 fF as drawn).
+XMR1 VD VR OUTR VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.9 ad=10 as=10 pd=42 ps=42
 * enable on the drain side: the mirror source stays at VSS like its reference
 XMR2 OUTR EN SINKR VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.58 as=1.58 pd=8.79 ps=8.79
 * 10 uA from NB: four units of the sink's mirror, twice its reference
 * The ADC load is switched onto OUTR holding the far extreme: the pull-down slews 1 pF
-XMR3 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
+* Drawn as two rows of units in the order R S S R, with shorted dummies of L 0.5 at the ends:
+* four units of L 2 fill the strip's width.
+XMR3 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5
 XMR4 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5
 XMR5 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5
-XMR6 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=1.185 as=0.75 pd=6.79 ps=3.5
+XMR6 SINKR NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5
 
 * signal follower
 XMS1 VD VS OUTS VSS sky130_fd_pr__nfet_03v3_nvt W=40 L=0.9 ad=10 as=10 pd=42 ps=42

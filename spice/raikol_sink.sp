@@ -9,14 +9,16 @@
 * on NB carries 5 uA at Vds >= 0.15 V, which is what the buffer sinks use.
 
 * column stack, 2 units
-XMcolumn_cascode1 COL NC column_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.58 as=1 pd=8.79 ps=4.5
-XMcolumn_cascode2 COL NC column_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.58 as=1 pd=8.79 ps=4.5
+* Drawn with COL in one diffusion between the two cascodes, each tail shared with a shorted
+* dummy; the mirror units share their tail, a shorted dummy at each end.
+XMcolumn_cascode1 COL NC column_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1 as=1 pd=4.5 ps=4.5
+XMcolumn_cascode2 COL NC column_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1 as=1 pd=4.5 ps=4.5
 XMcolumn1 column_tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5
 XMcolumn2 column_tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.75 as=0.75 pd=3.5 ps=3.5
 
 * wake precharge
 * weak, long: 3 pF from 1.5 V to 0.3 V in ~160 ns at ss_cold
-XMprecharge COL PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1659 as=0.105 pd=1.63 ps=0.92
+XMprecharge COL PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1659 as=0.1659 pd=1.63 ps=1.63
 
 * anti-eclipse clamp
 * While the reset sample tracks, the clamp holds COL at a floor below the lowest normal reset

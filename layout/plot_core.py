@@ -30,7 +30,11 @@ LAYERS = {
 
 def plot(gds, png):
     cell = gdstk.read_gds(gds).top_level()[0]
-    figure, axes = plt.subplots(figsize=(6.4, 5.2), dpi=90)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    aspect = (y1 - y0) / (x1 - x0)
+    # a leaf of the strip is tall and narrow: give it the page's height
+    size = (6.4, 5.2) if aspect < 1.2 else (4.0, min(9.0, 1.4 + 2.6 * aspect))
+    figure, axes = plt.subplots(figsize=size, dpi=90)
     for (layer, datatype), (name, colour, alpha) in LAYERS.items():
         shapes = [p.points for p in cell.get_polygons(layer=layer, datatype=datatype)]
         if shapes:
@@ -38,7 +42,6 @@ def plot(gds, png):
     for label in cell.get_labels(depth=0):
         axes.annotate(label.text, label.origin, fontsize=6, ha="center", va="center",
                       bbox=dict(boxstyle="round,pad=0.15", fc="white", ec="none", alpha=0.8))
-    (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
     axes.set_aspect("equal")

@@ -446,7 +446,7 @@ def sink():
     13 um strip. COL comes down met3 at x 6.5 from the pixel array and leaves at the bottom edge;
     NB, NC, FLOOR and VDD come up from the bias on their met3 tracks, all left of a VSS shield
     track at x 5.6. No NB or NC metal reaches under COL: each pair of their gates is joined by a
-    poly bar at its heads, contacted left of the shield, and a VSS track runs over the bars."""
+    poly bar at its heads, contacted left of COL, and a VSS track runs over the bars."""
     cv = Canvas("raikol_sink")
     # mirror: two units sharing their tail, a shorted dummy at each end; heads at the bottom
     nb_y, mirror_heads = 0.5, 1.2
@@ -561,11 +561,11 @@ def sink():
 
 # --- raikol_buffers ----------------------------------------------------------------------------
 
-def follower_row(first, second, cascode_net="VDD"):
-    """A row of the followers: a shorted dummy, a pair of each follower sharing its source, and a
-    finger of the drain cascode at the east end, its drain on VDD. The dummy's gate is tied to VD."""
-    pairs = {"A": ["VR", "OUTR", "VR"], "B": ["VS", "OUTS", "VS"]}
-    return ["VD", "VD", "VD", *pairs[first], "VD", *pairs[second], "VD", "VDD_PIX", cascode_net]
+def follower_row(first, second):
+    """A row of the followers: a shorted dummy (its gate tied to VD), a pair of each follower
+    sharing its source, and a finger of the drain cascode at the east end, its drain on VDD."""
+    pairs = {"R": ["VR", "OUTR", "VR"], "S": ["VS", "OUTS", "VS"]}
+    return ["VD", "VD", "VD", *pairs[first], "VD", *pairs[second], "VD", "VDD_PIX", "VDD"]
 
 
 def tap(cv, x, y0, y1, rail):
@@ -581,9 +581,9 @@ def tap(cv, x, y0, y1, rail):
 def buffers():
     """The two followers in two rows of W 10 fingers, common-centroid (VR's pairs at the top left and
     bottom right), each row ending in a finger of the drain cascode; the enables; the eight mirror
-    units in two rows ABBA. VR and VS come down met3 from the top edge onto the upper row's gates and
-    on to the lower row's; they cross once, in the upper row's gate channel. OUTR and OUTS leave at
-    the bottom edge. NC and FLOOR pass through on met3, unused."""
+    units in two rows R S S R. VR and VS come down met3 from the top edge onto the upper row's gates;
+    VR goes on to the lower row in met4 over VSS, VS in met3, and they cross once, shielded. OUTR
+    and OUTS leave at the bottom edge. NC and FLOOR pass through on met3, unused."""
     cv = Canvas("raikol_buffers")
     finger = FOLLOWER_W / FOLLOWER_FINGERS
     dummy_l = 0.5         # the mirror rows' end dummies: four units of L 2 and two dummies fill the strip
@@ -614,7 +614,7 @@ def buffers():
     vdd_y = en_y + TRACK_PITCH
     vd_low = vdd_y + TRACK_PITCH
     follower_low_top = vd_low + 0.55 + finger
-    lower_f = Row(cv, 1.155, [("ptap", finger, 0, "VSS"), ("nvt", finger, FOLLOWER_L, follower_row("B", "A"))],
+    lower_f = Row(cv, 1.155, [("ptap", finger, 0, "VSS"), ("nvt", finger, FOLLOWER_L, follower_row("S", "R"))],
                   top=follower_low_top, tracks=False, joined={"VR": "last", "VS": "last"})
     low_k0 = follower_low_top + HEAD
     low_k1 = low_k0 + TRACK_PITCH
@@ -622,14 +622,14 @@ def buffers():
     outs_y = outr_y + TRACK_PITCH
     vd_high = outs_y + TRACK_PITCH
     follower_high_top = vd_high + 0.55 + finger
-    upper_f = Row(cv, 1.155, [("ptap", finger, 0, "VSS"), ("nvt", finger, FOLLOWER_L, follower_row("A", "B"))],
+    upper_f = Row(cv, 1.155, [("ptap", finger, 0, "VSS"), ("nvt", finger, FOLLOWER_L, follower_row("R", "S"))],
                   top=follower_high_top, tracks=False, joined={"VR": "last", "VS": "first"})
     high_k0 = follower_high_top + HEAD
     high_k1 = high_k0 + TRACK_PITCH
     vs_turn = high_k1 + 0.8                       # VS from met3 to met2, above VR's crossing
     height = snap(vs_turn + 0.5)
 
-    # mirror rows: ties of the dummies, NB onto its track, the shared channel
+    # mirror rows: ties of the dummies, NB up to its met3 track, the shared channel
     for row in (lower, upper):
         sinkr = contacts(row, "SINKR")
         for x, outer in zip(heads(row, "SINKR"), (sinkr[0], sinkr[-1])):
@@ -746,8 +746,7 @@ def buffers():
     track(cv, outs_y, outs_x, outs_hi)
     via(cv, outs_x, outs_y, M2, M3)
     cv.centred(CUT[M1], outs_lo, mid[lower_f], 0.15)
-    track(cv, mid[lower_f], outs_lo, outs_x) if False else cv.box(METAL[M2], outs_lo - 0.3, mid[lower_f] - 0.16,
-                                                                   outs_x + 0.3, mid[lower_f] + 0.16)
+    track(cv, mid[lower_f], outs_lo, outs_x)
     via(cv, outs_x, mid[lower_f], M2, M3)
     jog_s = enable_top - 0.6
     vertical(cv, None, jog_s - 0.185, outs_y + 0.185, x=outs_x)

@@ -31,8 +31,9 @@ LAYERS = {
 def plot(gds, png):
     cell = gdstk.read_gds(gds).top_level()[0]
     (x0, y0), (x1, y1) = cell.bounding_box()
-    # a strip at the column pitch is several times taller than wide: a tall page for it
-    size = (4.8, 10.0) if y1 - y0 > 2.5 * (x1 - x0) else (6.4, 5.2)
+    aspect = (y1 - y0) / (x1 - x0)
+    # a leaf of the strip is tall and narrow: give it the page's height
+    size = (6.4, 5.2) if aspect < 1.2 else (4.0, min(9.0, 1.4 + 2.6 * aspect))
     figure, axes = plt.subplots(figsize=size, dpi=90)
     for (layer, datatype), (name, colour, alpha) in LAYERS.items():
         shapes = [p.points for p in cell.get_polygons(layer=layer, datatype=datatype)]

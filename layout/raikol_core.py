@@ -876,7 +876,11 @@ def hold_array(cv, bottom):
                     shield(cv, shield_x, min(run), max(run) + MIM_L)
                 run = []
                 if y0 is not None:
-                    cv.wire(M4, strap_x, y0 + MIM_L / 2, arm_end, y0 + MIM_L / 2, 0.5)
+                    # the arm stops at the strap's outer edge, so that it keeps met4's spacing
+                    # to the abutted strip's strap
+                    inner = arm_end + (0.25 if arm_end > strap_x else -0.25)
+                    outer = strap_x + (STRAP_W4 / 2 if arm_end < strap_x else -STRAP_W4 / 2)
+                    cv.box(METAL[M4], outer, y0 + MIM_L / 2 - 0.25, inner, y0 + MIM_L / 2 + 0.25)
             else:
                 run.append(y0)
     return units

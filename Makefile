@@ -7,8 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := crossings/raikol_crossings.toml
 SIGNOFF_JOBS ?= 2
 CORE := raikol_bias raikol_sink raikol_sh raikol_buffers
-CORE_GDS := $(CORE:%=build/gds/%.gds)
-CORE_PNG := $(CORE:%=doc/layout_%.png)
+CORE_GDS := $(CORE:%=build/gds/%.gds) build/gds/raikol_group.gds
+CORE_PNG := $(CORE:%=doc/layout_%.png) doc/layout_strip.png doc/layout_raikol_group.png
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv rtl sequencer layout layout-plots datasheet test pytest signoff readout readout-mismatch blacksun-mismatch estimate gmid cases crossings flow offset-split powerdown-split clean
@@ -23,7 +23,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# drawn core: raikol_sink, raikol_sh, raikol_buffers
+# drawn core: raikol_bias, raikol_sink, raikol_sh, raikol_buffers and the group of eight
 layout: $(CORE_GDS)
 
 $(CORE_GDS) &: layout/raikol_core.py $(VENV)/installed

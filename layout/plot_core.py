@@ -1,4 +1,4 @@
-# Generator of doc/layout_raikol_*.png: plots of the drawn core from build/gds (layout/plot_core.py)
+# Generator of doc/layout_*.png: plots of the drawn core, a strip and the group from build/gds (layout/plot_core.py)
 
 import sys
 from pathlib import Path
@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-CELLS = ["raikol_sink", "raikol_sh", "raikol_buffers"]
+CELLS = ["raikol_bias", "raikol_sink", "raikol_sh", "raikol_buffers"]
 # layer: name, colour, opacity, from the bottom up
 LAYERS = {
     (64, 20): ("nwell", "#c8c8a0", 0.35),
@@ -28,8 +28,10 @@ LAYERS = {
 }
 
 
-def plot(gds, png):
-    cell = gdstk.read_gds(gds).top_level()[0]
+def plot(gds, png, cell_name=None):
+    """Plots the file's top cell, or a cell inside it with its leaves' labels."""
+    library = gdstk.read_gds(gds)
+    cell = next(one for one in library.cells if one.name == cell_name) if cell_name else library.top_level()[0]
     (x0, y0), (x1, y1) = cell.bounding_box()
     aspect = (y1 - y0) / (x1 - x0)
     # a leaf of the strip is tall and narrow: give it the page's height
@@ -39,7 +41,7 @@ def plot(gds, png):
         shapes = [p.points for p in cell.get_polygons(layer=layer, datatype=datatype)]
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
-    for label in cell.get_labels(depth=0):
+    for label in cell.get_labels(depth=None if cell_name else 0):
         axes.annotate(label.text, label.origin, fontsize=6, ha="center", va="center",
                       bbox=dict(boxstyle="round,pad=0.15", fc="white", ec="none", alpha=0.8))
     axes.set_xlim(x0 - 1, x1 + 1)
@@ -57,6 +59,8 @@ def plot(gds, png):
 def main(source="build/gds", target="doc"):
     for name in CELLS:
         plot(Path(source) / f"{name}.gds", Path(target) / f"layout_{name}.png")
+    plot(Path(source) / "raikol_group.gds", Path(target) / "layout_strip.png", "raikol_strip")
+    plot(Path(source) / "raikol_group.gds", Path(target) / "layout_raikol_group.png")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Raikol core layout: raikol_sink, raikol_sh and raikol_buffers, drawn with gdstk."""
+"""Raikol core layout: raikol_sink, raikol_sh, raikol_buffers, raikol_bias and the group of eight, drawn with gdstk."""
 
 import math
 import sys
@@ -1200,13 +1200,145 @@ def bias():
     return cv
 
 
+# --- raikol_group ------------------------------------------------------------------------------
+
+STRIP_W, GROUP_STRIPS = 13.0, 8
+GROUP_W = STRIP_W * GROUP_STRIPS
+# met3 tracks at a strip's bottom edge: net, x centre, width (unmirrored strip)
+STRIP_BOTTOM = [("VSS", 0.3, 0.6), ("VDD", 1.4, 0.8), ("NB", 2.6, 0.4), ("NC", 3.6, 0.4), ("FLOOR", 4.6, 0.4),
+                ("OUTR", 5.8, 0.4), ("OUTS", 7.2, 0.4), ("VDD_PIX", 11.6, 0.8), ("VSS", 12.7, 0.6)]
+COL_X = 6.5
+# the band's buses from the top: net, width; BIAS_EN runs the group's whole width as a control line
+BUSES = [("VDD_PIX", 0.8), ("VDD", 0.8), ("VSS", 1.2), ("NB", 0.4), ("NC", 0.4), ("FLOOR", 0.4), ("BIAS_EN", 0.5)]
+FULL_WIDTH = {"VDD_PIX", "VDD", "VSS", "BIAS_EN"}
+LINES = ("PRE", "SHR", "SHS", "EN")
+
+
+def mirrored(k):
+    """Odd strips are mirrored about their centre line, so neighbours' like hold nodes face each other."""
+    return k % 2 == 1
+
+
+def strip(sink_cell, sh_cell, buffers_cell):
+    """One channel: the three leaves abutted, buffers at the bottom, each leaf 13 um wide."""
+    cell, y = gdstk.Cell("raikol_strip"), 0.0
+    heights = []
+    for leaf in (buffers_cell, sh_cell, sink_cell):
+        (x0, y0), (x1, y1) = leaf.bounding_box()
+        assert abs(x1 - x0 - STRIP_W) < 1e-6, f"{leaf.name} is {x1 - x0:.3f} um wide"
+        cell.add(gdstk.Reference(leaf, (-x0, y - y0)))
+        heights.append(y1 - y0)
+        y += y1 - y0
+    return cell, heights
+
+
+def strip_lines(strip_cell):
+    """The leaves' labels on the horizontal lines, in the strip's coordinates: (net, metal) to a
+    list of places, one a leaf."""
+    found = {}
+    for reference in strip_cell.references:
+        for label in reference.cell.get_labels(depth=0):
+            if label.text in LINES:
+                x, y = label.origin
+                found.setdefault((label.text, METAL.index((label.layer, 20))), []).append(
+                    (x + reference.origin[0], y + reference.origin[1]))
+    return found
+
+
+def side_lane(strip_cell, y0, y1, width=0.3):
+    """The x nearest the strip's west edge where a met1 wire from y0 to y1 clears every met1 shape."""
+    boxes = [polygon.bounding_box() for polygon in strip_cell.get_polygons(layer=METAL[M1][0], datatype=METAL[M1][1])]
+    margin = width / 2 + 0.14
+    for step in range(60):
+        x = 0.1 + width / 2 + 0.05 * step
+        if all(x1 <= x - margin or x0 >= x + margin or b1 <= y0 - 0.5 or b0 >= y1 + 0.5
+               for (x0, b0), (x1, b1) in boxes):
+            return snap(x)
+    raise ValueError("no free met1 lane at the strip's west edge")
+
+
+def group(sink_cell, sh_cell, buffers_cell, bias_cell):
+    """raikol_group: eight strips side by side, odd ones mirrored, over a band of buses that
+    joins their tracks to the bias below. OUTR and OUTS run down on met4 across the band and
+    the bias to the bottom edge; COL arrives at each strip's top edge."""
+    top = Canvas("raikol_group")
+    strip_cell, heights = strip(sink_cell, sh_cell, buffers_cell)
+    lines = strip_lines(strip_cell)
+    (_, _), (bias_w, bias_h) = bias_cell.bounding_box()
+    assert BIAS_X + bias_w <= GROUP_W
+    top.cell.add(gdstk.Reference(bias_cell, (BIAS_X, 0.0)))
+
+    # bus band: OUTR and OUTS step up to met4 under the strips, then the buses, then the bias's ports
+    buses, y = {}, bias_h + 0.6
+    for net, width in reversed(BUSES):
+        buses[net] = (snap(y + width / 2), width)
+        y += width + 0.4
+    base = snap(y + 0.6)
+    for net, (y, width) in buses.items():
+        x0, x1 = (0.0, GROUP_W) if net in FULL_WIDTH else (0.5, GROUP_W - 0.5)
+        top.box(METAL[M2], x0, y - width / 2, x1, y + width / 2)
+    for k in range(GROUP_STRIPS):
+        x0 = STRIP_W * k
+        if mirrored(k):
+            top.cell.add(gdstk.Reference(strip_cell, (x0 + STRIP_W, base), rotation=math.pi, x_reflection=True))
+        else:
+            top.cell.add(gdstk.Reference(strip_cell, (x0, base)))
+        for net, x, width in STRIP_BOTTOM:
+            x = x0 + (STRIP_W - x if mirrored(k) else x)
+            if net in buses:
+                y = buses[net][0]
+                top.box(METAL[M3], x - width / 2, y - 0.25, x + width / 2, base)
+                for dx in ([0.0] if width < 0.8 else [-0.2, 0.2]):
+                    top.stack(x + dx, y, M2, M3)
+            else:
+                top.box(METAL[M3], x - width / 2, base - 0.55, x + width / 2, base)
+                top.stack(x, base - 0.45, M3, M4)
+                top.box(METAL[M4], x - width / 2, 0.0, x + width / 2, base - 0.45)
+                top.label(M4, f"{net}{k + 1}", x, 0.2)
+        top.box(METAL[M3], x0 + COL_X - 0.2, base + sum(heights) - 0.6, x0 + COL_X + 0.2, base + sum(heights))
+        top.label(M3, f"COL{k + 1}", x0 + COL_X, base + sum(heights) - 0.2)
+
+    # the bias's ports up to their buses; IREF down to the bottom edge on met4
+    for net, x in BIAS_PORTS.items():
+        if net == "IREF":
+            top.box(METAL[M3], x - 0.2, bias_h - 0.2, x + 0.2, bias_h + 0.5)
+            top.stack(x, bias_h + 0.3, M3, M4)
+            top.box(METAL[M4], x - 0.2, 0.0, x + 0.2, bias_h + 0.3)
+            top.label(M4, net, x, 0.2)
+            continue
+        y = buses[net][0]
+        top.box(METAL[M3], x - 0.2, bias_h - 0.2, x + 0.2, y)
+        top.stack(x, y, M2, M3)
+    for net in ("VDD", "VDD_PIX", "VSS", "BIAS_EN"):
+        top.label(M2, net, 0.4, buses[net][0])
+
+    # the row and sample lines, labelled where strip 0's leaves label them
+    for (net, level), places in lines.items():
+        x, y = places[0]
+        top.centred(METAL[level], x, base + y, 0.3)
+        top.label(level, net, x, base + y)
+
+    # the sink's SHR line joined to the sample-and-hold's on met1 at the group's west side
+    (_, low), (_, high) = sorted(lines["SHR", M2], key=lambda place: place[1])
+    x = side_lane(strip_cell, low, high)
+    top.wire(M1, x, base + low, x, base + high, 0.3)
+    for y in (low, high):
+        top.stack(x, base + y, M1, M2)
+    return top
+
+
 def main(folder="build/gds"):
     out = Path(folder)
     out.mkdir(parents=True, exist_ok=True)
-    for canvas in (sink(), sample_hold(), buffers(), bias()):
+    leaves = sink(), sample_hold(), buffers(), bias()
+    for canvas in leaves:
         library = gdstk.Library(unit=1e-6, precision=5e-9)
         library.add(canvas.cell)
         library.write_gds(out / f"{canvas.cell.name}.gds")
+    top = group(*(canvas.cell for canvas in leaves))
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(top.cell, *top.cell.dependencies(True))
+    library.write_gds(out / f"{top.cell.name}.gds")
 
 
 if __name__ == "__main__":

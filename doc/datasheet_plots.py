@@ -47,7 +47,7 @@ MODEL_HEADER = ["fd_mv", "cds_mv", "inl_mv"]
 MODEL_LEVELS = 64
 WAKE_CORNER = "tt"
 WAKE_COLUMNS = ["wake", "bias_en", "pre", "rst_n", "tx", "sel", "shr", "shs", "ready", "outr", "outs"]
-CORE = ["raikol_sink", "raikol_sh", "raikol_buffers"]
+CORE = ["raikol_bias", "raikol_sink", "raikol_sh", "raikol_buffers"]
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#17becf", "ss_hot": "#d62728", "ff_hot": "#2ca02c"}
 TABLE_BEGIN = "<!-- key parameters: begin -->"
 TABLE_END = "<!-- key parameters: end -->"
@@ -177,12 +177,10 @@ def bench_source(run_dir, bench, core):
         raise DatasheetError(f"{Path(run_dir) / 'spec' / bench}: no run of bench {bench}")
     with open(folders[0], encoding="ascii", errors="replace") as handle:
         cells = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.MULTILINE | re.IGNORECASE))
+    # a bench may hold some of the drawn leaves (the column-spread bench: the bias and the
+    # sinks); every drawn leaf in a run has the same source
     held = [cell for cell in CORE if cell in cells]
-    if not held:
-        return "schematic"
-    if len(held) != len(CORE):
-        raise DatasheetError(f"{folders[0]}: bench {bench} holds part of the core")
-    return core
+    return core if held else "schematic"
 
 
 def settling_at_worst(run_dir, rows, corners):

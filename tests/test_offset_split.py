@@ -49,7 +49,8 @@ def test_one_group_keeps_its_mismatch():
     netlist = offset_split.dark_frame_netlist(library)
     devices = offset_split.kit_devices(netlist)
     counts = {group: sum(1 for device in devices if device[3] == group) for group in GROUPS}
-    assert counts["output followers"] == 2 and counts["drain cascode"] == 4
+    # the drain cascode is two fingers of W 10, one at the end of each follower row
+    assert counts["output followers"] == 2 and counts["drain cascode"] == 2
     assert counts["hold capacitors"] == 8 and counts["sample switches (natives)"] == 4
     text = offset_split.deck(netlist, devices, Path(PDK), 7, {"output followers"})
     lines = text.splitlines()

@@ -613,6 +613,13 @@ KEY_ROWS = [
     ("review_clamp_reset", "anti-eclipse clamp's share of a normal reset sample", 3, None),
     ("noise", "output noise, an estimate from .noise", 0, "uV rms"),
     ("budget_column_tau", "column time constant at the sink, 5 uA", 1, None),
+    ("review_array_settle", "group of eight: whole lit row, worst column's settling", 3, None),
+    ("review_array_wake", "group of eight: wake-up to a first row settled in every column", 3,
+     None),
+    ("review_array_power", "group of eight: active power a column, bias shared", 1, None),
+    ("review_array_powerdown", "group of eight: power-down current a column", 2, None),
+    ("review_column_spread", "group of eight: column current sigma against the group, "
+     "{count}-run mismatch set at {corner}", 2, None),
     ("review_reset_release", "RST_N release edge, 10 to 90 %", 1, None),
     ("model_agreement", "model's falling-step settling against the extracted transistors", 1, None,
      "model against extracted core"),
@@ -681,7 +688,8 @@ def key_table(run_dir, rows, corners, model, run, source):
 
         wheres = [record["where"] for record in found]
         samples = [re.fullmatch(r"(\S+) sample (\d+)", where) for where in wheres]
-        sigma = re.fullmatch(r"(\S+), sigma of (\d+) samples", wheres[0])
+        sigmas = [re.fullmatch(r"(\S+), sigma of (\d+) samples", where) for where in wheres]
+        sigma = sigmas[0]
         if all(samples):
             # every run of a mismatch set: its spread
             values = [record["value"] for record in found]
@@ -693,6 +701,19 @@ def key_table(run_dir, rows, corners, model, run, source):
             text = parameter.format(count=sigma.group(2), corner=sigma.group(1))
             lines.append(table_row([text, "", fmt(found[0]["value"]), "", unit, limit]
                                    + blank + [row_source]))
+            continue
+        if all(sigmas):
+            # a mismatch set's sigma at each of several corners
+            per_corner = {match.group(1): record["value"] for match, record in zip(sigmas, found)}
+            if not set(per_corner) <= set(corners):
+                raise DatasheetError(f"values.csv: row '{name}' at unknown places {wheres}")
+            values = list(per_corner.values())
+            text = parameter.format(count=sigma.group(2), corner="each corner")
+            lines.append(table_row([text, fmt(min(values)),
+                                    fmt(per_corner["tt"]) if "tt" in per_corner else "",
+                                    fmt(max(values)), unit, limit]
+                                   + [fmt(per_corner[c]) if c in per_corner else "" for c in corners]
+                                   + [row_source]))
             continue
         # one value a corner, or several where the row sweeps a parameter (at = {...}): the
         # one nearest its limit

@@ -4,19 +4,22 @@ Design review
 The plan was reviewed before design work began (R1 to R6), again against the first whole
 channel (R7 to R12), and a second reading of the plan added three cases (P1 to P3). A second
 review with probe runs added R13 to R16 and R19 to R21, the review of the array plan R22
-to R26, and a third review of the repaired channel R27 to R32; the rows below take those that
-repair the single channel (R17, R18, R23 and R26 come with the array). Each row
+to R26, and a third review of the repaired channel R27 to R32; R17, R18, R23 and R26 came with
+the group of eight at the 13 um pitch. Each row
 gives the failing case, its severity, the fix or the reason for none, and the bench or test
 that covers it with its result at the four sign-off corners (tt, ss_cold, ss_hot, ff_hot).
 Results come from ``signoff run signoff/raikol.toml`` unless another command is named: for R1
 to R12 and P1 to P3 the run of commit b66af40, before the second review's repairs (CI reruns
 their rows on every landing; the README's key-parameter table has their current figures),
-for R13 to R25 the run of 3dcefb8, and for R27 onwards the run of 075b372 in ``.ci/run`` on a
-clean clone. They are on
-schematics with estimated wire loads for the pixel, column and drivers and on the extracted
-layout for the sink, sample-and-hold and buffers. Four figures separated by slashes are tt /
-ss_cold / ss_hot / ff_hot. Rows named in the bench column are rows of ``signoff/raikol.toml``
-or of the block configurations, and they gate CI.
+for R13 to R25 the run of 3dcefb8, for R27 onwards the run of 075b372 in ``.ci/run`` on a
+clean clone, and for R17, R18, R23 and R26 the signoff runs of ``.ci/run`` on a clean clone at
+aad9ff6 (the crosstalk row's three figures are tt / ss_cold / ff_hot, the corners of
+``signoff/raikol_group.toml``). They are on schematics with estimated wire loads for the pixel,
+column and drivers and on the extracted layout for the drawn leaves (the sink, sample-and-hold
+and buffers; the bias too from aad9ff6), or on the group extracted as one layout where the row
+says so. Four figures separated by slashes are tt / ss_cold / ss_hot / ff_hot. Rows named in
+the bench column are rows of ``signoff/raikol.toml`` or of the block and group configurations,
+and they gate CI.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +201,37 @@ or of the block configurations, and they gate CI.
        output followers; the pull-up's own gate circuit (R15)
      - ``supply_step`` (row review_vdd_step, VDD_PIX's rejection printed)
      - VDD step 0.029 / 0.029 / 0.031 / 0.031 mV (at most 0.1); VDD_PIX rejection -0.070 / -0.059 / -0.068 / -0.083 V/V (dark frame, the worse), its ripple budget in ``doc/datasheet.md``; the same VDD step after both holds 0.009 / 0.007 / 0.005 / 0.009 mV
+   * - R17. The core fits no column pitch, and the wires between its blocks are ideal
+     - raikol_sink 27.4 x 35.7 um, raikol_sh 56.8 x 51.0 um, raikol_buffers 33.8 x 25.7 um
+       against the 13 um that a column has; COL, VR, VS and NB between the blocks were bare
+       nodes in the channel netlist
+     - high
+     - the bias moved to ``raikol_bias``, one a group; each per-column leaf drawn exactly 13.0 um
+       wide with its tracks on its top and bottom edges, so a strip abuts with no wire between
+       its leaves; the group of eight (``raikol_group``) drawn, checked and extracted as one
+       layout; array benches on a group
+     - ``signoff/raikol_group.toml`` (DRC in KLayout and Magic, LVS, extraction; rows
+       review_crosstalk, review_group_width, review_group_height); the leaves' configurations
+       (rows review_pitch_width, review_pitch_height); ``array`` (row review_array_settle),
+       ``array_wake`` (rows review_array_wake, review_array_power, review_array_powerdown) in
+       ``signoff/raikol.toml``; ``signoff/raikol_bias.toml`` (row bias_wake)
+     - sink 13.0 x 18.71, sh 13.0 x 114.82, buffers 13.0 x 43.15 um (strip 176.7 um), bias
+       89.1 x 28.5 um, group 104.0 x 213.69 um; DRC and LVS clean; crosstalk 0.0098 / 0.0079
+       / 0.024 mV at tt / ss_cold / ff_hot; whole lit row settles in 0.711 / 0.734 / 0.795 /
+       0.700 us; group wake-up 2.485 / 2.485 / 2.488 / 2.484 us; 52.3 uW a column at tt; 4.62
+       nA a column at ff_hot; NB and NC settled 532 / 536 / 577 / 532 ns after BIAS_EN
+   * - R18. Dummies stand apart, and COL crosses the bias lines
+     - end dummies as separate islands 0.4 um away; extracted raikol_sink: COL coupled 2.53 fF to
+       the reference tail, 1.94 fF to NC, 0.58 fF to NB
+     - medium
+     - dummies drawn as end fingers of the diffusion they protect, every terminal on one net
+       (the bias's nine dummies gated from VSS listed as devices); the reference stack in the
+       bias, away from COL; COL at the strip's centre beside a VSS shield and over a VSS met2
+       plate
+     - ``signoff/raikol_group.toml`` (row review_crosstalk); ``signoff extract
+       signoff/raikol_group.toml raikol_group`` for the couplings
+     - column 5 couples 0.04 fF to NB, 0.40 fF to NC (0.36 fF of it COL's contacts beside the
+       cascode gates, inside the device) and 0.33 fF to FLOOR; crosstalk as in R17
    * - R19. The circuit fault meant to move the model is caught on a transistor figure
      - the mirror-unit fault halves I_B, but only the column bench's tau names it
      - medium
@@ -231,6 +265,17 @@ or of the block configurations, and they gate CI.
        review_unpowered_vdd, review_unpowered_vdd_pix); ``power_order`` (row
        review_power_up_order)
      - VDD step as R16; power-down with VDD at 0 V, VDD_PIX draws 0.28 / 0.16 / 4.4 / 9.3 nA, with VDD_PIX at 0 V VDD draws 0.18 / 0.08 / 4.5 / 22.4 nA (at most 100); the largest forward bias between the domains in either power-up order 0.028 / 0.023 / 0.025 / 0.042 V (at most 0.3); ramped down, nodes in one domain discharge through their own well's junction up to 0.58 V (no row)
+   * - R23. Hold-node straps face the neighbour's other hold node
+     - identical strips would put column k's VS strap beside column k+1's held VR for about 100
+       um: 5-9 fF, 1.4-2.5 mV at the neighbour's output for a 0.34 V fall of VS
+     - high
+     - VR strapped along one side of the strip and VS along the other, each behind a VSS met4
+       shield where it passes the other node's units; every second strip mirrored, so across a
+       boundary like nodes face each other; VSS along both sides of every strip
+     - ``signoff/raikol_group.toml`` (row review_crosstalk, at most 0.5 mV); its planted fault
+       layout_unmirrored_strip (column 6's strip left unmirrored, a deliberate test bug)
+     - across boundaries 10.9 fF VS to VS, 10.2 fF VR to VR, nothing VR to VS; crosstalk 0.0098
+       / 0.0079 / 0.024 mV; with the fault 10.35 fF VR6 to VS5 and 3.26 / 2.88 / 3.69 mV, caught
    * - R24. SEL and RST_N are pixel row lines, far slower than the sample lines
      - SEL ~0.33 us from one end of a 12.5 mm met1 row, ~80 ns from both
      - high
@@ -250,6 +295,17 @@ or of the block configurations, and they gate CI.
      - ``blacksun`` (row review_clamp_reset, the clamp's share of a normal reset sample at most
        0.5 mV; its current printed as clamp_na); ``readout`` offset with the 40-run set
      - floor 236 / 202 / 266 / 270 mV below the normal reset level (about 0.17 V cold and 0.25 V hot asked); the clamp's share of a normal reset sample -0.028 / -0.037 / -0.13 / -0.010 mV; CDS offset sigma 3.06 mV over the 40-run set at ss_cold
+   * - R26. A "within 2 %" row on eight schematic columns tests nothing
+     - without mismatch eight identical columns agree exactly; with it, two W 3 / L 2 units
+       against the shared reference give about 1.45 % a column
+     - medium
+     - the spread is a sigma over a fixed-seed mismatch set, from a DC bench of the bias and
+       eight sinks: column 4's current against the mean of the other seven, scaled by sqrt(7/8)
+       to one column's sigma, so the shared reference's own error, common to all eight, stays
+       out
+     - ``column_spread`` (row review_column_spread, 40 runs at each corner, at most 2 %)
+     - 1.18 / 1.30 / 1.05 / 1.05 %; without mismatch the columns agree to 1e-9 %. Not done: the
+       extracted group's systematic spread from its VSS and NB wiring, which no bench reads yet
    * - R27. With VDD off and the sequencer awake, VDD_PIX back-drives the VDD rail
      - VDD at 0 V, a row on VDD_PIX: each T-switch pull-up's p+ drain, in VDD's n-well, sits
        0.8 V forward of it once the open natives carry the selected column to MIDR: 9.0 uA a

@@ -1,12 +1,62 @@
-# Raikol column readout channel
+# Raikol column readout
 
-Raikol is a hard-macro column readout channel for a low-power CMOS image sensor on SKY130
-(sky130A). It carries a 4T pixel's floating-diffusion signal down a long column line to a
-cascoded current sink, stores the reset and signal levels in a sample-and-hold, and drives them
-through two native source followers as a correlated-double-sampled (CDS) differential output
-into a 1 pF ADC sampling load. A SystemVerilog sequencer wakes the channel from power-down and
-runs the readout. The main figure is large-signal settling: a 400 mV column step settles to
-1 mV at the buffer output within 1.5 us, over corners and mismatch, from a 1.62 V supply.
+Raikol is a hard-macro column readout for a low-power CMOS image sensor on SKY130 (sky130A).
+Its unit is a group of eight column channels at a 13 um pitch around one shared bias,
+`raikol_group`, 104.0 x 213.7 um: a 6.5 um pixel array read from both ends gives each readout
+side 13 um a column, and 960 columns a side are 120 groups. Each channel carries a 4T pixel's
+floating-diffusion signal down a long column line to a cascoded current sink, stores the reset
+and signal levels in a sample-and-hold, and drives them through two native source followers as
+a correlated-double-sampled (CDS) differential output into a 1 pF ADC sampling load. A
+SystemVerilog sequencer wakes the group from power-down and runs the readout. The main figure is
+large-signal settling: a 400 mV column step settles to 1 mV at the buffer output within 1.5 us,
+over corners and mismatch, from a 1.62 V supply, and so does a whole row of eight columns
+falling together.
+
+## The group of eight
+
+```
+          COL1   COL2   COL3   COL4   COL5   COL6   COL7   COL8    from the pixel array
+           |      |      |      |      |      |      |      |
+        +--v---+--v---+--v---+--v---+--v---+--v---+--v---+--v---+
+ PRE ---| sink | sink | sink | sink | sink | sink | sink | sink |  18.7 um
+ SHR ---|------+------+------+------+------+------+------+------|
+ SHS ---| sh   |   sh | sh   |   sh | sh   |   sh | sh   |   sh | 114.8 um: 8 x 0.25 pF,
+        | R  S | S  R | R  S | S  R | R  S | S  R | R  S | S  R |  R S S R S R R S
+        |------+------+------+------+------+------+------+------|
+ EN ----| buf  |  buf | buf  |  buf | buf  |  buf | buf  |  buf |  43.2 um
+        +------+------+------+------+------+------+------+------+
+         bus band: VDD VDD_PIX VSS BIAS_EN NB NC FLOOR              8.5 um
+          +-----------------------------------------------+
+ IREF --->| raikol_bias: reference switch and stack,      |         28.5 um
+ BIAS_EN->| cascode bias, power-down clamps, floor replica|
+          +-----------------------------------------------+
+         OUTR1 OUTS1 ... OUTR8 OUTS8 on met4 across the bias, to the ADC
+        |<-------------------- 8 x 13 um = 104 um ------------->|
+```
+
+Every per-column leaf is exactly 13.0 um wide with its tracks on its top and bottom edges, so a
+channel's three leaves abut in a strip, 13.0 x 176.7 um, with no wire between them; every second
+strip is mirrored (R S above: the hold node strapped along each side of the strip), so that
+neighbouring strips' VS straps face each other and their VR straps face each other, and VSS
+runs along both sides of every strip. One
+`raikol_bias` serves the eight strips through NB, NC and FLOOR, and each group takes its own
+5 uA IREF. The figures, from `.ci/run` on a clean clone at commit aad9ff6 (extracted leaves,
+schematic pixels, columns and drivers; the crosstalk on the group extracted as one layout),
+worst of tt, ss_cold, ss_hot and ff_hot unless a corner is named:
+
+| parameter | one channel | group of eight | unit | limit |
+|---|---|---|---|---|
+| settling to 1 mV, 400 mV column step (the group: all eight columns at once, worst column) | 0.790 | 0.795 | us | at most 1.5 |
+| wake-up from power-down to the first settled row (the group: every column settled) | 2.487 | 2.488 | us | at most 3 |
+| active power a column at tt (the group: bias and reference shared by eight) | 74.9 | 52.3 | uW | at most 100 |
+| power-down current a column at ff_hot | 9.10 | 4.62 | nA | at most 100 |
+| CDS offset sigma, 40-run mismatch set at ss_cold | 1.40 | | mV | at most 4 |
+| column current sigma against the group, 40-run sets at each corner | | 1.30 | % | at most 2 |
+| crosstalk from a lit column to a dark neighbour's CDS, per 400 mV (tt, ss_cold, ff_hot) | | 0.024 | mV | at most 0.5 |
+| size | 13.0 x 176.7 (strip) | 104.0 x 213.7 | um | 13 um pitch |
+
+"The group at the pitch" below tells how the group is drawn and checked, and how it scales to
+960 columns a side; "Key parameters" gives every row.
 
 ## Why
 
@@ -22,9 +72,9 @@ falling edge. The rising edge is driven by the pixel follower and is budgeted se
  bench: photodiode charge     IREF (bench pfet mirror)          clock, wake
              |                      |                               |
       +------v-------+       +------v--------+            +---------v---------+
-      | raikol_pixel |       | raikol_sink   |<-----------| raikol_sequencer  |
-      | RST pfet, TX |       | reference,    |  BIAS_EN   | (Icarus, d_cosim) |
-      | SF, RS (lvt) |       | cascode, PRE  |  PRE       | kit hd buffers on |
+      | raikol_pixel |       | raikol_bias   |<-----------| raikol_sequencer  |
+      | RST pfet, TX |       | raikol_sink:  |  BIAS_EN   | (Icarus, d_cosim) |
+      | SF, RS (lvt) |       | stack, PRE    |  PRE       | kit hd buffers on |
       +------+-------+       +---+-------+---+            | VDD; level shifter|
              | PIX               | COL   | NB             | and raikol_rowdrv |
       +------v---------------+   |       |                +--+--+--+--+--+--+-+
@@ -39,11 +89,96 @@ falling edge. The rising edge is driven by the pixel follower and is budgeted se
 ```
 
 Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size
-beside its device. `spice/raikol_channel.sp` joins the five leaves. The sizing starts from the
-gm/ID table in `doc/gmid.md` (generated by `raikol/gmid.py`) and from the settling estimator.
-The core (raikol_sink, raikol_sh, raikol_buffers) is drawn by one gdstk script,
-`layout/raikol_core.py`, and every bench simulates its extracted netlist. The pixel and the
-column stay schematics with estimated wire loads, because they belong to the pixel array.
+beside its device. `spice/raikol_channel.sp` joins the six leaves of one channel, with a bias
+of its own; `spice/raikol_group.sp` joins one bias and eight channels' sink, sample-and-hold
+and buffers. The sizing starts from the gm/ID table in `doc/gmid.md` (generated by
+`raikol/gmid.py`) and from the settling estimator. The drawn leaves (raikol_bias, raikol_sink,
+raikol_sh, raikol_buffers), a strip and the group are drawn by one gdstk script,
+`layout/raikol_core.py`, and every bench simulates the leaves' extracted netlists. The pixel
+and the column stay schematics with estimated wire loads, because they belong to the pixel
+array.
+
+### The group at the pitch
+
+The bias of the single channel left its sink for `raikol_bias` (the reference input switch,
+the reference stack of two mirror units under their cascodes, the cascode bias branch, the
+enable inverters and power-down clamps, and the anti-eclipse clamp's floor replica on
+VDD_PIX). `raikol_sink` keeps the column stack, the precharge and the clamp. The
+single-channel benches run one channel with a `raikol_bias` of its own (`spice/raikol_channel.sp`)
+and keep every row they had; the group's benches run one bias and eight channels.
+
+- Strip. Each per-column leaf is exactly 13.0 um wide (rows review_pitch_width), with met3
+  tracks at fixed places on its top and bottom edges: VSS along both sides (0 to 0.6 and 12.4
+  to 13.0 um), VDD, NB, NC and FLOOR on the left, COL at the centre, VR and VS (OUTR and OUTS
+  below the buffers) either side of it, VDD_PIX on the right. A leaf carries the tracks it does
+  not use through (NB, NC, FLOOR and VDD under the sample-and-hold's VSS plate in met2), and
+  PRE, SHR, SHS and EN cross each strip as 0.5 um met2 lines that abut into the row's lines.
+- Hold array. One column of eight 10.4 x 11.64 um MIM units (250.5 fF each) in the order R S S
+  R S R R S, VR's units strapped in met4 along one side and VS's along the other, each strap
+  behind a VSS met4 shield where it passes the other node's units (design review R23). In the
+  group every second strip is mirrored, so across a boundary VS faces VS and VR faces VR: the
+  extracted group (`signoff extract signoff/raikol_group.toml raikol_group` at aad9ff6) couples
+  10.9 fF VS to VS and 10.2 fF VR to VR across boundaries and nothing VR to VS. Within a strip
+  VR couples 0.61 fF to VS.
+- Dummies and COL (R18). Dummies are end fingers of the diffusion they protect, every terminal
+  on one net so that LVS drops them (in the bias nine gated from VSS are listed as devices).
+  COL runs at the strip's centre beside a VSS shield and over a VSS met2 plate: in the same
+  extraction column 5 couples 0.04 fF to NB, 0.40 fF to NC and 0.33 fF to FLOOR, where
+  the old sink's COL coupled 0.58 fF to NB, 1.94 fF to NC and 2.53 fF to the reference tail.
+  0.36 fF of the 0.40 is COL's own contacts beside the cascode gates, inside the device.
+- Group. Eight strips over an 8.5 um bus band that joins each strip's VDD, VDD_PIX, VSS, NB,
+  NC and FLOOR tracks to the bias; VDD, VDD_PIX, VSS and BIAS_EN run the whole 104 um so that
+  groups abut into continuous lines, while NB, NC and FLOOR stop short of the group's edges.
+  The outputs and IREF leave on met4 across the bias to the bottom edge. The sink's SHR line
+  joins the sample-and-hold's on met1 at the group's west edge.
+- Checks. `signoff/raikol_group.toml` runs DRC (the kit's KLayout deck and Magic), LVS against
+  `spice/raikol_group.sp`, extraction (capacitance only, so the coupling between strips is in
+  the netlist) and the crosstalk row: on the extracted group, column 5 lit with the sequencer's
+  order (`benches/crosstalk.sp`, one dark and one lit frame) moves its dark neighbours' CDS
+  outputs by at most 0.0098 / 0.0079 / 0.024 mV per 400 mV at tt / ss_cold / ff_hot (row
+  review_crosstalk, at most 0.5 mV; `.ci/run` at aad9ff6). Its planted fault
+  (`tests/faults/group_unmirrored_strip.patch`, a deliberate test bug) leaves column 6's strip
+  unmirrored, so column 5's VS strap faces column 6's held VR: DRC and LVS stay clean and the
+  crosstalk row reads 3.26 / 2.88 / 3.69 mV and fails, so the fault is caught (the fault's run
+  in the same `.ci/run`).
+- Array benches in `signoff/raikol.toml`, at every corner with the sample lines at the
+  interface table's edges: `array` (the readout bench's sequence on a group whose eight pixels
+  take the same light: the whole lit row settles at the worst column in 0.711 / 0.734 / 0.795 /
+  0.700 us, row review_array_settle), `array_wake` (the channel bench's wake-up under the
+  sequencer on a group, with a reference channel: every column of the first lit row within 1
+  mV of the reference at 2.485 / 2.485 / 2.488 / 2.484 us, row review_array_wake; 52.3 uW a
+  column at tt, row review_array_power; 4.62 nA a column at ff_hot, row
+  review_array_powerdown) and `column_spread` (a DC bench of the bias and eight sinks over a
+  40-run mismatch set at each corner: column 4's current against the mean of the other seven,
+  scaled by sqrt(7/8) to one column's sigma, 1.18 / 1.30 / 1.05 / 1.05 %, row
+  review_column_spread, at most 2 %; design review R26). Eight columns without mismatch agree
+  to 1e-9 %, so the row is a mismatch statistic. The systematic spread of the extracted group's
+  wiring is not yet a figure: the crosstalk bench reads outputs, not column currents.
+- Bias wake-up. `signoff/raikol_bias.toml` holds the extracted bias under eight column stacks'
+  and sixteen buffer sinks' load: NB and NC reach 0.5 % of their final values 532 / 536 / 577 /
+  532 ns after BIAS_EN rises, within the sequencer's 600 ns bias wait (row bias_wake; 4 % of
+  margin at ss_hot). FLOOR settles in 793 to 899 ns, before the first reset sample's hold edge
+  at about 1.3 us (printed).
+
+Scaling on paper, 960 columns a side (120 groups):
+
+- Bias. A group's bias draws 9.4 / 9.7 / 9.6 / 10.0 uA at ss_cold / tt / ss_hot / ff_hot, its
+  5 uA IREF included (`signoff sim signoff/raikol.toml column_spread --samples 0` at aad9ff6,
+  extracted bias): 1.2 uA a column, against 5 uA in the column stack and 20 uA in the two
+  buffer sinks. A bias a column would cost 8.5 uA more a column, 8.2 mA a side.
+- Reference lines. Each group takes its own IREF as a current, so a side needs 120 reference
+  lines of 5 uA, 600 uA from the chip's reference (240 lines for a sensor read from both ends).
+  BIAS_EN, PRE, SHR, SHS and EN are single lines along the side that the groups abut into.
+- VSS along a side. At tt a column of a group draws 52.3 uW / 1.8 V = 29.1 uA (row
+  review_array_power), so a side draws 27.9 mA spread along its 12,480 um. The chosen rail is
+  met5 40 um wide over the groups (the strips use no met5), fed from both ends of the side:
+  0.0275 ohm/sq x 12,480 / 40 = 8.58 ohm, and a current spread evenly and fed from both ends
+  drops I R / 8 = 30 mV at the middle. Each group's mirror sits on its own VSS and its IREF
+  arrives as a current, so every group's columns still carry 5 uA; the 30 mV moves the
+  outputs in common mode, which the CDS and a differential ADC input reject, and takes 30 mV
+  from the sink's headroom. The least headroom is at ss_cold, where the bottom of a 400 mV step
+  sits at 0.31 V against the sink's compliance of 0.168 V (`signoff/raikol_sink.toml`), so
+  0.11 V is left.
 
 ### The settling budget
 
@@ -312,12 +447,14 @@ The datasheet: `doc/datasheet.md`, with every key parameter at each corner and t
 
 ### Signal interface
 
+The channel's (`raikol_channel`); the group's (`raikol_group`) is in `doc/datasheet.md`.
+
 | signal | direction | supply domain | description |
 |---|---|---|---|
-| VDD | supply | analog, 1.62-1.98 V | channel supply: sink, buffers |
+| VDD | supply | analog, 1.62-1.98 V | channel supply: bias, sink, buffers |
 | VDD_PIX | supply | pixel, equal to VDD | pixel supply: reset and follower drains, the deselected rows, the reset pfet's n-well, the final stages of SEL, RST_N, SHR and SHS, the sample-and-hold's T-switch pull-ups and their gate circuits, the anti-eclipse floor reference, the gates of the output followers' drain cascode; the system may filter it (`doc/datasheet.md`, "Pixel supply") |
 | VSS | supply | ground | ground and substrate |
-| IREF | input | VDD | bias reference current, 5 uA into the sink |
+| IREF | input | VDD | bias reference current, 5 uA into the bias |
 | BIAS_EN | input | VDD | high: bias on; low: every bias branch off |
 | PRE | input | VDD | high: column precharge to VSS, a short pulse at wake |
 | RST_N | input | VDD_PIX | low: floating diffusion reset to VDD_PIX; 10-90 % edge at most 120 ns, release at least 40 ns |
@@ -377,60 +514,74 @@ block and model decks) sees these edges.
 
 ### Key parameters
 
-From `signoff run signoff/raikol.toml` in `.ci/run` on a clean clone at commit 075b372, at the
-four sign-off corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and
-ff_hot (1.98 V, 85 C), with the core (sink, sample-and-hold, buffers) simulated from its
-extracted layout and the pixel, column and drivers (with the row and sample lines of
-"Control-line edges") from schematics with estimated wire loads. signoff labels these rows "on
-the schematic" because part of the channel is a schematic. Every figure here comes from
-transistors; the model's rows are in the section above, the sequencer's and the flow's below,
-and `doc/datasheet.md` holds them all in one table. Typical is tt.
+From the signoff runs of `.ci/run` on a clean clone at commit aad9ff6, at the four sign-off
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
+85 C). The single channel's and the group's benches in `signoff/raikol.toml` simulate the drawn
+leaves (bias, sink, sample-and-hold, buffers) from their extracted layouts and the pixel,
+column and drivers (with the row and sample lines of "Control-line edges") from schematics with
+estimated wire loads; signoff labels these rows "on the schematic" because part of the channel
+is a schematic. The crosstalk row simulates the whole group extracted as one layout
+(`signoff/raikol_group.toml`). Every figure here comes from transistors; the model's rows are in
+the section above, the sequencer's and the flow's below, and `doc/datasheet.md` holds them all.
+Typical is tt; a group row's figure is its worst column's, or a column's share of the group's.
 
 | parameter | min | typ | max | unit | limit |
 |---|---|---|---|---|---|
-| settling, worse edge, 400 mV column step to 1 mV, from TX rising | 0.702 | 0.713 | 0.798 | us | at most 1.5 |
-| settling, 40-run mismatch set at ss_cold | 0.696 | | 0.772 | us | at most 1.5 |
-| CDS offset sigma, 40-run mismatch set at ss_cold | | 1.69 | | mV | at most 4 |
-| INL over a 400 mV floating-diffusion swing | 0.23 | 0.29 | 0.54 | mV | at most 8 |
-| held reset output's spread over the linearity frames | 0.045 | 0.064 | 0.064 | mV | printed (R14) |
-| CDS gain | 0.697 | 0.716 | 0.727 | V/V | 0.5 to 1.0 |
-| wake-up, wake input to the first settled sample | 2.484 | 2.485 | 2.487 | us | at most 3 |
-| first row after wake against a long-window reference | -0.54 | -0.08 | -0.08 | mV | -1 to 1 (own row) |
-| steady rows' ADC reads against the long-window reference | 0.27 | 0.32 | 0.66 | mV | at most 1 (own row) |
-| ADC reads at 20, 50 and 90 % of its window, spread | 0.0015 | 0.0021 | 0.025 | mV | at most 1 (own row) |
-| active power at tt, bench reference and 1/960 of the line drivers included | | 74.9 | | uW | at most 100 |
-| power-down current at ff_hot, analog supply | | 9.07 | | nA | at most 100; at most 10 (own row) |
-| power-down current with vddd at 0 V | 0.23 | 0.37 | 10.8 | nA | at most 100 (own row) |
+| settling, worse edge, 400 mV column step to 1 mV, from TX rising, one channel | 0.694 | 0.706 | 0.790 | us | at most 1.5 |
+| settling, whole lit row of a group (eight columns fall 400 mV together), worst column | 0.700 | 0.711 | 0.795 | us | at most 1.5 (own row) |
+| settling, 40-run mismatch set at ss_cold | 0.685 | | 0.782 | us | at most 1.5 |
+| CDS offset sigma, 40-run mismatch set at ss_cold | | 1.40 | | mV | at most 4 |
+| column current sigma against its group, 40-run mismatch set at each corner | 1.05 | 1.18 | 1.30 | % | at most 2 (own row) |
+| crosstalk: a dark column's CDS move with its neighbour lit, per 400 mV (extracted group; tt, ss_cold, ff_hot) | 0.008 | 0.010 | 0.024 | mV | at most 0.5 (own row) |
+| INL over a 400 mV floating-diffusion swing | 0.23 | 0.27 | 0.53 | mV | at most 8 |
+| held reset output's spread over the linearity frames | 0.027 | 0.046 | 0.055 | mV | printed (R14) |
+| CDS gain | 0.697 | 0.716 | 0.726 | V/V | 0.5 to 1.0 |
+| wake-up, wake input to the first settled sample, one channel | 2.484 | 2.484 | 2.487 | us | at most 3 |
+| wake-up of a group, to a first row settled in every column | 2.484 | 2.485 | 2.488 | us | at most 3 (own row) |
+| first row after wake against a long-window reference | -0.54 | -0.09 | -0.09 | mV | -1 to 1 (own row) |
+| steady rows' ADC reads against the long-window reference | 0.30 | 0.37 | 0.67 | mV | at most 1 (own row) |
+| ADC reads at 20, 50 and 90 % of its window, spread | 0.011 | 0.013 | 0.024 | mV | at most 1 (own row) |
+| active power at tt, one channel with its own bias, bench reference and 1/960 of the line drivers | | 74.9 | | uW | at most 100 |
+| active power at tt a column of a group, the bias and reference shared by eight, 8/960 of the line drivers | | 52.3 | | uW | at most 100 (own row) |
+| power-down current at ff_hot, analog supply, one channel | | 9.10 | | nA | at most 100; at most 10 (own row) |
+| power-down current at ff_hot a column of a group (the bench's line drivers counted whole, over eight) | | 4.62 | | nA | at most 100 (own row) |
+| power-down current with vddd at 0 V | 0.23 | 0.38 | 10.9 | nA | at most 100 (own row) |
 | power-down current on the live supply, the other at 0 V | 0.06 | 0.26 | 9.57 | nA | at most 100 (own rows) |
-| VDD_PIX current a column with VDD at 0 V, a row running, worst state | 3.9 | 4.2 | 15.8 | nA | at most 100 (own row) |
-| forward bias between the domains, either supply at 0 V, a row running | 0.193 | 0.226 | 0.228 | V | at most 0.3 (own rows) |
-| forward bias between the domains, either power-up order | 0.147 | 0.167 | 0.182 | V | at most 0.3 (own row) |
-| CDS shift, 20 mV VDD step between the hold edges, VDD_PIX quiet | 0.035 | 0.036 | 0.041 | mV | at most 0.1 (own row) |
-| VDD_PIX rejection between the hold edges (dark frame) | -0.077 | -0.065 | -0.055 | V/V | printed |
-| black sun: CDS with a sun of 1 nA to 1 uA above the frame without | 20.2 | 189.5 | 268.9 | mV | at least 0 (own row) |
-| clamp's share of a normal reset sample | -0.132 | -0.029 | -0.010 | mV | -0.5 to 0.5 (own row) |
+| VDD_PIX current a column with VDD at 0 V, a row running, worst state | 3.87 | 4.21 | 15.8 | nA | at most 100 (own row) |
+| forward bias between the domains, either supply at 0 V, a row running | 0.153 | 0.183 | 0.185 | V | at most 0.3 (own rows) |
+| forward bias between the domains, either power-up order | 0.146 | 0.168 | 0.181 | V | at most 0.3 (own row) |
+| CDS shift, 20 mV VDD step between the hold edges, VDD_PIX quiet | 0.040 | 0.042 | 0.047 | mV | at most 0.1 (own row) |
+| VDD_PIX rejection between the hold edges (dark frame) | -0.076 | -0.064 | -0.055 | V/V | printed |
+| black sun: CDS with a sun of 1 nA to 1 uA above the frame without | 19.5 | 189.2 | 268.6 | mV | at least 0 (own row) |
+| clamp's share of a normal reset sample | -0.135 | -0.037 | -0.030 | mV | -0.5 to 0.5 (own row) |
 | output noise, an estimate from .noise | 246 | 272 | 301 | uV rms | at most 400 (stretch) |
-| column time constant at the sink, 5 uA | 55.7 | 56.2 | 66.1 | ns | at most 80 (own row) |
+| column time constant at the sink, 5 uA | 55.2 | 55.6 | 65.4 | ns | at most 80 (own row) |
 | RST_N release edge at the middle of the row, 10 to 90 % | 63.0 | 74.5 | 106.2 | ns | 40 to 120 (own row) |
-| T-switch break before make (pull-up on after the natives are off) | 43.2 | 46.2 | 69.4 | ns | at least 1 (own row) |
+| T-switch break before make (pull-up on after the natives are off) | 39.4 | 41.7 | 63.4 | ns | at least 1 (own row) |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints. Every
-row of the four configurations is met; the list holds one record outside CI, the black-sun
-frame's 40-run mismatch set at ss_hot ("Repairs from the third review"). Each drawn block also
-has a configuration of its own, `signoff/raikol_sink.toml`, `signoff/raikol_sh.toml` and
-`signoff/raikol_buffers.toml`, with DRC, LVS and one row on the block alone (same commit; the
-sink grew by the floor reference's switch and enable, the buffers by their W 40 followers):
+row of the six configurations is met; the list holds one record outside CI, the black-sun
+frame's 40-run mismatch set at ss_hot ("Repairs from the third review"). Each drawn leaf also
+has a configuration of its own, `signoff/raikol_bias.toml`, `signoff/raikol_sink.toml`,
+`signoff/raikol_sh.toml` and `signoff/raikol_buffers.toml`, with DRC, LVS and one row on the
+leaf alone, and the per-column leaves rows on their width and height; the group has
+`signoff/raikol_group.toml` (same commit, extracted):
 
-| block | area (um2) | row | worst over the four corners (extracted) | limit |
-|---|---|---|---|---|
-| raikol_sink | 2,591 | output compliance (reset switch open, as in a signal sample) | 0.227 V (ff_hot) | at most 0.3 V |
-| raikol_sh | 4,621 | held reset sample droop with COL at VSS, 2 us | 0.31 mV (ss_hot) | at most 1 mV |
-| raikol_buffers | 1,368 | ADC kick-back settled to 1 mV | 57.5 ns (ss_hot) | at most 80 ns |
+| block | size (um) | area (um2) | row | worst over its corners (extracted) | limit |
+|---|---|---|---|---|---|
+| raikol_bias | 89.1 x 28.5 | 2,541 | NB and NC to 0.5 % after BIAS_EN rises, eight columns' load | 577 ns (ss_hot) | at most 600 ns (the sequencer's bias wait) |
+| raikol_sink | 13.0 x 18.71 | 243 | output compliance (reset switch open, as in a signal sample) | 0.227 V (ff_hot) | at most 0.3 V |
+| raikol_sh | 13.0 x 114.82 | 1,493 | held reset sample droop with COL at VSS, 2 us | 0.40 mV (ff_hot) | at most 1 mV |
+| raikol_buffers | 13.0 x 43.15 | 561 | ADC kick-back settled to 1 mV | 57.5 ns (ss_hot) | at most 80 ns |
+| raikol_group | 104.0 x 213.69 | 22,224 | crosstalk, one column lit, its dark neighbours' CDS (tt, ss_cold, ff_hot) | 0.024 mV (ff_hot) | at most 0.5 mV |
 
-Layout plots: `doc/layout_raikol_sink.png`, `doc/layout_raikol_sh.png`,
-`doc/layout_raikol_buffers.png` (made by `layout/plot_core.py`).
+The width rows hold each per-column leaf at exactly 13.0 um and the group at 104.0 um; the
+height rows hold the sink, sample-and-hold and buffers within 30, 130 and 45 um (a strip of at
+most 205 um; it is 176.7) and the group within 240 um. Layout plots: `doc/layout_raikol_group.png`,
+`doc/layout_strip.png`, `doc/layout_raikol_bias.png`, `doc/layout_raikol_sink.png`,
+`doc/layout_raikol_sh.png`, `doc/layout_raikol_buffers.png` (made by `layout/plot_core.py`).
 
-The sequencer, in the same run (commit 075b372): the `sequencer` bench reports 0 failures and
+The sequencer, in the same run (commit aad9ff6): the `sequencer` bench reports 0 failures and
 0 unknown outputs after reset; the stock OpenROAD flow on sky130hd (`flow/`, CORNERS = slow
 fast, a 5 % derate, 20 MHz with the I/O budgets in `flow/raikol_sequencer.sdc`) reports
 23.25 ns of setup slack, 0.151 ns of hold slack and no routing violation. wake and rst_n are
@@ -473,17 +624,21 @@ blacksun-mismatch` (the black-sun frame with a 100 nA sun over a 40-run mismatch
 the offset sigma over the 40-run set) and `make powerdown-split` (the power-down current device
 by device at ff_hot).
 `.ci/run` installs the system packages it uses and calls `make test`; on a clean clone with an
-empty HOME it took 10.8 and 12.0 minutes and 69 and 78 CPU-minutes on 8 cores in two runs
-(commits 075b372 and e7ff2e6), each ending SIGNOFF PASS for every configuration.
+empty HOME on 8 cores it took 16.0 minutes and 92.9 CPU-minutes (bash's `time`: 959 s wall,
+5,476 s user, 97 s system) at commit aad9ff6, ending SIGNOFF PASS for all six
+configurations; the main configuration's rows took 678 s of it, its faults 89 s, the group's
+run 103 s. On a machine of 2 cores the same CPU time is about 47 minutes, inside CI's 120.
+The two runs before the group (commits 075b372 and e7ff2e6) took 69 and 78 CPU-minutes; the
+group's benches and configurations add 15 to 24.
 
 | folder | contents |
 |---|---|
-| `spice/` | one leaf subcircuit a file, and the channel top |
-| `benches/` | ngspice decks: readout, linearity, channel, supplies, unpowered, unpowered_row, supply_step, power_order, blacksun, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel; `model/` the model bench's block decks |
+| `spice/` | one leaf subcircuit a file, the channel top and the group of eight |
+| `benches/` | ngspice decks: readout, linearity, channel, the group's array, array_wake, column_spread and crosstalk, the bias's bias, supplies, unpowered, unpowered_row, supply_step, power_order, blacksun, noise, column, drivers, the block benches sink, sh and buffers, and the review benches pixel_transfer and overrange; `common/` holds the bench drivers, reference, photodiode model and the sequenced channel; `model/` the model bench's block decks |
 | `rtl/`, `tb/` | the sequencer, its d_cosim wrapper, its self-checking bench around the model, its reset test and their script |
 | `model/` | the real-number model of the channel and its benches on the transistor decks' timing |
 | `flow/` | the sequencer's stock OpenROAD flow: configuration, SDC, script and report reader |
-| `layout/` | the core's drawing script and its plot generator |
+| `layout/` | the drawing script of the leaves, a strip and the group, and its plot generator |
 | `raikol/` | settling estimator, settling and linearity measurements, gm/ID generator, the model and model-bias benches and their fits, the offset and power-down splits |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `crossings/` | the crossings configuration and its record generator |
@@ -519,8 +674,12 @@ column at the four corners (schematic), recorded in `doc/failures.md`.
 - The sample lines' final stages run from VDD_PIX as SEL's and RST_N's do, and the output
   followers' drains sit under a drain cascode whose gates are on VDD_PIX: with either on VDD,
   a VDD step between the hold edges moved the CDS output more than 0.1 mV.
-- The anti-eclipse clamp and its floor reference sit in `raikol_sink`; the array's shared bias
-  block takes the floor reference later.
+- The anti-eclipse clamp sits in `raikol_sink` and its floor reference in `raikol_bias`, one a
+  group of eight, with the reference and cascode bias. The single channel has a bias of its
+  own.
+- The hold capacitors are one column of eight 10.4 x 11.64 um units a channel (the plan's 11 x
+  11 um), so that a unit's via3 rows fall on the 5 nm grid; the output followers' drain cascode
+  is two fingers of W 10, one at the end of each follower row, where the plan had four of W 5.
 - Each T-switch is two natives of W 2 / L 0.9; a hold-side native of W 4 leaked enough into a
   held level of 0.3 V at fast, 85 C and 1.62 V to move it 1.7 mV in the ADC window.
 - Each T-switch's pull-up has its own gate circuit instead of sharing the natives' gate, and
@@ -529,13 +688,13 @@ column at the four corners (schematic), recorded in `doc/failures.md`.
   conducted. The pull-up now turns on only after the line has been low for a delay (40 to 90 ns
   after its 90 % point) and turns off as the line rises past 0.53 to 0.60 V; `benches/sh.sp`
   measures the margin on both hold edges and the pull-up's turn-off on the rising edge.
-- The output followers are W 40 / L 0.9, four fingers of W 10 a side, twice the planned width:
+- The output followers are W 40 / L 0.9, four fingers of W 10 a side in two rows, twice the planned width:
   their threshold mismatch is nearly all of the CDS offset.
 - The anti-eclipse floor reference draws from VDD_PIX through an hvt switch that BIAS_EN
   closes, through an enable complement on VDD_PIX, and its tail is held at VSS in power-down.
 - Each buffer sink is four mirror units (10 uA), so a switched 1 pF ADC capacitor that starts
   from the far extreme settles within 20 % of the 400 ns READY window.
-- A sixth leaf, `raikol_rowdrv`, is the VDD_PIX-powered final stage of RST_N, one at each end
+- A seventh leaf, `raikol_rowdrv`, is the VDD_PIX-powered final stage of RST_N, one at each end
   of a row. It is outside `raikol_channel`; the bench drivers give it its half row's line.
 - The sequencer empties the photodiode (reset and transfer together for 4 cycles) during the
   bias wait, so the first row starts from the same photodiode state as one after a dark row.

@@ -332,6 +332,50 @@ Each note gives what failed, its cause and the fix.
   the swept conductance inside the bias fit. Fix: I_B from the swept drop; the matching is done
   only for the falling step's tail, in the model bench.
 
+## The group at the 13 um pitch (design review R17, R18, R23, R26)
+- The sample-and-hold's first cut at the pitch coupled VR to VS 0.32 fF, VS to its pull-up
+  gate 0.38 fF and VR to SHS 0.19 fF, three times the old drawing's: Magic's side halo reaches
+  8 um, and the hold nodes' met4 drops ran 1.4 um apart, the natives' end contacts beside the
+  pull-up rail and the SHS line, and the units' via3 crosses faced each other across the gaps.
+  Fix: short drops with VSS met3 and met4 between them, VSS met1 beside the end contacts, one
+  via3 bar a unit and a VSS met4 bar between the two drops; VR to VS 0.094 fF.
+- A hold unit 11.635 um long put its via3 rows off the 5 nm grid (cuts of 0.195 and 0.205 um).
+  Fix: 10.4 x 11.64 um units, 250.5 fF each.
+- The wide met3 hold plate needs 0.4 um to the tracks below it and to the VR stack, and a VSS
+  shield joined to the plate sat within 0.4 um of the hold nodes' pads. Fix: the plate moved,
+  the shield a piece of its own.
+- COL coupled 0.27 fF to FLOOR in met3 just below the sink's edge. Fix: COL's VSS shield runs
+  beside it down to where FLOOR leaves met3 (0.024 fF).
+- The sample-and-hold's hold-unit arms ended in a 0.5 um pad centred on the strap, 0.2 um from
+  the abutted strip's strap: 134 KLayout and 274 Magic met4 spacing errors at the group's seven
+  strip boundaries, though each leaf alone was clean. Fix: each arm stops at its strap's outer
+  edge.
+- End dummies with their gates on VSS and their diffusion on another net (a tail, NB) stayed in
+  LVS: signoff drops a device only when drain, gate and source share one net, and kept them as
+  MOS capacitors (5 nfets drawn against 4 in the sink's cascodes). Fix: in the sink and the
+  buffers each dummy's gate is tied to its own diffusion's net; in the bias the nine dummies
+  gated from VSS are listed as devices in `spice/raikol_bias.sp`.
+- VR ran down 14 um of met3 in the buffers, 2.4 um from VS and 0.3 um from VDD: 0.98 fF to VS
+  and 1.0 fF to VDD. Fix: VR reaches the lower follower row on met4 over VSS met3, its one
+  crossing of VS is shielded, and VD's met3 stands between VS and VR's gates: 0.405 fF.
+- The buffers' met3 via pads (0.5 um) were wider than the 0.4 um tracks: 24 KLayout and 142
+  Magic spacing errors. Fix: pads as wide as the track, lone pads sized for met3's minimum area.
+- COL's met3 over the sink's mirror gates coupled 0.11 fF to NB. Fix: a VSS met2 plate under
+  COL (0.035 fF); VSS met2 over the cascode gates took COL to NC from 0.48 to 0.40 fF, of which
+  0.36 fF is COL's own contacts beside the cascode gates, inside the device.
+- The bias's floor_tail was open between two of its stacks: it had one track in the reference
+  stack and got no strap there. Fix: every net that another stack uses gets a strap.
+- The group's first LVS found the sink's SHR and the sample-and-hold's SHR as two nets: each
+  leaf has its own SHR line across the strip, and nothing joined the two. Fix: a met1 join at
+  the group's west edge.
+- Port labels on the leaves' shapes, seen from the group, were refused ("no label on a drawn
+  shape of the top cell"). Fix: a small pad of the same metal in the group's top cell under
+  each label.
+- The pass-through tracks of NC and FLOOR in the buffers float in the leaf's own extraction, and
+  OUTS couples 1.8 fF to the FLOOR track: in the single-channel readout at tt the dark drift
+  rose from 0.39 to 0.44 mV (row review_dark_drift, at most 1 mV). In the group the track is the
+  driven FLOOR net. Left as it is; the group's crosstalk row watches the driven net.
+
 ## Tools
 - The gm/ID generator stopped interpolating because gm/ID ripples in the last digit in deep
   subthreshold. Fix: keep only the points where gm/ID strictly falls.

@@ -304,8 +304,10 @@ and they gate CI.
        to one column's sigma, so the shared reference's own error, common to all eight, stays
        out
      - ``column_spread`` (row review_column_spread, 40 runs at each corner, at most 2 %)
-     - 1.18 / 1.30 / 1.05 / 1.05 %; without mismatch the columns agree to 1e-9 %. Not done: the
-       extracted group's systematic spread from its VSS and NB wiring, which no bench reads yet
+     - 1.18 / 1.30 / 1.05 / 1.05 %; without mismatch the columns agree to 1e-9 %. The
+       systematic spread from the group's VSS and NB wiring is estimated on paper (README, "The
+       group at the pitch"), not simulated, since the group's extraction is capacitance only:
+       about 0.06 % common to the eight columns, well under 0.01 % between them
    * - R27. With VDD off and the sequencer awake, VDD_PIX back-drives the VDD rail
      - VDD at 0 V, a row on VDD_PIX: each T-switch pull-up's p+ drain, in VDD's n-well, sits
        0.8 V forward of it once the open natives carry the selected column to MIDR: 9.0 uA a

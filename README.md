@@ -152,8 +152,14 @@ and keep every row they had; the group's benches run one bias and eight channels
   40-run mismatch set at each corner: column 4's current against the mean of the other seven,
   scaled by sqrt(7/8) to one column's sigma, 1.18 / 1.30 / 1.05 / 1.05 %, row
   review_column_spread, at most 2 %; design review R26). Eight columns without mismatch agree
-  to 1e-9 %, so the row is a mismatch statistic. The systematic spread of the extracted group's
-  wiring is not yet a figure: the crosstalk bench reads outputs, not column currents.
+  to 1e-9 %, so the row is a mismatch statistic. The systematic spread from the group's wiring
+  is estimated on paper, not simulated: the group's extraction is capacitance only. NB and NC
+  carry no DC current. The sample-and-holds' met3 VSS plates (13.0 x 100.9 um each) abut into
+  one sheet across the group, about 0.05 ohm from side to side, so the eight column mirrors'
+  sources differ by a few uV; the bias's mirror reaches that sheet through the bus band and each
+  strip's two 0.6 um VSS tracks up the buffers (about 1.6 ohm a strip, carrying the buffers'
+  20 uA down to the band, where the bench feeds the group's VSS), some 40 uV below it, which shifts all eight columns alike by about 0.06 % (gm/ID 15).
+  Column to column, well under 0.01 %.
 - Bias wake-up. `signoff/raikol_bias.toml` holds the extracted bias under eight column stacks'
   and sixteen buffer sinks' load: NB and NC reach 0.5 % of their final values 532 / 536 / 577 /
   532 ns after BIAS_EN rises, within the sequencer's 600 ns bias wait (row bias_wake; 4 % of

@@ -11,7 +11,7 @@ CORE_GDS := $(CORE:%=build/gds/%.gds) build/gds/raikol_group.gds
 CORE_PNG := $(CORE:%=doc/layout_%.png) doc/layout_strip.png doc/layout_raikol_group.png
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl sequencer layout layout-plots datasheet test pytest signoff readout readout-mismatch blacksun-mismatch estimate gmid cases crossings flow offset-split powerdown-split clean
+.PHONY: all venv rtl sequencer layout layout-plots datasheet test pytest signoff readout array group readout-mismatch blacksun-mismatch estimate gmid cases crossings flow offset-split powerdown-split clean
 
 all: venv rtl layout
 
@@ -66,6 +66,13 @@ signoff: all
 # main bench at the typical corner, without the mismatch set
 readout: all
 	signoff sim signoff/raikol.toml readout --corner tt --samples 0
+
+# the group of eight: a whole lit row at the typical corner; the group's own configuration
+array: all
+	signoff sim signoff/raikol.toml array --corner tt --samples 0
+
+group: all
+	signoff run -j $(SIGNOFF_JOBS) signoff/raikol_group.toml
 
 # the readout's 40-run mismatch set at ss_cold (settling and offset sigma)
 readout-mismatch: all

@@ -158,7 +158,7 @@ and keep every row they had; the group's benches run one bias and eight channels
   one sheet across the group, about 0.05 ohm from side to side, so the eight column mirrors'
   sources differ by a few uV; the bias's mirror reaches that sheet through the bus band and each
   strip's two 0.6 um VSS tracks up the buffers (about 1.6 ohm a strip, carrying the buffers'
-  20 uA down to the band, where the bench feeds the group's VSS), some 40 uV below it, which shifts all eight columns alike by about 0.06 % (gm/ID 15).
+  20 uA down to the band, taking VSS to enter the group there), some 40 uV below it, which shifts all eight columns alike by about 0.06 % (gm/ID 15).
   Column to column, well under 0.01 %.
 - Bias wake-up. `signoff/raikol_bias.toml` holds the extracted bias under eight column stacks'
   and sixteen buffer sinks' load: NB and NC reach 0.5 % of their final values 532 / 536 / 577 /
@@ -613,7 +613,9 @@ set):
     make readout
 
 The readout's 40-run mismatch set at ss_cold, which CI runs for the settling and offset rows,
-is `make readout-mismatch`.
+is `make readout-mismatch`. The group's lit row at the typical corner (eight columns, about 3
+minutes on one core) is `make array`, and the group's own configuration (DRC, LVS, extraction
+and the crosstalk row on the extracted group) `make group`.
 
 Tests (the Python tests, then `signoff run` on every configuration in `signoff/`):
 

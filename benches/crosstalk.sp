@@ -105,86 +105,33 @@ xload_signal8 outs8 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 .control
 set num_threads=1
-* dark frame
+* dark frame: each column's CDS, kept in a list, since vectors do not outlive the next run
 tran 1n 2.82u 0 1n
-meas tran dark_reset1 find v(outr1) at=2.8u
-meas tran dark_signal1 find v(outs1) at=2.8u
-let dark_cds = dark_reset1 - dark_signal1
-set dark1 = "$&dark_cds"
-meas tran dark_reset2 find v(outr2) at=2.8u
-meas tran dark_signal2 find v(outs2) at=2.8u
-let dark_cds = dark_reset2 - dark_signal2
-set dark2 = "$&dark_cds"
-meas tran dark_reset3 find v(outr3) at=2.8u
-meas tran dark_signal3 find v(outs3) at=2.8u
-let dark_cds = dark_reset3 - dark_signal3
-set dark3 = "$&dark_cds"
-meas tran dark_reset4 find v(outr4) at=2.8u
-meas tran dark_signal4 find v(outs4) at=2.8u
-let dark_cds = dark_reset4 - dark_signal4
-set dark4 = "$&dark_cds"
-meas tran dark_reset5 find v(outr5) at=2.8u
-meas tran dark_signal5 find v(outs5) at=2.8u
-let dark_cds = dark_reset5 - dark_signal5
-set dark5 = "$&dark_cds"
-meas tran dark_reset6 find v(outr6) at=2.8u
-meas tran dark_signal6 find v(outs6) at=2.8u
-let dark_cds = dark_reset6 - dark_signal6
-set dark6 = "$&dark_cds"
-meas tran dark_reset7 find v(outr7) at=2.8u
-meas tran dark_signal7 find v(outs7) at=2.8u
-let dark_cds = dark_reset7 - dark_signal7
-set dark7 = "$&dark_cds"
-meas tran dark_reset8 find v(outr8) at=2.8u
-meas tran dark_signal8 find v(outs8) at=2.8u
-let dark_cds = dark_reset8 - dark_signal8
-set dark8 = "$&dark_cds"
+set darks = ( )
+foreach k 1 2 3 4 5 6 7 8
+  meas tran dark_reset find v(outr{$k}) at=2.8u
+  meas tran dark_signal find v(outs{$k}) at=2.8u
+  let dark_cds = dark_reset - dark_signal
+  set darks = ( $darks $&dark_cds )
+end
 * the same frame with the light
 alterparam light = 1.1
 reset
 tran 1n 2.82u 0 1n
-meas tran lit_reset1 find v(outr1) at=2.8u
-meas tran lit_signal1 find v(outs1) at=2.8u
-meas tran lit_reset2 find v(outr2) at=2.8u
-meas tran lit_signal2 find v(outs2) at=2.8u
-meas tran lit_reset3 find v(outr3) at=2.8u
-meas tran lit_signal3 find v(outs3) at=2.8u
-meas tran lit_reset4 find v(outr4) at=2.8u
-meas tran lit_signal4 find v(outs4) at=2.8u
-meas tran lit_reset5 find v(outr5) at=2.8u
-meas tran lit_signal5 find v(outs5) at=2.8u
-meas tran lit_reset6 find v(outr6) at=2.8u
-meas tran lit_signal6 find v(outs6) at=2.8u
-meas tran lit_reset7 find v(outr7) at=2.8u
-meas tran lit_signal7 find v(outs7) at=2.8u
-meas tran lit_reset8 find v(outr8) at=2.8u
-meas tran lit_signal8 find v(outs8) at=2.8u
+compose dark values $darks
 meas tran lit_reset find v(col5) at=1.3u
 meas tran lit_signal find v(col5) at=2.35u
 let lit_step_mv = 1000 * (lit_reset - lit_signal)
-let crosstalk_mv = 0
-let move1_mv = 1000 * (lit_reset1 - lit_signal1 - $dark1)
-let crosstalk_mv = max(crosstalk_mv, abs(move1_mv))
-let move2_mv = 1000 * (lit_reset2 - lit_signal2 - $dark2)
-let crosstalk_mv = max(crosstalk_mv, abs(move2_mv))
-let move3_mv = 1000 * (lit_reset3 - lit_signal3 - $dark3)
-let crosstalk_mv = max(crosstalk_mv, abs(move3_mv))
-let move4_mv = 1000 * (lit_reset4 - lit_signal4 - $dark4)
-let crosstalk_mv = max(crosstalk_mv, abs(move4_mv))
-let move6_mv = 1000 * (lit_reset6 - lit_signal6 - $dark6)
-let crosstalk_mv = max(crosstalk_mv, abs(move6_mv))
-let move7_mv = 1000 * (lit_reset7 - lit_signal7 - $dark7)
-let crosstalk_mv = max(crosstalk_mv, abs(move7_mv))
-let move8_mv = 1000 * (lit_reset8 - lit_signal8 - $dark8)
-let crosstalk_mv = max(crosstalk_mv, abs(move8_mv))
-echo "move1_mv = $&move1_mv"
-echo "move2_mv = $&move2_mv"
-echo "move3_mv = $&move3_mv"
-echo "move4_mv = $&move4_mv"
-echo "move6_mv = $&move6_mv"
-echo "move7_mv = $&move7_mv"
-echo "move8_mv = $&move8_mv"
-let largest_move_mv = crosstalk_mv
+* every dark column's move, column 5 (lit) left out
+let largest_move_mv = 0
+foreach k 1 2 3 4 6 7 8
+  meas tran column_reset find v(outr{$k}) at=2.8u
+  meas tran column_signal find v(outs{$k}) at=2.8u
+  let index = $k - 1
+  let move_mv = 1000 * (column_reset - column_signal - dark[index])
+  let largest_move_mv = max(largest_move_mv, abs(move_mv))
+  echo "move{$k}_mv = $&move_mv"
+end
 let crosstalk_mv = largest_move_mv * 400 / lit_step_mv
 echo "lit_step_mv = $&lit_step_mv"
 echo "largest_move_mv = $&largest_move_mv"

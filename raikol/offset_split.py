@@ -326,6 +326,19 @@ def report(results, seeds, counts, netlist, groups=GROUPS):
     return "\n".join(lines)
 
 
+def add_extracted_option(parser):
+    """The --extracted option of the splits: the drawn core's extracted netlists."""
+    parser.add_argument("--extracted", type=Path, metavar="FOLDER",
+                        help="the drawn core from FOLDER/CELL.spice (signoff extract) instead of "
+                             "the schematic leaves")
+
+
+def pdk_root():
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", type=Path, help="run folder, e.g. build/offset_split")
@@ -334,12 +347,9 @@ def main(argv=None):
     parser.add_argument("--groups", default=None, metavar="N,N",
                         help="split only these groups, numbered from 1 in the table's order; "
                              "0 for none, the all-on pass alone")
-    parser.add_argument("--extracted", type=Path, metavar="FOLDER",
-                        help="the drawn core from FOLDER/CELL.spice (signoff extract) instead of "
-                             "the schematic leaves")
+    add_extracted_option(parser)
     arguments = parser.parse_args(argv)
-    if "PDK_ROOT" not in os.environ:
-        raise SystemExit("PDK_ROOT is not set")
+    pdk = pdk_root()
     seeds = list(range(1, arguments.samples + 1))
     groups = GROUPS
     if arguments.groups is not None:
@@ -349,7 +359,7 @@ def main(argv=None):
         groups = [GROUPS[number - 1] for number in numbers if number]
     try:
         results, counts = split(arguments.folder.resolve(), seeds, arguments.jobs,
-                                Path(os.environ["PDK_ROOT"]),
+                                pdk,
                                 arguments.extracted.resolve() if arguments.extracted else None,
                                 groups)
     except SplitError as error:

@@ -8,12 +8,12 @@ through one each, so the table gives each device's share and each group's sum.
 """
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from raikol.offset_split import (CELL_LIBRARY, GROUPS, ROOT, SplitError, bench_netlist,
+from raikol.offset_split import (CELL_LIBRARY, GROUPS, ROOT, SplitError, add_extracted_option,
+                                 bench_netlist, pdk_root,
                                  group_of, header, simulate)
 
 UNPOWERED = ROOT / "benches" / "unpowered.sp"
@@ -117,13 +117,9 @@ def report(results, probes, netlist):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", type=Path, help="run folder, e.g. build/powerdown_split")
-    parser.add_argument("--extracted", type=Path, metavar="FOLDER",
-                        help="the drawn core from FOLDER/CELL.spice (signoff extract) instead of "
-                             "the schematic leaves")
+    add_extracted_option(parser)
     arguments = parser.parse_args(argv)
-    if "PDK_ROOT" not in os.environ:
-        raise SystemExit("PDK_ROOT is not set")
-    pdk = Path(os.environ["PDK_ROOT"])
+    pdk = pdk_root()
     folder = arguments.folder.resolve()
     extracted = arguments.extracted.resolve() if arguments.extracted else None
     try:

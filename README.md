@@ -632,10 +632,11 @@ blacksun-mismatch` (the black-sun frame with a 100 nA sun over a 40-run mismatch
 the offset sigma over the 40-run set) and `make powerdown-split` (the power-down current device
 by device at ff_hot).
 `.ci/run` installs the system packages it uses and calls `make test`; on a clean clone with an
-empty HOME on 8 cores it took 16.0 minutes and 92.9 CPU-minutes (bash's `time`: 959 s wall,
-5,476 s user, 97 s system) at commit aad9ff6, ending SIGNOFF PASS for all six
-configurations; the main configuration's rows took 678 s of it, its faults 89 s, the group's
-run 103 s. On a machine of 2 cores the same CPU time is about 47 minutes, inside CI's 120.
+empty HOME on 8 cores it took 15.6 minutes and 91.0 CPU-minutes (bash's `time`: 934 s wall,
+5,368 s user, 92 s system) at commit 2bdee2e, and 16.0 minutes and 92.9 CPU-minutes at aad9ff6
+(whose figures the docs quote; 2bdee2e's are the same), each ending SIGNOFF PASS for all six
+configurations; at aad9ff6 the main configuration's rows took 678 s of it, its faults 89 s, the group's
+run 103 s. On a machine of 2 cores the same CPU time is about 46 to 47 minutes, inside CI's 120.
 The two runs before the group (commits 075b372 and e7ff2e6) took 69 and 78 CPU-minutes; the
 group's benches and configurations add 15 to 24.
 
